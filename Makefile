@@ -1,0 +1,50 @@
+# leoquietpad: build, tests and sign-off
+SHELL := /bin/bash
+PYTHON ?= python3
+CONFIG := signoff/leoquietpad.toml
+REPORT := build/signoff/leoquietpad
+
+.PHONY: all setup rtl stimuli test signoff check demo clean
+
+all: rtl
+
+# TOOLS AND PACKAGES
+setup:
+	@for tool in ngspice iverilog signoff; do \
+	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+
+# WAKE-UP SEQUENCER FOR D_COSIM
+rtl: build/rtl/wake_seq.vvp
+
+build/rtl/wake_seq.vvp: rtl/wake_seq.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# GENERATED STIMULI
+stimuli:
+	$(PYTHON) -m leoquietpad.prbs > benches/prbs7_stimulus.spice
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	signoff run $(CONFIG)
+
+check: setup
+	@start=$$(date +%s); status=0; \
+	$(MAKE) --no-print-directory rtl || status=1; \
+	$(MAKE) --no-print-directory test || status=1; \
+	mkdir -p build; signoff run $(CONFIG) | tee build/signoff.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	echo; echo "== spec table"; cat $(REPORT)/spec/table.md 2>/dev/null || { echo "no spec table"; status=1; }; \
+	echo; echo "== signoff/pending"; cat signoff/pending; \
+	echo; echo "make check wall time: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
+
+demo: setup rtl
+	signoff sim $(CONFIG) prbs --corner tt
+	$(PYTHON) -m leoquietpad.plot build/signoff/leoquietpad.sim.prbs/spec/prbs/tt/prbs.txt docs/prbs_tt.png
+
+clean:
+	rm -rf build

@@ -1,0 +1,225 @@
+"""Figures of the leoquietpad benches from their wrdata: python3 -m leoquietpad.post BENCH"""
+
+import os
+import sys
+
+import numpy as np
+
+from leoquietpad import measure, prbs
+from leoquietpad.measure import MeasureError
+
+NS = 1e-9
+UA = 1e-6
+BIT = 20 * NS                   # 50 Mb/s
+EDGE_MIN, EDGE_MAX = 3 * NS, 7 * NS
+SETTLE_SPAN = 15 * NS           # after each 50 % crossing, before the next bit can move the load
+BIAS_BAND = 0.02                # bias current within 2 %
+
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def load(run_dir, file_name, names):
+    """Read a deck's wrdata, accepting the names ngspice writes for v() and i()."""
+    path = os.path.join(run_dir, file_name)
+    try:
+        with open(path) as handle:
+            header = [field.lower() for field in handle.readline().split()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    wanted = {}
+    for name in names:
+        aliases = [name, name[2:-1], name[2:-1] + "#branch"]
+        match = [alias for alias in aliases if alias.lower() in header]
+        if not match:
+            raise MeasureError(f"{path}: no column {name}")
+        wanted[name] = match[0]
+    data = measure.read_wrdata(path, list(wanted.values()))
+    return {"time": data["time"], **{name: data[alias] for name, alias in wanted.items()}}
+
+
+def source_edges(t, v, vccd):
+    """Edges of a buffered 1.8 V input: (time, kind)."""
+    found = [(time, "rise") for time in measure.crossings(t, v, vccd / 2, +1)]
+    found += [(time, "fall") for time in measure.crossings(t, v, vccd / 2, -1)]
+    return sorted(found)
+
+
+def matching_edge(found, t_source, kind):
+    for edge in found:
+        if edge["kind"] == kind and t_source <= edge["t50"] <= t_source + BIT:
+            return edge
+    raise MeasureError(f"no {kind} edge within a bit after {t_source / NS:.1f} ns")
+
+
+# SWITCHING
+
+def switching(run_dir, vdd, vccd):
+    pads = []
+    for n in (0, 1):
+        pads += [f"v(d{n})", f"v(load{n})", f"v(xdut.xdq{n}.pg)", f"v(xdut.xdq{n}.pgl)",
+                 f"v(xdut.xdq{n}.xpd.ng)", f"v(xdut.xdq{n}.xpd.ngm)", f"i(vi_vddio{n})", f"i(vi_vssio{n})"]
+    names = pads + ["v(vss_die)", "v(vdd_die)", "v(vddio_q)", "v(vssio_q)", "v(xdut.vbn)", "v(xdut.vbp)"]
+    data = load(run_dir, "switching.txt", names)
+    t = data["time"]
+
+    first_data = None
+    for n in (0, 1):
+        sources = source_edges(t, data[f"v(d{n})"], vccd)
+        if not sources:
+            raise MeasureError(f"input d{n} never switches")
+        first_data = sources[0][0] if first_data is None else min(first_data, sources[0][0])
+        found = measure.edges(t, data[f"v(load{n})"], 0.0, vdd)
+        window = measure.conduction_window(data["v(vdd_die)"], data[f"v(xdut.xdq{n}.pg)"],
+                                           data[f"v(xdut.xdq{n}.pgl)"], data["v(vss_die)"],
+                                           data[f"v(xdut.xdq{n}.xpd.ng)"], data[f"v(xdut.xdq{n}.xpd.ngm)"])
+        for t_source, kind in sources:
+            edge = matching_edge(found, t_source, kind)
+            figure("fall_ns" if kind == "fall" else "rise_ns", edge["duration"] / NS)
+            stop = min(edge["t50"] + SETTLE_SPAN, t[-1])
+            settle = measure.settle_time(t, data[f"v(load{n})"], edge["t50"], stop, 0.1 * vdd)
+            figure("settle_ns", settle / NS)
+            interval = [max(t[0], t_source - 2 * NS), min(t[-1], t_source + BIT - 2 * NS)]
+            charge = measure.crowbar_charges(t, data[f"i(vi_vddio{n})"], data[f"i(vi_vssio{n})"],
+                                             window, interval)[0]
+            figure("crowbar_pc", charge / 1e-12)
+
+    active = t >= first_data - 2 * NS
+    positive, negative, peak = measure.bounce(t[active], data["v(vss_die)"][active], np.zeros(np.count_nonzero(active)))
+    figure("bounce_mv", peak * 1e3)
+    figure("bounce_pos_mv", positive * 1e3)
+    figure("bounce_neg_mv", negative * 1e3)
+    figure("quiet_mv", measure.excursion(t[active], data["v(vddio_q)"][active], vdd) * 1e3)
+    figure("quiet_mv", measure.excursion(t[active], data["v(vssio_q)"][active], 0.0) * 1e3)
+    for line in ("v(xdut.vbn)", "v(xdut.vbp)"):
+        start = float(np.interp(first_data - 2 * NS, t, data[line]))
+        figure("kick_mv", measure.excursion(t[active], data[line][active], start) * 1e3)
+
+
+# PRBS
+
+def prbs_bench(run_dir, vdd, vccd):
+    data = load(run_dir, "prbs.txt", ["v(load0)", "v(load1)"])
+    t = data["time"]
+    for n, bits in enumerate(prbs.streams()):
+        errors, latency, skew = measure.bit_errors(t, data[f"v(load{n})"], bits, prbs.LEAD_NS * NS,
+                                                   prbs.BIT_NS * NS, vdd / 2, len(prbs.PREAMBLE))
+        figure("bit_errors", errors)
+        if errors < len(bits):
+            figure("latency_ns", latency / NS)
+            figure("skew_ns", skew / NS)
+
+
+# SUPPLY
+
+def supply(run_dir, vdd, vccd):
+    data = load(run_dir, "supply.txt", ["i(vboard)", "v(pd)", "v(d0)"])
+    t = data["time"]
+    current = -data["i(vboard)"]
+    pd_fall = measure.crossings(t, data["v(pd)"], vccd / 2, -1)
+    d_rise = measure.crossings(t, data["v(d0)"], vccd / 2, +1)
+    if len(pd_fall) != 1 or len(d_rise) != 1:
+        raise MeasureError("supply record lacks its PD release or its data step")
+    # each figure is the mean over the last 100 ns of its state
+    figure("leak_ua", measure.mean(t, current, pd_fall[0] - 100 * NS, pd_fall[0] - 1 * NS) / UA)
+    figure("idle_ua", measure.mean(t, current, d_rise[0] - 100 * NS, d_rise[0] - 1 * NS) / UA)
+    figure("idle_ua", measure.mean(t, current, t[-1] - 100 * NS, t[-1]) / UA)
+
+
+# WAKE
+
+BIAS_PROBE = "@m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]"
+
+
+def release_intervals(t, pd, vccd):
+    """(release, next assertion or end of record) for each PD release."""
+    falls = measure.crossings(t, pd, vccd / 2, -1)
+    rises = measure.crossings(t, pd, vccd / 2, +1)
+    intervals = []
+    for release in falls:
+        later = rises[rises > release]
+        intervals.append((float(release), float(later[0]) if len(later) else float(t[-1])))
+    if not intervals:
+        raise MeasureError("PD is never released")
+    return intervals
+
+
+def bias_settled(t, current, start, stop, reference, hold=20 * NS):
+    """Time after start at which the bias current stays within 2 % of reference."""
+    inside = (t >= start) & (t <= stop)
+    return measure.settle_to(t[inside], current[inside], start, reference, BIAS_BAND * reference, hold)
+
+
+def wake(run_dir, vdd, vccd):
+    data = load(run_dir, "wake.txt", ["v(pd)", "v(xdut.enh)", "v(load0)", "v(load1)", BIAS_PROBE])
+    t = data["time"]
+    current = np.abs(data[BIAS_PROBE])
+    running = measure.mean(t, current, t[-1] - 50 * NS, t[-1])
+    found = [measure.edges(t, data[f"v(load{n})"], 0.0, vdd) for n in (0, 1)]
+    for release, stop in release_intervals(t, data["v(pd)"], vccd):
+        enables = measure.crossings(t, data["v(xdut.enh)"], vdd / 2, +1)
+        enables = enables[(enables > release) & (enables < stop)]
+        if len(enables) == 0:
+            raise MeasureError(f"pads not enabled after the release at {release / NS:.1f} ns")
+        # the bias still runs for the shifter's delay after PD rises: stop 1 ns short of it
+        settled = release + bias_settled(t, current, release, stop - 1 * NS, running)
+        figure("hold_margin_ns", measure.hold_margin(enables[0], settled) / NS)
+        for edges_of_pad in found:
+            first = measure.first_good_edge([edge for edge in edges_of_pad if edge["t50"] < stop],
+                                            release, EDGE_MIN, EDGE_MAX)
+            figure("wake_ns", (first - release) / NS)
+
+
+# BIAS START-UP
+
+EVENTS = ("power_up_fast", "pd_release", "power_up_slow", "core_up")
+
+
+def bias_start(run_dir, vdd, vccd):
+    reference_probe = BIAS_PROBE.replace("xdut.xbias", "xref")
+    data = load(run_dir, "bias_start.txt", [BIAS_PROBE, reference_probe, "v(event)"])
+    t = data["time"]
+    current = np.abs(data[BIAS_PROBE])
+    reference = measure.mean(t, np.abs(data[reference_probe]), t[-1] - 100 * NS, t[-1])
+    figure("i_ref_ua", reference / UA)
+    # v(event) steps by one volt at each event's start: the end of a supply ramp or the PD release
+    starts = sorted(float(time) for level in range(len(EVENTS))
+                    for time in measure.crossings(t, data["v(event)"], level + 0.5, +1))
+    if len(starts) != len(EVENTS):
+        raise MeasureError(f"{len(starts)} events in the record, {len(EVENTS)} expected")
+    ends = starts[1:] + [float(t[-1])]
+    for name, start, stop in zip(EVENTS, starts, ends):
+        final = measure.mean(t, current, stop - 100 * NS, stop)
+        print(f"event {name}: final current {final / UA:.4g} uA against {reference / UA:.4g} uA started")
+        figure("final_error_pct", 100 * (final - reference) / reference)
+        try:
+            settle = bias_settled(t, current, start, stop, reference)
+        except MeasureError:
+            # never within 2 % of the started current: the whole window is unsettled
+            print(f"event {name}: not within 2 % of the started current by the end of its window")
+            settle = stop - start
+        figure("settle_ns", settle / NS)
+
+
+BENCHES = {"switching": switching, "prbs": prbs_bench, "supply": supply, "wake": wake,
+           "bias_start": bias_start}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: python3 -m leoquietpad.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    try:
+        run_dir = os.environ["SIGNOFF_DIR"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vccd = float(os.environ["SIGNOFF_VCCD"])
+        BENCHES[argv[1]](run_dir, vdd, vccd)
+    except (KeyError, ValueError, MeasureError) as error:
+        print(f"post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,227 @@
+import numpy as np
+import pytest
+
+from leoquietpad import post, prbs
+from leoquietpad.measure import MeasureError
+
+NS = 1e-9
+VDD = 3.3
+VCCD = 1.8
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+
+
+def figures(capsys):
+    found = {}
+    for line in capsys.readouterr().out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            found.setdefault(name, []).append(float(value))
+    return found
+
+
+def steps(t, times, low, high, edge):
+    """A signal toggling at each time, starting low, with linear edges."""
+    v = np.full_like(t, low)
+    level = low
+    for time in times:
+        target = high if level == low else low
+        ramp = np.clip((t - time) / edge, 0, 1)
+        v = np.where(t >= time, level + (target - level) * ramp, v)
+        level = target
+    return v
+
+
+# SWITCHING
+
+def switching_record(fall_edge, rise_edge):
+    t = np.arange(0, 200 * NS, 0.02 * NS)
+    toggles = [40 * NS, 80 * NS]
+    d0 = steps(t, toggles, 0.0, VCCD, 0.2 * NS)
+    load0 = np.zeros_like(t)
+    # rise at 45 ns, fall at 85 ns, each a linear ramp of its own length
+    load0 = np.where(t >= 45 * NS, np.clip((t - 45 * NS) / (rise_edge / 0.6) , 0, 1) * VDD, load0)
+    fall = VDD * (1 - np.clip((t - 85 * NS) / (fall_edge / 0.6), 0, 1))
+    load0 = np.where(t >= 85 * NS, fall, load0)
+    high, low = np.full_like(t, VDD), np.zeros_like(t)
+    # pull-up gate low while the pad is high; pull-down gates high while it is low
+    pg0 = np.where((t > 44 * NS) & (t < 84 * NS), 0.0, VDD)
+    ng0 = np.where((t < 44 * NS) | (t > 83 * NS), VDD, 0.0)
+    through = np.where((t > 83 * NS) & (t < 84 * NS), 2e-3, 0.0)      # 1 ns of 2 mA: 2 pC
+    bump = 0.25 * np.exp(-((t - 87 * NS) / (1 * NS)) ** 2) - 0.1 * np.exp(-((t - 92 * NS) / (1 * NS)) ** 2)
+    columns = {
+        "time": t, "v(d0)": d0, "v(d1)": steps(t, [120 * NS, 160 * NS], 0.0, VCCD, 0.2 * NS),
+        "v(load0)": load0,
+        "v(load1)": steps(t, [122 * NS, 162 * NS], 0.0, VDD, 5 * NS / 0.6),
+        "v(xdut.xdq0.pg)": pg0, "v(xdut.xdq0.pgl)": pg0, "v(xdut.xdq0.xpd.ng)": ng0,
+        "v(xdut.xdq0.xpd.ngm)": ng0,
+        "v(xdut.xdq1.pg)": high, "v(xdut.xdq1.pgl)": high, "v(xdut.xdq1.xpd.ng)": low,
+        "v(xdut.xdq1.xpd.ngm)": low,
+        "vi_vddio0#branch": through, "vi_vssio0#branch": through + 1e-3 * ((t > 85 * NS) & (t < 95 * NS)),
+        "vi_vddio1#branch": low, "vi_vssio1#branch": low,
+        "v(vss_die)": bump, "v(vdd_die)": high, "v(vddio_q)": high + 0.02, "v(vssio_q)": low - 0.03,
+        "v(xdut.vbn)": np.full_like(t, 1.0) + 0.004 * (t > 86 * NS), "v(xdut.vbp)": np.full_like(t, 2.3),
+    }
+    return columns
+
+
+@pytest.mark.parametrize("fall_edge, rise_edge", [(4 * NS, 6 * NS), (6 * NS, 4 * NS)])
+def test_switching_figures(tmp_path, capsys, fall_edge, rise_edge):
+    write_wrdata(tmp_path / "switching.txt", switching_record(fall_edge, rise_edge))
+    post.switching(str(tmp_path), VDD, VCCD)
+    found = figures(capsys)
+    assert found["fall_ns"][0] == pytest.approx(fall_edge / NS, rel=0.02)
+    assert found["rise_ns"][0] == pytest.approx(rise_edge / NS, rel=0.02)
+    assert len(found["fall_ns"]) == 2 and len(found["rise_ns"]) == 2
+    assert found["crowbar_pc"][1] == pytest.approx(2.0, rel=0.05)
+    assert found["crowbar_pc"][0] == pytest.approx(0.0, abs=1e-6)
+    assert found["bounce_mv"] == [pytest.approx(250, rel=0.02)]
+    assert found["bounce_pos_mv"] == [pytest.approx(250, rel=0.02)]
+    assert found["bounce_neg_mv"] == [pytest.approx(100, rel=0.02)]
+    assert found["quiet_mv"] == [pytest.approx(20, rel=0.02), pytest.approx(30, rel=0.02)]
+    assert found["kick_mv"] == [pytest.approx(4, rel=0.02), pytest.approx(0, abs=1e-6)]
+
+
+def test_switching_missing_edge_fails(tmp_path):
+    columns = switching_record(4 * NS, 4 * NS)
+    columns["v(load1)"] = np.zeros_like(columns["time"])
+    write_wrdata(tmp_path / "switching.txt", columns)
+    with pytest.raises(MeasureError):
+        post.switching(str(tmp_path), VDD, VCCD)
+
+
+def test_switching_missing_column_fails(tmp_path):
+    columns = switching_record(4 * NS, 4 * NS)
+    del columns["v(xdut.xdq1.xpd.ngm)"]
+    write_wrdata(tmp_path / "switching.txt", columns)
+    with pytest.raises(MeasureError):
+        post.switching(str(tmp_path), VDD, VCCD)
+
+
+def test_switching_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        post.switching(str(tmp_path), VDD, VCCD)
+
+
+# PRBS
+
+def prbs_record(delay, flip=None):
+    d0, d1 = prbs.streams()
+    t = np.arange(0, (prbs.LEAD_NS + (len(d0) + 1) * prbs.BIT_NS) * NS, 0.1 * NS)
+    columns = {"time": t}
+    for n, bits in enumerate((d0, d1)):
+        sent = list(bits)
+        if flip is not None and n == 1:
+            sent[flip] = 1 - sent[flip]
+        times = [(prbs.LEAD_NS + k * prbs.BIT_NS) * NS + delay for k in range(1, len(sent)) if sent[k] != sent[k - 1]]
+        columns[f"v(load{n})"] = steps(t, times, 0.0, VDD, 4 * NS)
+    return columns
+
+
+def test_prbs_clean_and_flipped(tmp_path, capsys):
+    write_wrdata(tmp_path / "prbs.txt", prbs_record(12 * NS))
+    post.prbs_bench(str(tmp_path), VDD, VCCD)
+    found = figures(capsys)
+    assert found["bit_errors"] == [0, 0]
+    assert found["latency_ns"][0] == pytest.approx(14, rel=0.02)     # 12 ns plus half the 4 ns edge
+    write_wrdata(tmp_path / "prbs.txt", prbs_record(12 * NS, flip=40))
+    post.prbs_bench(str(tmp_path), VDD, VCCD)
+    assert figures(capsys)["bit_errors"] == [0, 1]
+
+
+# SUPPLY
+
+def test_supply_figures(tmp_path, capsys):
+    t = np.arange(0, 2000 * NS, 0.5 * NS)
+    current = np.where(t < 400 * NS, 0.2e-6, np.where(t < 1200 * NS, 40e-6, 55e-6))
+    columns = {"time": t, "i(vboard)": -current,
+               "v(pd)": VCCD * (t < 400 * NS), "v(d0)": VCCD * (t > 1200 * NS), "v(load0)": np.zeros_like(t)}
+    write_wrdata(tmp_path / "supply.txt", columns)
+    post.supply(str(tmp_path), VDD, VCCD)
+    found = figures(capsys)
+    assert found["leak_ua"] == [pytest.approx(0.2, rel=0.02)]
+    assert found["idle_ua"] == [pytest.approx(40, rel=0.02), pytest.approx(55, rel=0.02)]
+
+
+# BIAS START-UP
+
+def bias_record(stuck_event=None):
+    t = np.arange(0, 8000 * NS, 1 * NS)
+    starts = [1000 * NS, 3000 * NS, 5000 * NS, 7000 * NS]
+    event = sum((t >= start).astype(float) for start in starts)
+    running = 10e-6
+    current = np.zeros_like(t)
+    for k, start in enumerate(starts):
+        rise = running * (1 - np.exp(-(t - start) / (50 * NS)))
+        level = 0.0 if k == stuck_event else 1.0
+        current = np.where(t >= start, rise * level, current)
+    probe = post.BIAS_PROBE
+    return {"time": t, probe: current, probe.replace("xdut.xbias", "xref"): np.full_like(t, running),
+            "v(event)": event}
+
+
+def test_bias_start_settles(tmp_path, capsys):
+    write_wrdata(tmp_path / "bias_start.txt", bias_record())
+    post.bias_start(str(tmp_path), VDD, VCCD)
+    found = figures(capsys)
+    # within 2 % after 50 ns x ln(50)
+    assert found["settle_ns"] == [pytest.approx(50 * np.log(50), rel=0.03)] * 4
+    assert found["i_ref_ua"] == [pytest.approx(10, rel=0.01)]
+
+
+def test_bias_start_never_started_fails_the_row(tmp_path, capsys):
+    # a bias left in its zero-current state settles to leakage at once: it must
+    # read as unsettled against the started current, not as quick
+    write_wrdata(tmp_path / "bias_start.txt", bias_record(stuck_event=2))
+    post.bias_start(str(tmp_path), VDD, VCCD)
+    found = figures(capsys)
+    assert found["settle_ns"][2] == pytest.approx(2000, rel=0.01)
+    assert found["final_error_pct"][2] == pytest.approx(-100, rel=0.01)
+    assert found["settle_ns"][3] < 500
+
+
+# WAKE
+
+def wake_record(enable_late):
+    t = np.arange(0, 2000 * NS, 0.05 * NS)
+    pd = VCCD * ((t < 100 * NS) | ((t > 1000 * NS) & (t < 1010 * NS)))
+    enable = {100 * NS: 400 * NS, 1010 * NS: 1310 * NS - enable_late}
+    enh = np.zeros_like(t)
+    current = np.zeros_like(t)
+    for release, on in enable.items():
+        stop = 1000 * NS if release < 1000 * NS else t[-1] + 1
+        enh = np.where((t >= on) & (t < stop), VDD, enh)
+        current = np.where((t >= release) & (t < stop), 10e-6 * (1 - np.exp(-(t - release) / (40 * NS))), current)
+    # data toggles every 20 ns from 410 ns; the first edge after enabling is 2 ns (too fast)
+    loads = []
+    for n in (0, 1):
+        times = [410 * NS + k * 20 * NS for k in range(29)] + [1320 * NS + k * 20 * NS for k in range(30)]
+        v = steps(t, times, 0.0, VDD, 5 * NS / 0.6)
+        loads.append(v)
+    columns = {"time": t, "v(pd)": pd, "v(xdut.enh)": enh, "v(load0)": loads[0], "v(load1)": loads[1],
+               post.BIAS_PROBE: current}
+    return columns
+
+
+def test_wake_figures(tmp_path, capsys):
+    write_wrdata(tmp_path / "wake.txt", wake_record(enable_late=0))
+    post.wake(str(tmp_path), VDD, VCCD)
+    found = figures(capsys)
+    settled = 40 * np.log(50)
+    assert found["hold_margin_ns"] == [pytest.approx(300 - settled, rel=0.02)] * 2
+    # first edge at 410 ns + half the 8.3 ns ramp, after the release at 100 ns
+    assert found["wake_ns"][:2] == [pytest.approx(410 + 5 / 0.6 / 2 - 100, rel=0.01)] * 2
+
+
+def test_wake_enabled_before_bias_settles_is_negative(tmp_path, capsys):
+    write_wrdata(tmp_path / "wake.txt", wake_record(enable_late=250 * NS))
+    post.wake(str(tmp_path), VDD, VCCD)
+    margins = figures(capsys)["hold_margin_ns"]
+    assert margins[0] > 0 > margins[1]

@@ -15,9 +15,9 @@ setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # WAKE-UP SEQUENCER FOR D_COSIM
-rtl: build/rtl/wake_seq.vvp
+rtl: build/rtl/wake_seq
 
-build/rtl/wake_seq.vvp: rtl/wake_seq.sv
+build/rtl/wake_seq: rtl/wake_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 

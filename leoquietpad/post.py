@@ -92,9 +92,10 @@ def switching(run_dir, vdd, vccd):
     figure("bounce_neg_mv", negative * 1e3)
     figure("quiet_mv", measure.excursion(t[active], data["v(vddio_q)"][active], vdd) * 1e3)
     figure("quiet_mv", measure.excursion(t[active], data["v(vssio_q)"][active], 0.0) * 1e3)
-    for line in ("v(xdut.vbn)", "v(xdut.vbp)"):
-        start = float(np.interp(first_data - 2 * NS, t, data[line]))
-        figure("kick_mv", measure.excursion(t[active], data[line][active], start) * 1e3)
+    # the mirrors see each bias line against its own quiet rail
+    for line in (data["v(xdut.vbn)"] - data["v(vssio_q)"], data["v(vddio_q)"] - data["v(xdut.vbp)"]):
+        start = float(np.interp(first_data - 2 * NS, t, line))
+        figure("kick_mv", measure.excursion(t[active], line[active], start) * 1e3)
 
 
 # PRBS
@@ -161,6 +162,9 @@ def wake(run_dir, vdd, vccd):
         enables = measure.crossings(t, data["v(xdut.enh)"], vdd / 2, +1)
         enables = enables[(enables > release) & (enables < stop)]
         if len(enables) == 0:
+            if stop < t[-1]:
+                # power-down again before the count ran out: the pads rightly stayed off
+                continue
             raise MeasureError(f"pads not enabled after the release at {release / NS:.1f} ns")
         # the bias still runs for the shifter's delay after PD rises: stop 1 ns short of it
         settled = release + bias_settled(t, current, release, stop - 1 * NS, running)
@@ -183,12 +187,11 @@ def bias_start(run_dir, vdd, vccd):
     current = np.abs(data[BIAS_PROBE])
     reference = measure.mean(t, np.abs(data[reference_probe]), t[-1] - 100 * NS, t[-1])
     figure("i_ref_ua", reference / UA)
-    # v(event) steps by one volt at each event's start: the end of a supply ramp or the PD release
-    starts = sorted(float(time) for level in range(len(EVENTS))
-                    for time in measure.crossings(t, data["v(event)"], level + 0.5, +1))
-    if len(starts) != len(EVENTS):
-        raise MeasureError(f"{len(starts)} events in the record, {len(EVENTS)} expected")
-    ends = starts[1:] + [float(t[-1])]
+    # v(event) is high from each event's start (a supply ramp's end or the PD release) to the next change
+    starts = [float(time) for time in measure.crossings(t, data["v(event)"], 0.5, +1)]
+    ends = [float(time) for time in measure.crossings(t, data["v(event)"], 0.5, -1)] + [float(t[-1])]
+    if len(starts) != len(EVENTS) or len(ends) < len(EVENTS):
+        raise MeasureError(f"{len(starts)} event windows in the record, {len(EVENTS)} expected")
     for name, start, stop in zip(EVENTS, starts, ends):
         final = measure.mean(t, current, stop - 100 * NS, stop)
         print(f"event {name}: final current {final / UA:.4g} uA against {reference / UA:.4g} uA started")

@@ -67,7 +67,8 @@ def switching_record(fall_edge, rise_edge):
         "vi_vddio0#branch": through, "vi_vssio0#branch": through + 1e-3 * ((t > 85 * NS) & (t < 95 * NS)),
         "vi_vddio1#branch": low, "vi_vssio1#branch": low,
         "v(vss_die)": bump, "v(vdd_die)": high, "v(vddio_q)": high + 0.02, "v(vssio_q)": low - 0.03,
-        "v(xdut.vbn)": np.full_like(t, 1.0) + 0.004 * (t > 86 * NS), "v(xdut.vbp)": np.full_like(t, 2.3),
+        # VBN kicked 4 mV against VSSIO_Q; VBP follows VDDIO_Q, so it is not kicked
+        "v(xdut.vbn)": np.full_like(t, 1.0) - 0.03 + 0.004 * (t > 86 * NS), "v(xdut.vbp)": np.full_like(t, 2.32),
     }
     return columns
 
@@ -155,7 +156,7 @@ def test_supply_figures(tmp_path, capsys):
 def bias_record(stuck_event=None):
     t = np.arange(0, 8000 * NS, 1 * NS)
     starts = [1000 * NS, 3000 * NS, 5000 * NS, 7000 * NS]
-    event = sum((t >= start).astype(float) for start in starts)
+    event = sum(((t >= start) & (t < start + 1900 * NS)).astype(float) for start in starts)
     running = 10e-6
     current = np.zeros_like(t)
     for k, start in enumerate(starts):
@@ -182,7 +183,7 @@ def test_bias_start_never_started_fails_the_row(tmp_path, capsys):
     write_wrdata(tmp_path / "bias_start.txt", bias_record(stuck_event=2))
     post.bias_start(str(tmp_path), VDD, VCCD)
     found = figures(capsys)
-    assert found["settle_ns"][2] == pytest.approx(2000, rel=0.01)
+    assert found["settle_ns"][2] == pytest.approx(1900, rel=0.01)
     assert found["final_error_pct"][2] == pytest.approx(-100, rel=0.01)
     assert found["settle_ns"][3] < 500
 

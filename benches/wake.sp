@@ -1,0 +1,48 @@
+leoquietpad wake: power-down release through wake_seq, then short power-down pulses
+.include benches/package.spice
+.include spice/dqslice.spice
+.include spice/pdslice.spice
+.include spice/leoquietpad.spice
+
+* CORE INPUTS THROUGH KIT BUFFERS
+* Data 1010 on both pads; PD released at 100 ns, then pulses of 2, 5, 10 and 30 ns and a
+* 100 ns train of 5 ns pulses, each followed by a full wake-up.
+VD0SRC d0_src 0 PULSE(0 {vccd} 10n 0.5n 0.5n 19.5n 40n)
+VD1SRC d1_src 0 PULSE(0 {vccd} 10n 0.5n 0.5n 19.5n 40n)
+VPDSRC pd_src 0 PWL(0 {vccd} 99.75n {vccd} 100.25n 0
++ 799.75n 0 800.25n {vccd} 801.75n {vccd} 802.25n 0
++ 1499.75n 0 1500.25n {vccd} 1504.75n {vccd} 1505.25n 0
++ 2199.75n 0 2200.25n {vccd} 2209.75n {vccd} 2210.25n 0
++ 2899.75n 0 2900.25n {vccd} 2929.75n {vccd} 2930.25n 0
++ 3599.75n 0 3600.25n {vccd} 3604.75n {vccd} 3605.25n 0 3619.75n 0 3620.25n {vccd} 3624.75n {vccd} 3625.25n 0
++ 3639.75n 0 3640.25n {vccd} 3644.75n {vccd} 3645.25n 0 3659.75n 0 3660.25n {vccd} 3664.75n {vccd} 3665.25n 0
++ 3679.75n 0 3680.25n {vccd} 3684.75n {vccd} 3685.25n 0)
+VCLKSRC clk_src 0 PULSE(0 {vccd} 5n 0.1n 0.1n 9.9n 20n)
+XBD0 d0_src 0 0 vccd vccd d0 sky130_fd_sc_hd__buf_2
+XBD1 d1_src 0 0 vccd vccd d1 sky130_fd_sc_hd__buf_2
+XBPD pd_src 0 0 vccd vccd pd sky130_fd_sc_hd__buf_2
+XBCLK clk_src 0 0 vccd vccd clk sky130_fd_sc_hd__buf_2
+
+* WAKE-UP SEQUENCER IN ICARUS
+* One threshold at mid-rail, so no unknown band gives a false clock edge; 10 ps delays and
+* 100 ps edges stand in for the flops' own, not the 1 ns defaults.
+.model adcb adc_bridge(in_low={vccd/2} in_high={vccd/2} rise_delay=10p fall_delay=10p)
+AADC [clk pd] [dclk dpd] adcb
+.model seq d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_seq"] delay=10p)
+ASEQ [dclk dpd] [den] seq
+.model dacb dac_bridge(out_low=0 out_high={vccd} out_undef={vccd/2} t_rise=100p t_fall=100p)
+ADAC [den] [en_seq] dacb
+XBEN en_seq 0 0 vccd vccd en sky130_fd_sc_hd__buf_2
+
+* MACRO
+XDUT d0 d1 en pd dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 leoquietpad
+
+.tran 50p 4400n
+.control
+save v(pd) v(xdut.enh) v(load0) v(load1) @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
+run
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(pd) v(xdut.enh) v(load0) v(load1) @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
+.endc
+.end

@@ -20,7 +20,7 @@ XBPD pd_src 0 0 vccd vccd pd sky130_fd_sc_hd__buf_2
 * MACRO
 XDUT d0 d1 en pd dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 leoquietpad
 
-.tran 20p 320n
+.tran 20p 340n
 .control
 save v(d0) v(d1) v(load0) v(load1) v(vss_die) v(vdd_die) v(vddio_q) v(vssio_q)
 + v(xdut.vbn) v(xdut.vbp)

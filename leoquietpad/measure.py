@@ -178,10 +178,15 @@ def settle_time(t, v, t_start, t_stop, band):
     return settle_to(t_in, v_in, t_start, final, band, hold)
 
 
-def settle_to(t, v, t_start, final, band, hold):
-    """Time from t_start until v stays within band of final, held for at least hold."""
+def settle_to(t, v, t_start, final, band, hold, stop=None):
+    """Time from t_start until v stays within band of final (up to stop), held for at least hold."""
     t = check_record(t, v)
     v = np.asarray(v, dtype=float)
+    if stop is not None:
+        inside = t <= stop
+        t, v = t[inside], v[inside]
+        if len(t) < 3 or t[-1] <= t_start:
+            raise MeasureError("settling interval holds no samples")
     outside = np.nonzero((np.abs(v - final) > band) & (t >= t_start))[0]
     if len(outside) == 0:
         return 0.0

@@ -12,7 +12,7 @@ NS = 1e-9
 UA = 1e-6
 BIT = 20 * NS                   # 50 Mb/s
 EDGE_MIN, EDGE_MAX = 3 * NS, 7 * NS
-SETTLE_SPAN = 15 * NS           # after each 50 % crossing, before the next bit can move the load
+SETTLE_HOLD = 1 * NS            # least time inside the band before the next edge
 BIAS_BAND = 0.02                # bias current within 2 %
 
 
@@ -74,11 +74,19 @@ def switching(run_dir, vdd, vccd):
         window = measure.conduction_window(data["v(vdd_die)"], data[f"v(xdut.xdq{n}.pg)"],
                                            data[f"v(xdut.xdq{n}.pgl)"], data["v(vss_die)"],
                                            data[f"v(xdut.xdq{n}.xpd.ng)"], data[f"v(xdut.xdq{n}.xpd.ngm)"])
-        for t_source, kind in sources:
-            edge = matching_edge(found, t_source, kind)
+        pad = data[f"v(load{n})"]
+        matched = [matching_edge(found, t_source, kind) for t_source, kind in sources]
+        for index, ((t_source, kind), edge) in enumerate(zip(sources, matched)):
             figure("fall_ns" if kind == "fall" else "rise_ns", edge["duration"] / NS)
-            stop = min(edge["t50"] + SETTLE_SPAN, t[-1])
-            settle = measure.settle_time(t, data[f"v(load{n})"], edge["t50"], stop, 0.1 * vdd)
+            # the final level of an unloaded CMOS pad is its rail; the interval ends where
+            # the next edge leaves the band
+            final, leave = (vdd, -1) if kind == "rise" else (0.0, +1)
+            stop = t[-1]
+            if index + 1 < len(matched):
+                departures = measure.crossings(t, pad, final + leave * 0.1 * vdd, leave)
+                departures = departures[(departures > edge["t50"]) & (departures < matched[index + 1]["t50"])]
+                stop = departures[-1] if len(departures) else matched[index + 1]["t50"]
+            settle = measure.settle_to(t, pad, edge["t50"], final, 0.1 * vdd, hold=SETTLE_HOLD, stop=stop)
             figure("settle_ns", settle / NS)
             interval = [max(t[0], t_source - 2 * NS), min(t[-1], t_source + BIT - 2 * NS)]
             charge = measure.crowbar_charges(t, data[f"i(vi_vddio{n})"], data[f"i(vi_vssio{n})"],
@@ -152,11 +160,34 @@ def bias_settled(t, current, start, stop, reference, hold=20 * NS):
     return measure.settle_to(t[inside], current[inside], start, reference, BIAS_BAND * reference, hold)
 
 
+def entered_band(t, current, start, stop, reference):
+    """First time after start from which the current stays within 2 % of reference until stop.
+
+    A current still outside the band at stop gives the first entry after stop
+    instead, so a late bias reads as late rather than as missing.
+    """
+    band = BIAS_BAND * reference
+    inside = (t >= start) & (t <= stop)
+    outside = np.nonzero(np.abs(current[inside] - reference) > band)[0]
+    if len(outside) == 0:
+        return start
+    if outside[-1] < np.count_nonzero(inside) - 1:
+        return float(t[inside][outside[-1] + 1])
+    later = np.nonzero((t > stop) & (np.abs(current - reference) <= band))[0]
+    if len(later) == 0:
+        raise MeasureError(f"bias never within 2 % of the started current after {start / NS:.1f} ns")
+    return float(t[later[0]])
+
+
 def wake(run_dir, vdd, vccd):
-    data = load(run_dir, "wake.txt", ["v(pd)", "v(xdut.enh)", "v(load0)", "v(load1)", BIAS_PROBE])
+    reference_probe = BIAS_PROBE.replace("xdut.xbias", "xref")
+    data = load(run_dir, "wake.txt", ["v(pd)", "v(xdut.enh)", "v(load0)", "v(load1)", BIAS_PROBE,
+                                      reference_probe])
     t = data["time"]
     current = np.abs(data[BIAS_PROBE])
-    running = measure.mean(t, current, t[-1] - 50 * NS, t[-1])
+    # the pads' edges pull the running bias by a few per cent: settling is judged against a
+    # started copy on a quiet load, and only until the pads are enabled
+    reference = measure.mean(t, np.abs(data[reference_probe]), t[-1] - 50 * NS, t[-1])
     found = [measure.edges(t, data[f"v(load{n})"], 0.0, vdd) for n in (0, 1)]
     for release, stop in release_intervals(t, data["v(pd)"], vccd):
         enables = measure.crossings(t, data["v(xdut.enh)"], vdd / 2, +1)
@@ -166,8 +197,7 @@ def wake(run_dir, vdd, vccd):
                 # power-down again before the count ran out: the pads rightly stayed off
                 continue
             raise MeasureError(f"pads not enabled after the release at {release / NS:.1f} ns")
-        # the bias still runs for the shifter's delay after PD rises: stop 1 ns short of it
-        settled = release + bias_settled(t, current, release, stop - 1 * NS, running)
+        settled = entered_band(t, current, release, enables[0], reference)
         figure("hold_margin_ns", measure.hold_margin(enables[0], settled) / NS)
         for edges_of_pad in found:
             first = measure.first_good_edge([edge for edge in edges_of_pad if edge["t50"] < stop],

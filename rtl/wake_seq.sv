@@ -2,7 +2,9 @@
 `timescale 1ns/100ps
 
 module wake_seq #(
-    parameter int HOLD = 14
+    // bias_start, schematic: slowest settling 182.7 ns (ss_hot, PD release, both pre-drivers'
+    // load); ss_cold 155.4 ns. 182.7 + 40 ns margin = 11.1 cycles of 20 ns.
+    parameter int HOLD = 12
 ) (
     input  logic clk,
     input  logic pd,

@@ -81,6 +81,9 @@ def test_switching_figures(tmp_path, capsys, fall_edge, rise_edge):
     assert found["fall_ns"][0] == pytest.approx(fall_edge / NS, rel=0.02)
     assert found["rise_ns"][0] == pytest.approx(rise_edge / NS, rel=0.02)
     assert len(found["fall_ns"]) == 2 and len(found["rise_ns"]) == 2
+    # linear edges reach the 10 % band 40 % of a full swing after their 50 % point
+    assert found["settle_ns"][0] == pytest.approx(0.4 * rise_edge / 0.6 / NS, rel=0.02)
+    assert found["settle_ns"][1] == pytest.approx(0.4 * fall_edge / 0.6 / NS, rel=0.02)
     assert found["crowbar_pc"][1] == pytest.approx(2.0, rel=0.05)
     assert found["crowbar_pc"][0] == pytest.approx(0.0, abs=1e-6)
     assert found["bounce_mv"] == [pytest.approx(250, rel=0.02)]
@@ -207,7 +210,7 @@ def wake_record(enable_late):
         v = steps(t, times, 0.0, VDD, 5 * NS / 0.6)
         loads.append(v)
     columns = {"time": t, "v(pd)": pd, "v(xdut.enh)": enh, "v(load0)": loads[0], "v(load1)": loads[1],
-               post.BIAS_PROBE: current}
+               post.BIAS_PROBE: current, post.BIAS_PROBE.replace("xdut.xbias", "xref"): np.full_like(t, 10e-6)}
     return columns
 
 
@@ -225,4 +228,5 @@ def test_wake_enabled_before_bias_settles_is_negative(tmp_path, capsys):
     write_wrdata(tmp_path / "wake.txt", wake_record(enable_late=250 * NS))
     post.wake(str(tmp_path), VDD, VCCD)
     margins = figures(capsys)["hold_margin_ns"]
-    assert margins[0] > 0 > margins[1]
+    # enabled 50 ns after the release, 106.5 ns before the bias reaches 2 %
+    assert margins == [pytest.approx(300 - 40 * np.log(50), rel=0.02), pytest.approx(50 - 40 * np.log(50), rel=0.02)]

@@ -1,6 +1,6 @@
 wake_seq under d_cosim (Icarus): wake-up time and restart on a short power-down pulse
 
-.param hold=14
+.param hold=12
 .param tclk=20n
 VCC vccd 0 {vccd}
 

@@ -65,8 +65,10 @@ def switching(run_dir, vdd, vccd):
     t = data["time"]
 
     first_data = None
+    all_sources = []
     for n in (0, 1):
         sources = source_edges(t, data[f"v(d{n})"], vccd)
+        all_sources += sources
         if not sources:
             raise MeasureError(f"input d{n} never switches")
         first_data = sources[0][0] if first_data is None else min(first_data, sources[0][0])
@@ -98,6 +100,16 @@ def switching(run_dir, vdd, vccd):
     figure("bounce_mv", peak * 1e3)
     figure("bounce_pos_mv", positive * 1e3)
     figure("bounce_neg_mv", negative * 1e3)
+    # R1: the bits where every switching pad rises must not set the peak
+    for kind in ("fall", "rise"):
+        peaks = []
+        for t_source, edge_kind in all_sources:
+            together = {other for time, other in all_sources if abs(time - t_source) < 1 * NS}
+            if together == {kind}:
+                window = (t >= t_source - 2 * NS) & (t <= t_source + BIT - 2 * NS)
+                peaks.append(measure.bounce(t[window], data["v(vss_die)"][window], np.zeros(np.count_nonzero(window)))[2])
+        if peaks:
+            figure(f"bounce_{kind}_mv", max(peaks) * 1e3)
     figure("quiet_mv", measure.excursion(t[active], data["v(vddio_q)"][active], vdd) * 1e3)
     figure("quiet_mv", measure.excursion(t[active], data["v(vssio_q)"][active], 0.0) * 1e3)
     # the mirrors see each bias line against its own quiet rail

@@ -89,6 +89,8 @@ def test_switching_figures(tmp_path, capsys, fall_edge, rise_edge):
     assert found["bounce_mv"] == [pytest.approx(250, rel=0.02)]
     assert found["bounce_pos_mv"] == [pytest.approx(250, rel=0.02)]
     assert found["bounce_neg_mv"] == [pytest.approx(100, rel=0.02)]
+    assert found["bounce_fall_mv"] == [pytest.approx(250, rel=0.02)]
+    assert found["bounce_rise_mv"] == [pytest.approx(0, abs=1)]
     assert found["quiet_mv"] == [pytest.approx(20, rel=0.02), pytest.approx(30, rel=0.02)]
     assert found["kick_mv"] == [pytest.approx(4, rel=0.02), pytest.approx(0, abs=1e-6)]
 

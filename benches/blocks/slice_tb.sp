@@ -4,16 +4,17 @@ output slice, one pad: pdslice + pullup, package, 50 pF load
 * board supply and bonds, each behind a 0 V ammeter
 VSUP vbrd 0 {vdd}
 VAVD vbrd vddp 0
+.param lbond=10n
 LVD vddp vddio 10n
 VAVS vssp 0 0
-LVS vssio vssp 10n
+LVS vssio vssp {lbond}
 VAVQ vbrd vddqp 0
 LVQ vddqp vddq 10n
 VASQ vssqp 0 0
 LSQ vssq vssqp 10n
 
 * pad bond and load
-LPAD pad padp 10n
+LPAD pad padp {lbond}
 VAPD padp load 0
 CLOAD load 0 50p
 

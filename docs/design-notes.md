@@ -1,0 +1,79 @@
+# Design notes
+
+Each design failure met so far, with its cause and the fix. Figures are schematic simulations
+of the named bench and corner.
+
+## Bias
+
+- **Slow settling at ss_cold (316 ns in the block bench).** VBP slewed on one unit sink
+  (about 7 uA into 1.6 pF). We added a start-up pull-down on VBP (MS4, MS5), made the injector
+  weaker (MS1, l=4) and the sense device stronger with a smaller Y capacitor.
+- **A residual tail set by the diode's time constant** (1.6 pF over the unit sink's gm, about
+  30 ns at ss_cold). The output legs now carry 1.5 IU, which buys 1.5 times the gm for 7 uA.
+- **VBP took 5-10 ns to turn off.** The PD switches on the lines are now w=8 (NMOS) and w=20
+  (PMOS).
+- **PD kicked the core's resistor node 0.2 V below ground** through MN2's gate capacitance,
+  and it recovered over about 10 ns through R. XMD6 now clamps that node in power-down.
+- **A strong-inversion core PMOS (l=2) was tried and dropped.** It halved the mismatch, but the
+  ff_cold current rose to 1.18 times tt and ss_hot settling grew to 235 ns.
+- **The start-up released too early with the real load.** In the whole macro, VBN rose within a
+  few ns of PD release because the pre-drivers load it with only about 0.6 pF, so MS3 dropped Y
+  before the core could sustain itself. The core fell back to about 0.5 uA and regrew over
+  700 ns (bias_start, ss_cold: 961 ns). We added 1 pF of MIM decoupling to each line inside the
+  bias, which restores the 1.6 pF the start-up was timed for (155 ns at ss_cold) and halves the
+  kick on the lines.
+- **The ramp benches alone do not expose a missing start-up.** With the start-up removed, the
+  VDDIO_Q ramps still started the core, because its PMOS gate node begins at 0 V. The PD-release
+  event is the one that catches it, and every event's final current is compared with a started
+  copy (row `bias_final`).
+
+## Output slice
+
+- **Edges far too slow at first** (15 ns delay, the bit did not complete). Starving currents
+  of 5-15 IU drove about 1 pF of gate, and the pull-up chain had 10 kohm per segment. We raised
+  the mirror currents, cut the chain to 2 kohm and sized the stacks for about 20 mA.
+- **Bias lines kicked by 40-115 mV.** The starving mirrors' drains and sources swing with each
+  edge. Isolation alone (20-60 kohm with 1-2 pF local) left 15-22 mV on the line and cut the
+  mirror currents by 30-40 %. We cascoded the mirrors with the switch between mirror and cascode.
+- **The local RC isolation stalled the bias start-up.** Each line reached its mirrors through
+  60 kohm with 1 pF, and the bias's start-up released before those capacitors charged: at tt the
+  bias took 1.3 us to settle after PD release. We removed the isolation; the cascodes and the
+  bias's own decoupling hold the kick to 16-31 mV (switching, all corners), which is still above
+  the 10 mV budget.
+- **The cascode divider drew 2 uA per slice in power-down**, twice the whole macro's leakage
+  limit. The divider now returns through an NMOS gated by VBN, so it conducts only while the bias
+  runs, and it is 300 kohm (settling in about 70 ns) so that it does not delay the wake-up.
+- **Cascode gates from diode stacks starved the edges.** Deriving VCN and VCP from 5 uA diodes
+  instead of the divider moved them by 0.1-0.3 V and the cascodes then set the current: the fall
+  at tt went from 5.0 to 7.5 ns. We went back to the divider (above).
+- **Gate jump at turn-on.** With the switch at the gate end, the cascode's stored charge dumped
+  onto NGM and gave a 25-30 mA/ns spike. The switch now sits between mirror and cascode.
+- **Large bounce on the rising edge (300-540 mV in the two-slice bench).** An unfinished landing
+  left 5-10 mA in the bonds, and cutting the main NMOS fast then rang the VSSIO die node. The
+  fall now finishes sooner and NGM's turn-off is weak (w=2, l=1); the falling edge sets the peak
+  at every corner.
+- **Fall at ss_cold reached 7.08 ns** in the whole macro with the real bias (0.67 times its tt
+  current at ss_cold). The main NMOS went from 120 to 140 um, which gives 6.37 ns at ss_cold and
+  4.87 ns at ff_cold.
+
+## Shifters
+
+- **The safe shifter's falling-VCCD trip cannot reach 1 V without static current.** A detector
+  built from VDDIO_Q with one PMOS threshold switches only when VCCD < VDDIO - 2|Vtp|, about 0.8 V
+  at ss_cold and 3.0 V, while staying off at 3.6 V and 85 C needs VDDIO - VCCD < 2|Vtp|. We kept
+  low leakage; the falling trip stays open.
+- **The detector leaked 0.89 uA at ff, 85 C** with w=2 and w=1 at l=0.5. Both devices are now
+  w=0.42, l=2 (0.016 uA).
+- **The rising trip sat at 1.61 V**, too close to the 1.71 V minimum of VCCD, with the sense
+  NMOS at l=6. It is back at l=2 with a weaker keeper (two l=20 devices in series): 1.25-1.32 V.
+- **No model bin at l=50** for a w=0.42 g5v0d10v5 PMOS at ss: two l=20 devices in series.
+
+## Benches and logic
+
+- **d_cosim stopped on "time reversal in Icarus Shim VPI".** ngspice can reject an analog step
+  after the co-simulator has advanced, and d_cosim cannot go back. With a 1 ps time precision
+  the shim reported reversals of a few ps as errors. wake_seq now has a 100 ps precision, under
+  which such reversals are absorbed.
+- **The bias current moves a few per cent while the pads switch**, so "within 2 % and staying
+  there" never held once the pads ran. The wake bench judges settling against a started copy
+  on a quiet load, up to the enable.

@@ -15,6 +15,9 @@ XBD1 d1_src 0 0 vccd vccd d1 sky130_fd_sc_hd__buf_2
 XBEN en_src 0 0 vccd vccd en sky130_fd_sc_hd__buf_2
 XBPD pd_src 0 0 vccd vccd pd sky130_fd_sc_hd__buf_2
 
+* LOADS START AT 0 V: in power-down the pads float and the operating point would leave them anywhere
+.ic v(load0)=0 v(load1)=0
+
 * MACRO
 XDUT d0 d1 en pd dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 leoquietpad
 

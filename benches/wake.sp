@@ -34,6 +34,9 @@ ASEQ [dclk dpd] [den] seq
 ADAC [den] [en_seq] dacb
 XBEN en_seq 0 0 vccd vccd en sky130_fd_sc_hd__buf_2
 
+* LOADS START AT 0 V: in power-down the pads float and the operating point would leave them anywhere
+.ic v(load0)=0 v(load1)=0
+
 * MACRO
 XDUT d0 d1 en pd dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 leoquietpad
 

@@ -121,8 +121,9 @@ def switching(run_dir, vdd, vccd):
 # PRBS
 
 def prbs_bench(run_dir, vdd, vccd):
-    data = load(run_dir, "prbs.txt", ["v(load0)", "v(load1)"])
+    data = load(run_dir, "prbs.txt", ["v(load0)", "v(load1)", "v(vss_die)"])
     t = data["time"]
+    figure("bounce_mv", measure.bounce(t, data["v(vss_die)"], np.zeros_like(t))[2] * 1e3)
     for n, bits in enumerate(prbs.streams()):
         errors, latency, skew = measure.bit_errors(t, data[f"v(load{n})"], bits, prbs.LEAD_NS * NS,
                                                    prbs.BIT_NS * NS, vdd / 2, len(prbs.PREAMBLE))
@@ -202,7 +203,9 @@ def wake(run_dir, vdd, vccd):
     reference = measure.mean(t, np.abs(data[reference_probe]), t[-1] - 50 * NS, t[-1])
     found = [measure.edges(t, data[f"v(load{n})"], 0.0, vdd) for n in (0, 1)]
     for release, stop in release_intervals(t, data["v(pd)"], vccd):
-        enables = measure.crossings(t, data["v(xdut.enh)"], vdd / 2, +1)
+        # the enable's own edge starts the pre-drivers, which pull the bias: the margin runs to
+        # where ENH starts to rise (10 % of VDDIO)
+        enables = measure.crossings(t, data["v(xdut.enh)"], 0.1 * vdd, +1)
         enables = enables[(enables > release) & (enables < stop)]
         if len(enables) == 0:
             if stop < t[-1]:

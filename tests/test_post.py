@@ -121,7 +121,7 @@ def test_switching_missing_file_fails(tmp_path):
 def prbs_record(delay, flip=None):
     d0, d1 = prbs.streams()
     t = np.arange(0, (prbs.LEAD_NS + (len(d0) + 1) * prbs.BIT_NS) * NS, 0.1 * NS)
-    columns = {"time": t}
+    columns = {"time": t, "v(vss_die)": 0.2 * np.sin(2 * np.pi * t / (7 * NS)) * (t > 500 * NS) * (t < 520 * NS)}
     for n, bits in enumerate((d0, d1)):
         sent = list(bits)
         if flip is not None and n == 1:
@@ -136,6 +136,7 @@ def test_prbs_clean_and_flipped(tmp_path, capsys):
     post.prbs_bench(str(tmp_path), VDD, VCCD)
     found = figures(capsys)
     assert found["bit_errors"] == [0, 0]
+    assert found["bounce_mv"] == [pytest.approx(200, rel=0.02)]
     assert found["latency_ns"][0] == pytest.approx(14, rel=0.02)     # 12 ns plus half the 4 ns edge
     write_wrdata(tmp_path / "prbs.txt", prbs_record(12 * NS, flip=40))
     post.prbs_bench(str(tmp_path), VDD, VCCD)

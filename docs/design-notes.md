@@ -77,3 +77,10 @@ of the named bench and corner.
 - **The bias current moves a few per cent while the pads switch**, so "within 2 % and staying
   there" never held once the pads ran. The wake bench judges settling against a started copy
   on a quiet load, up to the enable.
+- **The switching bench's first both-fall case was not the worst pattern.** Both pads rising
+  and falling together in consecutive bits gave 128 mV at ff_cold, while PRBS7 reached 243 mV
+  where DQ1 had been high for two bits and DQ0 for one before both fell. The bench now ends with
+  that pattern (242 mV at ff_cold, 193 mV at tt), and the PRBS bench prints its own peak bounce.
+- **Loads floated in the power-down benches.** With PD high at the operating point the pads are
+  in high impedance, and the solver left the 50 pF loads near 2.6 V at ff_cold. The wake and
+  supply benches now start the loads at 0 V.

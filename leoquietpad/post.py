@@ -103,7 +103,7 @@ def switching(run_dir, vdd, vccd):
     # R1: the bits where every switching pad rises must not set the peak
     for kind in ("fall", "rise"):
         peaks = []
-        for t_source, edge_kind in all_sources:
+        for t_source, _ in all_sources:
             together = {other for time, other in all_sources if abs(time - t_source) < 1 * NS}
             if together == {kind}:
                 window = (t >= t_source - 2 * NS) & (t <= t_source + BIT - 2 * NS)

@@ -39,7 +39,36 @@ released until the bias has settled.
 
 ## Results
 
-RESULTS_TABLE
+All figures come from schematic netlists (no layout is drawn yet) in the CI run of commit
+47077d3 (`make check` on a clean clone, 2026-12-21, 329 s on 8 cores). The corners are tt
+(3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the
+resistor and capacitor corners of the process corner; mismatch is 20 fixed-seed samples at tt.
+
+| row | limit | worst | where | at tt |
+|---|---|---|---|---|
+| fall time, 20-80 % at the load | 3-7 ns | 6.37 ns | ss_cold | 4.71-5.09 ns |
+| rise time, 20-80 % at the load | 3-7 ns | 3.58 ns | ff_cold | 4.55-4.57 ns |
+| shared-ground bounce, two pads | <= 450 mV (stretch 300 mV) | 242 mV | ff_cold | 193 mV |
+| crowbar charge per edge | <= 8 pC | 0.061 pC | ff_cold | 0.037 pC |
+| settling to 10 % of VDDIO | <= 10 ns | 4.69 ns | ss_hot | 3.53 ns |
+| power-down VDDIO leakage | <= 1 uA | 0.035 uA | ff_cold, 85 C | - |
+| enabled idle VDDIO current | <= 100 uA | 53.9 uA | tt | 53.9 uA |
+| wake-up, PD release to first good edge | <= 500 ns | 320 ns | ss_hot | 317 ns |
+| hold margin, bias settled before enable | >= 0 ns | 14.7 ns | ff_cold | 112.9 ns |
+| bias settling after each start-up event | <= 500 ns | 183 ns | ss_hot | 145 ns |
+| bias final current against a started copy | +-2 % | -0.0024 % | ss_cold | -0.0004 % |
+| PRBS7 bit errors, both pads | 0 | 0 | every corner | 0 |
+| fall time over mismatch | 3-7 ns | 6.69 ns | tt sample 11 | - |
+| rise time over mismatch | 3-7 ns | 4.52 ns | tt sample 5 | - |
+| model bounce error, data-dependent jitter | <= 15 %, <= 1 ns | not built | - | - |
+| sequencer bench, reset test, flow | 0 failures, slack >= 0 | not built | - | - |
+
+Informational figures of the same run: PRBS7 latency 9.9-13.4 ns and rise/fall skew -0.76 to
++2.71 ns (ss_hot); bias reference current (1.5 unit sinks) 14.72 uA at tt, 10.26 uA at ss_cold,
+14.01 uA at ff_cold; bias-line kick 20-44 mV and quiet-rail excursion up to 249 mV (ff_cold), both
+over their budgets. The open items are listed in `signoff/pending`.
+
+![PRBS7 at tt](docs/prbs_tt.png)
 
 ## Tools and commands
 

@@ -38,7 +38,7 @@ of the named bench and corner.
 - **The local RC isolation stalled the bias start-up.** Each line reached its mirrors through
   60 kohm with 1 pF, and the bias's start-up released before those capacitors charged: at tt the
   bias took 1.3 us to settle after PD release. We removed the isolation; the cascodes and the
-  bias's own decoupling hold the kick to 16-31 mV (switching, all corners), which is still above
+  bias's own decoupling hold the kick to 20-44 mV (switching, all corners), which is still above
   the 10 mV budget.
 - **The cascode divider drew 2 uA per slice in power-down**, twice the whole macro's leakage
   limit. The divider now returns through an NMOS gated by VBN, so it conducts only while the bias

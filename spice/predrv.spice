@@ -5,7 +5,8 @@ XINN INB IN VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 
 XENP ENB EN VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XENN ENB EN VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* cascode gates at VDDIO_Q/3 and 2 VDDIO_Q/3 from a 300 kohm divider (11 uA while the bias runs);
+* cascode gates from a 300 kohm divider (11 uA while the bias runs): VCN at 2/3 and VCP at 1/3
+* of VDDIO_Q, about a volt of headroom for each mirror;
 * they hold the mirror drains still, so the drain swing kicks these nodes and not VBN, VBP.
 * VBN switches the divider: it draws nothing in power-down and settles in about 70 ns.
 XRC1 VDDIO_Q VCN VSSIO_Q sky130_fd_pr__res_high_po w=0.35 l=108

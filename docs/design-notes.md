@@ -43,9 +43,10 @@ of the named bench and corner.
 - **The cascode divider drew 2 uA per slice in power-down**, twice the whole macro's leakage
   limit. The divider now returns through an NMOS gated by VBN, so it conducts only while the bias
   runs, and it is 300 kohm (settling in about 70 ns) so that it does not delay the wake-up.
-- **Cascode gates from diode stacks starved the edges.** Deriving VCN and VCP from 5 uA diodes
-  instead of the divider moved them by 0.1-0.3 V and the cascodes then set the current: the fall
-  at tt went from 5.0 to 7.5 ns. We went back to the divider (above).
+- **Cascode gates from diode stacks starved the edges.** Deriving VCN and VCP from 5 uA diodes,
+  one threshold from each rail, put VCN about 0.9 V below and VCP about 0.8 V above the divider's
+  2/3 and 1/3 of VDDIO_Q. The cascodes then pushed the starving mirrors out of saturation, and
+  the fall at tt went from 5.0 to 7.5 ns. We went back to the divider (above).
 - **Gate jump at turn-on.** With the switch at the gate end, the cascode's stored charge dumped
   onto NGM and gave a 25-30 mA/ns spike. The switch now sits between mirror and cascode.
 - **Large bounce on the rising edge (300-540 mV in the two-slice bench).** An unfinished landing

@@ -169,8 +169,7 @@ def release_intervals(t, pd, vccd):
 
 def bias_settled(t, current, start, stop, reference, hold=20 * NS):
     """Time after start at which the bias current stays within 2 % of reference."""
-    inside = (t >= start) & (t <= stop)
-    return measure.settle_to(t[inside], current[inside], start, reference, BIAS_BAND * reference, hold)
+    return measure.settle_to(t, current, start, reference, BIAS_BAND * reference, hold, stop=stop)
 
 
 def entered_band(t, current, start, stop, reference):

@@ -20,7 +20,7 @@ XMP3 VBN NB VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 nf=6 ad=1.74 as
 XMN3 VBN VBN VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 1.5 unit sinks: more gm against the 1.6 pF line
 * VBP leg
 XMN4 VBP VBN VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=2.8 l=1 ad=0.812 as=0.812 pd=6.18 ps=6.18 $ 1.5 units less 7 % for its higher Vds
-XMP4 VBP VBP VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 unit sources
+XMP4 VBP VBP VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1.5 unit sources (unit w=4 l=2)
 * line decoupling: with the pre-drivers' 0.6 pF this makes the 1.6 pF that the start-up is
 * timed for, and it halves the edges' kick on the lines
 XCVBN VBN VSSIO_Q sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF

@@ -49,13 +49,13 @@ XPGS PGC1 UPON PGM1 VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64
 XPGH PG UPON VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XPLH PGL UPON VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
-* NG turn-on: 6 IU starved source from VBP, cascoded
+* NG turn-on: 6 IU starved source from VBP (unit w=4 l=2), cascoded
 * the switch sits below the cascode, so little stored charge jumps onto the gate at turn-on
-XNGM NGM1 VBP VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=24 l=1 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
+XNGM NGM1 VBP VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
 XNGC NG VCP NGC1 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
 XNGS NGC1 DNB NGM1 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * NGM turn-on: 20 IU starved source from VBP, cascoded; the pad feedback takes it while the pad is high
-XNMM NMM1 VBP VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
+XNMM NMM1 VBP VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
 XNMC NGM VCP NMC1 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
 XNMS NMC1 DNB NMM1 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * NG, NGM turn-off and hold, on the stack rail

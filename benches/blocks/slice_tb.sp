@@ -22,7 +22,7 @@ CLOAD load 0 50p
 IBN 0 vbn 10u
 XBN vbn vbn vssq vssq sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 IBP vbp 0 10u
-XBP vbp vbp vddq vddq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBP vbp vbp vddq vddq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * data at 50 Mb/s through 100 ohm: 0 1 0 1 0 1 1 1 0 0 0
 VIN ins 0 PWL(0 0 10n 0 10.3n {vdd} 30n {vdd} 30.3n 0 50n 0 50.3n {vdd} 70n {vdd} 70.3n 0

@@ -44,7 +44,7 @@ check: setup
 
 demo: setup rtl
 	signoff sim $(CONFIG) prbs --corner tt
-	$(PYTHON) -m leoquietpad.plot build/signoff/leoquietpad.sim.prbs/spec/prbs/tt/prbs.txt docs/prbs_tt.png
+	$(PYTHON) -m leoquietpad.plot build/signoff/leoquietpad.sim.prbs/spec/prbs/tt/prbs.txt doc/prbs_tt.png
 
 clean:
 	rm -rf build

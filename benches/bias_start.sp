@@ -27,13 +27,8 @@ LDQ1 dq1 load1 10n
 CLOAD0 load0 0 50p
 CLOAD1 load1 0 50p
 
-* STARTED REFERENCE: a second bias on a steady supply, its VBN set above threshold at
-* the operating point so that it runs whatever its start-up does
-VREF vref 0 {vdd}
-XREF 0 vref vbn_ref vbp_ref vref 0 bias
-CREFN vbn_ref 0 1.5p
-CREFP vbp_ref vref 1.5p
-.ic v(vbn_ref)=1.2
+* STARTED REFERENCE
+.include benches/ref_bias.spice
 
 .tran 1n 20000n
 .control

@@ -40,12 +40,8 @@ XBEN en_seq 0 0 vccd vccd en sky130_fd_sc_hd__buf_2
 * MACRO
 XDUT d0 d1 en pd dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 leoquietpad
 
-* STARTED REFERENCE: a second bias on the board supply with a quiet load, its VBN set above
-* threshold at the operating point so that it runs whatever its start-up does
-XREF 0 vdd_board vbn_ref vbp_ref vdd_board 0 bias
-CREFN vbn_ref 0 1.5p
-CREFP vbp_ref vdd_board 1.5p
-.ic v(vbn_ref)=1.2
+* STARTED REFERENCE
+.include benches/ref_bias.spice
 
 .tran 50p 4400n
 .control

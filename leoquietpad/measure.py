@@ -160,24 +160,6 @@ def crowbar_charges(t, i_vddio, i_vssio, window, boundaries):
 
 # SETTLING
 
-def settle_time(t, v, t_start, t_stop, band):
-    """Time from t_start until v stays within band of its level at t_stop.
-
-    The final level is the mean over the last 5 % of the interval, and the
-    signal must stay inside the band for at least that long, else it has not
-    settled: MeasureError.
-    """
-    t = check_record(t, v)
-    v = np.asarray(v, dtype=float)
-    inside = (t >= t_start) & (t <= t_stop)
-    if np.count_nonzero(inside) < 3:
-        raise MeasureError("settling interval holds no samples")
-    t_in, v_in = t[inside], v[inside]
-    hold = 0.05 * (t_stop - t_start)
-    final = float(np.mean(v_in[t_in >= t_stop - hold]))
-    return settle_to(t_in, v_in, t_start, final, band, hold)
-
-
 def settle_to(t, v, t_start, final, band, hold, stop=None):
     """Time from t_start until v stays within band of final (up to stop), held for at least hold."""
     t = check_record(t, v)

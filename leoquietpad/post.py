@@ -167,28 +167,36 @@ def release_intervals(t, pd, vccd):
     return intervals
 
 
-def bias_settled(t, current, start, stop, reference, hold=20 * NS):
-    """Time after start at which the bias current stays within 2 % of reference."""
-    return measure.settle_to(t, current, start, reference, BIAS_BAND * reference, hold, stop=stop)
+def bias_settled(t, current, start, stop, reference, late_until=None):
+    """Time from which the bias current stays within 2 % of reference until stop.
 
-
-def entered_band(t, current, start, stop, reference):
-    """First time after start from which the current stays within 2 % of reference until stop.
-
-    A current still outside the band at stop gives the first entry after stop
-    instead, so a late bias reads as late rather than as missing.
+    A current still outside the band at stop has not settled in its window;
+    with late_until, its first entry into the band after stop and before
+    late_until is returned instead, so a late bias reads as late. Otherwise,
+    or with no such entry, MeasureError.
     """
     band = BIAS_BAND * reference
     inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"settling window at {start / NS:.1f} ns holds no samples")
     outside = np.nonzero(np.abs(current[inside] - reference) > band)[0]
     if len(outside) == 0:
         return start
     if outside[-1] < np.count_nonzero(inside) - 1:
         return float(t[inside][outside[-1] + 1])
-    later = np.nonzero((t > stop) & (np.abs(current - reference) <= band))[0]
-    if len(later) == 0:
-        raise MeasureError(f"bias never within 2 % of the started current after {start / NS:.1f} ns")
-    return float(t[later[0]])
+    if late_until is not None:
+        later = np.nonzero((t > stop) & (t <= late_until) & (np.abs(current - reference) <= band))[0]
+        if len(later):
+            return float(t[later[0]])
+    raise MeasureError(f"bias not within 2 % of the started current after {start / NS:.1f} ns")
+
+
+def overshoot_pct(t, current, start, stop, reference):
+    """Peak of the bias current between start and stop above reference, in per cent (0 if none)."""
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"overshoot window at {start / NS:.1f} ns holds no samples")
+    return max(0.0, 100 * (float(current[inside].max()) - reference) / reference)
 
 
 def wake(run_dir, vdd, vccd):
@@ -211,8 +219,9 @@ def wake(run_dir, vdd, vccd):
                 # power-down again before the count ran out: the pads rightly stayed off
                 continue
             raise MeasureError(f"pads not enabled after the release at {release / NS:.1f} ns")
-        settled = entered_band(t, current, release, enables[0], reference)
+        settled = bias_settled(t, current, release, enables[0], reference, late_until=stop)
         figure("hold_margin_ns", measure.hold_margin(enables[0], settled) / NS)
+        figure("overshoot_pct", overshoot_pct(t, current, release, enables[0], reference))
         for edges_of_pad in found:
             first = measure.first_good_edge([edge for edge in edges_of_pad if edge["t50"] < stop],
                                             release, EDGE_MIN, EDGE_MAX)
@@ -240,8 +249,9 @@ def bias_start(run_dir, vdd, vccd):
         final = measure.mean(t, current, stop - 100 * NS, stop)
         print(f"event {name}: final current {final / UA:.4g} uA against {reference / UA:.4g} uA started")
         figure("final_error_pct", 100 * (final - reference) / reference)
+        figure("overshoot_pct", overshoot_pct(t, current, start, stop, reference))
         try:
-            settle = bias_settled(t, current, start, stop, reference)
+            settle = bias_settled(t, current, start, stop, reference) - start
         except MeasureError:
             # never within 2 % of the started current: the whole window is unsettled
             print(f"event {name}: not within 2 % of the started current by the end of its window")

@@ -17,6 +17,9 @@ XLSPD PDN PDBH PDH VCCD VSSD VDDIO_Q VSSIO_Q ls_1v8_3v3_safe
 * BIAS
 XBIAS PDH PDBH VBN VBP VDDIO_Q VSSIO_Q bias
 
+* QUIET-RAIL DECOUPLING
+XDCQ VDDIO_Q VSSIO_Q decap_q
+
 * SLICES, each on its own stack rails
 XDQ0 D0 ENH VBN VBP DQ0 VCCD VSSD VDDIO_Q VSSIO_Q VDDIO0 VSSIO0 dqslice
 XDQ1 D1 ENH VBN VBP DQ1 VCCD VSSD VDDIO_Q VSSIO_Q VDDIO1 VSSIO1 dqslice

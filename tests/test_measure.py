@@ -139,22 +139,31 @@ def test_settle_exponential_known_answer():
     # 1 V step decaying with 2 ns: within 0.1 V after 2 ns x ln(10)
     t = np.arange(0, 40 * NS, STEP)
     v = np.where(t < 10 * NS, 1.0, np.exp(-(t - 10 * NS) / (2 * NS)))
-    assert measure.settle_time(t, v, 10 * NS, 40 * NS, 0.1) == pytest.approx(2 * NS * np.log(10), rel=0.02)
+    assert measure.settle_to(t, v, 10 * NS, 0.0, 0.1, 1 * NS) == pytest.approx(2 * NS * np.log(10), rel=0.02)
 
 
 def test_settle_ringing_counts_last_excursion():
     t = np.arange(0, 60 * NS, STEP)
     v = 0.5 * np.exp(-t / (5 * NS)) * np.cos(2 * np.pi * t / (4 * NS))
-    settle = measure.settle_time(t, v, 0.0, 60 * NS, 0.1)
+    settle = measure.settle_to(t, v, 0.0, 0.0, 0.1, 1 * NS)
     assert 5 * NS * np.log(5) - 2 * NS < settle <= 5 * NS * np.log(5)
 
 
 def test_settle_late_step_fails():
-    # inside the band only in the last 2 % of the interval
+    # inside the band only for the last 1 ns, less than the 2 ns it must hold
     t = np.arange(0, 50 * NS, STEP)
     v = np.where(t < 49 * NS, 1.0, 0.0)
     with pytest.raises(MeasureError):
-        measure.settle_time(t, v, 0.0, 50 * NS, 0.1)
+        measure.settle_to(t, v, 0.0, 0.0, 0.1, 2 * NS)
+
+
+def test_settle_stops_before_the_next_edge():
+    # settled at 5 ns, then a new step at 30 ns: judged only up to stop
+    t = np.arange(0, 50 * NS, STEP)
+    v = np.where(t < 5 * NS, 1.0, np.where(t < 30 * NS, 0.0, 1.0))
+    assert measure.settle_to(t, v, 0.0, 0.0, 0.1, 1 * NS, stop=29 * NS) == pytest.approx(5 * NS, abs=STEP)
+    with pytest.raises(MeasureError):
+        measure.settle_to(t, v, 0.0, 0.0, 0.1, 1 * NS)
 
 
 def test_settle_not_settled_fails():

@@ -159,7 +159,8 @@ def test_supply_figures(tmp_path, capsys):
 
 # BIAS START-UP
 
-def bias_record(stuck_event=None):
+def bias_record(stuck_event=None, bumps=()):
+    """Four start-up events; bumps adds (event, delay, height) peaks on top of the rise."""
     t = np.arange(0, 8000 * NS, 1 * NS)
     starts = [1000 * NS, 3000 * NS, 5000 * NS, 7000 * NS]
     event = sum(((t >= start) & (t < start + 1900 * NS)).astype(float) for start in starts)
@@ -169,6 +170,8 @@ def bias_record(stuck_event=None):
         rise = running * (1 - np.exp(-(t - start) / (50 * NS)))
         level = 0.0 if k == stuck_event else 1.0
         current = np.where(t >= start, rise * level, current)
+    for k, delay, height in bumps:
+        current = current + running * height * np.exp(-((t - starts[k] - delay) / (10 * NS)) ** 2)
     probe = post.BIAS_PROBE
     return {"time": t, probe: current, probe.replace("xdut.xbias", "xref"): np.full_like(t, running),
             "v(event)": event}
@@ -192,6 +195,31 @@ def test_bias_start_never_started_fails_the_row(tmp_path, capsys):
     assert found["settle_ns"][2] == pytest.approx(1900, rel=0.01)
     assert found["final_error_pct"][2] == pytest.approx(-100, rel=0.01)
     assert found["settle_ns"][3] < 500
+
+
+@pytest.mark.parametrize("first, second", [(0.3, 0.5), (0.5, 0.3)])
+def test_bias_start_overshoot_takes_the_peak(tmp_path, capsys, first, second):
+    # two peaks on event 1, at 300 ns and 500 ns, in both orders: the larger one counts
+    write_wrdata(tmp_path / "bias_start.txt", bias_record(bumps=[(1, 300 * NS, first), (1, 500 * NS, second)]))
+    post.bias_start(str(tmp_path), VDD, VCCD)
+    found = figures(capsys)
+    assert found["overshoot_pct"][1] == pytest.approx(50, abs=0.5)
+    # a plain rise to the started current has none
+    assert found["overshoot_pct"][0] == pytest.approx(0, abs=0.01)
+    # the peak at 500 ns leaves the band: settled only after it
+    assert found["settle_ns"][1] > 500
+
+
+def test_bias_settled_late_and_missing():
+    t = np.arange(0, 1000 * NS, 1 * NS)
+    current = 10e-6 * (t >= 600 * NS)
+    # outside the band when the window ends at 400 ns
+    with pytest.raises(MeasureError):
+        post.bias_settled(t, current, 100 * NS, 400 * NS, 10e-6)
+    assert post.bias_settled(t, current, 100 * NS, 400 * NS, 10e-6, late_until=900 * NS) == pytest.approx(600 * NS)
+    with pytest.raises(MeasureError):
+        post.bias_settled(t, current, 100 * NS, 400 * NS, 10e-6, late_until=500 * NS)
+    assert post.bias_settled(t, current, 100 * NS, 900 * NS, 10e-6) == pytest.approx(600 * NS)
 
 
 # WAKE
@@ -230,6 +258,9 @@ def test_wake_figures(tmp_path, capsys):
 def test_wake_enabled_before_bias_settles_is_negative(tmp_path, capsys):
     write_wrdata(tmp_path / "wake.txt", wake_record(enable_late=250 * NS))
     post.wake(str(tmp_path), VDD, VCCD)
-    margins = figures(capsys)["hold_margin_ns"]
+    found = figures(capsys)
+    margins = found["hold_margin_ns"]
     # enabled 50 ns after the release, 106.5 ns before the bias reaches 2 %
     assert margins == [pytest.approx(300 - 40 * np.log(50), rel=0.02), pytest.approx(50 - 40 * np.log(50), rel=0.02)]
+    # a rise from below never overshoots
+    assert found["overshoot_pct"] == [0, 0]

@@ -68,7 +68,7 @@ Informational figures of the same run: PRBS7 latency 9.9-13.4 ns and rise/fall s
 14.01 uA at ff_cold; bias-line kick 20-44 mV and quiet-rail excursion up to 249 mV (ff_cold), both
 over their budgets. The open items are listed in `signoff/pending`.
 
-![PRBS7 at tt](docs/prbs_tt.png)
+![PRBS7 at tt](doc/prbs_tt.png)
 
 ## Tools and commands
 
@@ -81,7 +81,7 @@ Makefile installs pytest and Matplotlib from PyPI.
 
 | command | what it does |
 |---|---|
-| `make demo` | builds wake_seq, runs the PRBS7 bench at tt and writes `docs/prbs_tt.png` (both loads and VSSIO) |
+| `make demo` | builds wake_seq, runs the PRBS7 bench at tt and writes `doc/prbs_tt.png` (both loads and VSSIO) |
 | `make check` | installs the Python packages, builds wake_seq, runs the tests, runs `signoff run signoff/leoquietpad.toml`, then prints the spec table, `signoff/pending` and its wall time; this is the test command of CI |
 
 While designing, one bench runs at one corner with

@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/leoquietpad.toml
 REPORT := build/signoff/leoquietpad
 
-.PHONY: all setup rtl stimuli test signoff check demo clean
+.PHONY: all setup rtl stimuli test signoff check demo crossings clean
 
 all: rtl
 
@@ -45,6 +45,18 @@ check: setup
 demo: setup rtl
 	signoff sim $(CONFIG) prbs --corner tt
 	$(PYTHON) -m leoquietpad.plot build/signoff/leoquietpad.sim.prbs/spec/prbs/tt/prbs.txt doc/prbs_tt.png
+
+# CROSSINGS, OUTSIDE CI: each block's shortest bench once at each crossing corner
+CROSSING_CORNERS := x_ss_cold_low x_ff_hot_low x_ss_cold_high x_ff_rc_high x_ss_rc_low
+CROSSING_BENCHES := ls_tb bias_tb slice_tb switching
+
+crossings: setup rtl
+	mkdir -p build/crossings
+	@status=0; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench $$corner"; \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$$bench.$$corner.log 2>&1 || status=1; \
+	  grep "^$$bench $$corner" build/crossings/$$bench.$$corner.log || { echo "no figures"; status=1; }; \
+	done; done; exit $$status
 
 clean:
 	rm -rf build

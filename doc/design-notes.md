@@ -57,6 +57,25 @@ of the named bench and corner.
   current at ss_cold). The main NMOS went from 120 to 140 um, which gives 6.37 ns at ss_cold and
   4.87 ns at ff_cold.
 
+## Quiet rails
+
+- **Decoupling alone left the quiet rails moving by 190 mV at ff_cold.** With decap_q (eight
+  damped 1.8 pF MIM sections, 14 pF behind 35 ohm) the difference between VDDIO_Q and VSSIO_Q
+  fell to about 50 mV, but both rails still rang together at about 3 GHz against the board
+  (switching, ff_cold, 360-364 ns). That common mode is the quiet domain's small capacitance
+  to the stack rails against its two bonds in parallel, and nothing resistive damps it. It is
+  driven by stack-domain nodes that swing fast next to quiet devices: PG rising in 0.3 ns past
+  the drain junction of the PG sink's cascode, the gates of the PG hold devices (UPON), and
+  DNB falling in 0.1 ns onto the NG and NGM hold devices. A trial with the PG hold devices at
+  w=4 and DNB's driver at w=1 brought the peak to 99.5 mV at ff_cold (trial outside the
+  project, not yet in the netlists).
+- **The kick on the bias lines is slow and comes from the mirrors, not the rails.** VBN rises
+  by about 30 mV at every PG turn-on and VBP by 35-58 mV at every NG and NGM turn-on
+  (switching, ff_cold), and each recovers over 10-15 ns, the line's 1.6 pF over its diode's
+  gm. When a starving switch closes, the mirror's drain, which sat at its rail while the
+  switch was open, jumps to its operating point and couples into the line through Cgd. The
+  longer VBP unit (l=2, for matching) raised the VBP kick from 44 to 58 mV.
+
 ## Shifters
 
 - **The safe shifter's falling-VCCD trip cannot reach 1 V without static current.** A detector

@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/leoquietpad.toml
 REPORT := build/signoff/leoquietpad
 
-.PHONY: all setup rtl stimuli test signoff check demo clean
+.PHONY: all setup rtl layout stimuli test signoff check demo clean
 
 all: rtl
 
@@ -21,6 +21,15 @@ build/rtl/wake_seq: rtl/wake_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# DRAWN PULL-DOWN SLICE
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# always redrawn (a second): the GDS is never committed and follows the script
+layout:
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pdslice.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
+	@test -s build/layout/pdslice.gds || { cat build/layout/magic.log; exit 1; }
+	@grep '^pdslice:' build/layout/magic.log
+
 # GENERATED STIMULI
 stimuli:
 	$(PYTHON) -m leoquietpad.prbs > benches/prbs7_stimulus.spice
@@ -28,21 +37,25 @@ stimuli:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: rtl
+signoff: rtl layout
+	signoff run signoff/pdslice.toml
 	signoff run $(CONFIG)
 
 check: setup
 	@start=$$(date +%s); status=0; \
 	$(MAKE) --no-print-directory rtl || status=1; \
+	$(MAKE) --no-print-directory layout || status=1; \
 	$(MAKE) --no-print-directory test || status=1; \
-	mkdir -p build; signoff run $(CONFIG) | tee build/signoff.log; \
+	mkdir -p build; signoff run signoff/pdslice.toml | tee build/signoff_pdslice.log; \
+	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	signoff run $(CONFIG) | tee build/signoff.log; \
 	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	echo; echo "== spec table"; cat $(REPORT)/spec/table.md 2>/dev/null || { echo "no spec table"; status=1; }; \
 	echo; echo "== signoff/pending"; cat signoff/pending; \
 	echo; echo "make check wall time: $$(( $$(date +%s) - start )) s"; \
 	exit $$status
 
-demo: setup rtl
+demo: setup rtl layout
 	signoff sim $(CONFIG) prbs --corner tt
 	$(PYTHON) -m leoquietpad.plot build/signoff/leoquietpad.sim.prbs/spec/prbs/tt/prbs.txt docs/prbs_tt.png
 

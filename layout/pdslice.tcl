@@ -1,0 +1,573 @@
+# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pdslice.tcl
+# Writes build/layout/pdslice.gds. Units are um.
+
+# DEVICES
+# Sizes of spice/predrv.spice and spice/pulldown.spice: w total, l, nf fingers (w/nf a finger).
+# even, odd: nets of the even (0, 2, ...) and odd source/drain strips, counted from the left;
+# a strip on the body net is tied to the device's guard ring, which is the row's rail.
+#   name  kind w    l    nf gate   even    odd      body
+set devices {
+    XMM   n   140  0.5  14 NGM    PAD     VSSIO    VSSIO
+    XMS   n   10   0.5  2  NG     PAD     VSSIO    VSSIO
+    XNMH  n   2    1    1  DNB    NGM     VSSIO    VSSIO
+    XNGH  n   4    0.5  1  DNB    NG      VSSIO    VSSIO
+    XPGH  p   16   0.5  2  UPON   PG      VDDIO    VDDIO
+    XPLH  p   16   0.5  2  UPON   PGL     VDDIO    VDDIO
+    XFB   n   1    0.5  1  NGM    NGM     FBX      VSSIO_Q
+    XFP   n   16   0.5  2  PAD    FBX     VSSIO_Q  VSSIO_Q
+    XPGC  n   80   0.5  8  VCN    PG      PGC1     VSSIO_Q
+    XPGS  n   16   0.5  2  UPON   PGM1    PGC1     VSSIO_Q
+    XPGM  n   80   1    8  VBN    PGM1    VSSIO_Q  VSSIO_Q
+    XCSW  n   4    0.5  1  VBN    VCS     VSSIO_Q  VSSIO_Q
+    XNMC  p   80   0.5  8  VCP    NGM     NMC1     VDDIO_Q
+    XNMS  p   16   0.5  2  DNB    NMM1    NMC1     VDDIO_Q
+    XNMM  p   80   2    8  VBP    NMM1    VDDIO_Q  VDDIO_Q
+    XNGM  p   24   2    2  VBP    NGM1    VDDIO_Q  VDDIO_Q
+    XNGS  p   8    0.5  1  DNB    NGM1    NGC1     VDDIO_Q
+    XNGC  p   24   0.5  2  VCP    NG      NGC1     VDDIO_Q
+    XINN  n   1    0.5  1  IN     INB     VSSIO_Q  VSSIO_Q
+    XENN  n   1    0.5  1  EN     ENB     VSSIO_Q  VSSIO_Q
+    XSLN  n   1    4    1  PGL    PGLON   VSSIO_Q  VSSIO_Q
+    XD1N  n   2    0.5  1  IN     DNON    VSSIO_Q  VSSIO_Q
+    XD2N  n   2    0.5  1  ENB    DNON    VSSIO_Q  VSSIO_Q
+    XD3N  n   2    0.5  1  PGLON  DNON    VSSIO_Q  VSSIO_Q
+    XDBN  n   4    0.5  1  DNON   DNB     VSSIO_Q  VSSIO_Q
+    XU1N  n   2    0.5  1  INB    UPON    VSSIO_Q  VSSIO_Q
+    XU2N  n   2    0.5  1  ENB    UPON    VSSIO_Q  VSSIO_Q
+    XU3N  n   4    0.5  1  NG     UPON    VSSIO_Q  VSSIO_Q
+    XU4N  n   1    1    1  NGM    UPON    VSSIO_Q  VSSIO_Q
+    XINP  p   2    0.5  1  IN     INB     VDDIO_Q  VDDIO_Q
+    XENP  p   2    0.5  1  EN     ENB     VDDIO_Q  VDDIO_Q
+    XSLP  p   4    0.5  1  PGL    PGLON   VDDIO_Q  VDDIO_Q
+    XD1P  p   4    0.5  1  IN     VDDIO_Q DN1      VDDIO_Q
+    XD2P  p   4    0.5  1  ENB    DN1     DN2      VDDIO_Q
+    XD3P  p   4    0.5  1  PGLON  DN2     DNON     VDDIO_Q
+    XDBP  p   8    0.5  1  DNON   DNB     VDDIO_Q  VDDIO_Q
+    XU1P  p   4    0.5  1  INB    VDDIO_Q UP1      VDDIO_Q
+    XU2P  p   4    0.5  1  ENB    UP1     UP2      VDDIO_Q
+    XU3P  p   4    0.5  1  NG     UP2     UP3      VDDIO_Q
+    XU4P  p   4    0.5  1  NGM    UP3     UPON     VDDIO_Q
+}
+# divider: one bar of res_high_po a segment, segments in series; body VSSIO_Q
+#   name  w     l    segments  from     to
+set resistors {
+    XRC3  0.35  108  6         VCS      VCP
+    XRC2  0.35  108  6         VCP      VCN
+    XRC1  0.35  108  6         VCN      VDDIO_Q
+}
+#   name  w   l   top      bottom
+set capacitors {
+    XCCP  22  22  VDDIO_Q  VCP
+    XCCN  22  22  VCN      VSSIO_Q
+}
+
+# PLACEMENT
+# Rows from the bottom; each row's gates face the channel above it, but r5 (flipped) faces down.
+# Logic rows r4 (NMOS) and r5 (PMOS) are columns of a pair that shares its gate net.
+set rows {
+    r1 0 {XMM XMS XNMH XNGH - XPGH XPLH}
+    r2 0 {XFB XFP XPGC XPGS XPGM XCSW}
+    r3 0 {XNMC XNMS XNMM XNGM XNGS XNGC}
+    r4 0 {XINN XENN XSLN XD1N XD2N XD3N XDBN XU1N XU2N XU3N XU4N}
+    r5 1 {XINP XENP XSLP XD1P XD2P XD3P XDBP XU1P XU2P XU3P XU4P}
+}
+set columns {r4 r5}
+# tracks of each channel, bottom first (c1 lies above r1, c4 between r4 and r5)
+set channels {
+    c1 {PAD NGM NG DNB UPON PG PGL}
+    c2 {PAD NGM PG VCN UPON VBN VCS}
+    c3 {NGM DNB VBP VCP NG}
+    c4 {IN EN INB ENB PGL PGLON DNON DNB UPON NG NGM}
+}
+# strips joined inside a row: net, left device, right device
+set jogs {
+    FBX  XFB  XFP
+    PGC1 XPGC XPGS
+    PGM1 XPGS XPGM
+    NMC1 XNMC XNMS
+    NMM1 XNMS XNMM
+    NGM1 XNGM XNGS
+    NGC1 XNGS XNGC
+    DN1  XD1P XD2P
+    DN2  XD2P XD3P
+    UP1  XU1P XU2P
+    UP2  XU2P XU3P
+    UP3  XU3P XU4P
+}
+# vertical trunks left of the rows, from the left edge inwards
+set spines {PAD PG PGL UPON DNB NG NGM}
+# ports labelled on a channel track's left end
+set trackports {IN c4 EN c4 VBN c2 VBP c3}
+
+# SPACING
+set gap 1.0        ;# ring to ring
+set pitch 0.7      ;# tracks and trunks
+set margin 0.9     ;# device ring to first or last track
+set ext 0.55       ;# single-finger strip pad moved out to its stub
+
+# DRAWING HELPERS
+proc q {v} {return [expr {round($v * 200.0) / 200.0}]}
+proc rect {layer x1 y1 x2 y2} {
+    box values [q [expr {min($x1,$x2)}]]um [q [expr {min($y1,$y2)}]]um \
+        [q [expr {max($x1,$x2)}]]um [q [expr {max($y1,$y2)}]]um
+    paint $layer
+}
+proc hw {layer y x1 x2 w} {rect $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}]}
+proc vw {layer x y1 y2 w} {rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2}
+proc cbox {layer x y dx dy} {rect $layer [expr {$x - $dx/2}] [expr {$y - $dy/2}] [expr {$x + $dx/2}] [expr {$y + $dy/2}]}
+# contacts as Magic's wiring rules size them
+proc via1 {x y} {cbox m1 $x $y 0.32 0.26; cbox m2 $x $y 0.32 0.26; cbox via1 $x $y 0.26 0.26}
+proc via2 {x y} {cbox m2 $x $y 0.37 0.28; cbox m3 $x $y 0.33 0.33; cbox via2 $x $y 0.28 0.28}
+proc via3 {x y} {cbox m3 $x $y 0.38 0.32; cbox m4 $x $y 0.33 0.33; cbox via3 $x $y 0.32 0.32}
+# m1 to m3 or m4 where no m3 wire meets it: m3 pad of the minimum area
+proc stack {x y top} {
+    via1 $x $y; via2 $x $y; cbox m3 $x $y 0.5 0.5
+    if {$top eq "m4"} {via3 $x $y}
+}
+proc portlabel {name layer x y} {
+    box values [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
+    label $name c $layer
+    port make
+}
+
+proc netlabel {name layer x y} {
+    box values [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
+    label $name c $layer
+}
+
+# GENERATED DEVICES
+# one cell a device, named after it (the generator's own names can collide)
+proc gen {device name args} {
+    set parameters [magic::gencell_defaults $device sky130 [dict create {*}$args]]
+    suspendall
+    cellname create $name
+    pushstack $name
+    sky130::${device}_draw $parameters
+    property library sky130
+    property gencell $device
+    property parameters $parameters
+    popstack
+    resumeall
+    return $name
+}
+snap internal
+drc off
+set gtp(n) 0.275 ;# gate contact centre above the diffusion
+set gtp(p) 0.32
+foreach {name kind w l nf gate even odd body} $devices {
+    set wf [expr {double($w) / $nf}]
+    set gen [expr {$kind eq "n" ? "sky130_fd_pr__nfet_g5v0d10v5" : "sky130_fd_pr__pfet_g5v0d10v5"}]
+    set cell [gen $gen ${gen}_$name w $wf l $l nf $nf m 1 guard 1 topc 1 botc 0 \
+        viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100]
+    set dev($name) [list $kind $wf $l $nf $gate $even $odd $body $cell]
+}
+# the divider's bars, all in one generator cell (an even count a resistor keeps its taps at the bottom)
+set nbar 0
+foreach {name w l nseg from to} $resistors {incr nbar $nseg}
+set rl [expr {double([lindex $resistors 2]) / [lindex $resistors 3]}]
+set rcell(all) [gen sky130_fd_pr__res_high_po_0p35 sky130_fd_pr__res_high_po_0p35_XR \
+    w [lindex $resistors 1] l $rl nx $nbar m 1 hv_guard 1 guard 1 viagl 100 viagb 0]
+foreach {name w l top bot} $capacitors {
+    set ccell($name) [gen sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__cap_mim_m3_1_$name w $w l $l nx 1 ny 1]
+}
+proc bbox {cell} {
+    load $cell
+    set b [property FIXED_BBOX]
+    return [lmap v $b {expr {$v * 0.005}}]
+}
+foreach name [array names dev] {set bb($name) [bbox [lindex $dev($name) 8]]}
+set bb(res) [bbox $rcell(all)]
+foreach name [array names ccell] {set bb($name) [bbox $ccell($name)]}
+load pdslice
+select top cell
+
+# DEVICE GEOMETRY
+# Local coordinates of the generator: rings on the bounding box, gates at the top (botc 0).
+proc dx {name} {return [expr {[lindex $::dev($name) 2] + 0.29}]}
+proc strip {name j} {set nf [lindex $::dev($name) 3]; return [expr {($j - $nf / 2.0) * [dx $name]}]}
+proc finger {name k} {set nf [lindex $::dev($name) 3]; return [expr {($k - ($nf - 1) / 2.0) * [dx $name]}]}
+proc dbot {name} {return [expr {[lindex $::bb($name) 1] + 0.655}]}
+proc dtop {name} {return [expr {[dbot $name] + [lindex $::dev($name) 1]}]}
+proc ygate {name} {return [expr {[dtop $name] + $::gtp([lindex $::dev($name) 0])}]}
+# placed device: origin (ox, oy), flipped about x when fl = 1
+proc gx {name x} {return [expr {$::org($name,x) + $x}]}
+proc gy {name y} {return [expr {$::org($name,fl) ? $::org($name,y) - $y : $::org($name,y) + $y}]}
+proc ringbot {name} {return [gy $name [lindex $::bb($name) 1]]}
+proc ringtop {name} {return [gy $name [lindex $::bb($name) 3]]}
+proc left {name} {return [gx $name [lindex $::bb($name) 0]]}
+proc right {name} {return [gx $name [lindex $::bb($name) 2]]}
+# strips and bar height of a net on a device
+proc strips {name net} {
+    lassign $::dev($name) kind wf l nf gate even odd body
+    set js {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        if {[lindex [list $even $odd] [expr {$j % 2}]] eq $net} {lappend js $j}
+    }
+    return $js
+}
+proc ybar {name net} {
+    lassign $::dev($name) kind wf l nf gate even odd body
+    set y [expr {$even eq $net ? [dtop $name] - 0.3 : [dbot $name] + 0.25}]
+    return [gy $name $y]
+}
+# where a net leaves a device for a channel: x and y of its via2
+proc access {name net role} {
+    lassign $::dev($name) kind wf l nf gate even odd body
+    if {$role eq "gate"} {
+        return [list [gx $name [finger $name 0]] [gy $name [ygate $name]]]
+    }
+    set js [strips $name $net]
+    if {$nf == 1} {
+        set x [expr {[strip $name [lindex $js 0]] + ($net eq $even ? -$::ext : $::ext)}]
+    } elseif {[llength $js] >= 2} {
+        set x [strip $name [lindex $js 1]]
+    } elseif {$net eq $even} {
+        set x [strip $name $nf]
+    } else {
+        set x [expr {[strip $name $nf] + $::ext}]
+    }
+    return [list [gx $name $x] [ybar $name $net]]
+}
+proc yfacing {name} {return [expr {$::org($name,fl) ? [ringbot $name] : [ringtop $name]}]}
+
+# PLACE
+# row r: ring bottoms (rails) on one line; flipped rows hang from it
+proc rowheight {names} {
+    set h 0
+    foreach n $names {if {$n ne "-"} {set h [expr {max($h, [lindex $::bb($n) 3] - [lindex $::bb($n) 1])}]}}
+    return $h
+}
+proc place {name x yrail fl} {
+    lassign $::bb($name) llx lly urx ury
+    set ox [expr {$x - $llx}]
+    set oy [expr {$fl ? $yrail + $lly : $yrail - $lly}]
+    set ::org($name,x) [q $ox]; set ::org($name,y) [q $oy]; set ::org($name,fl) $fl
+    box values [q $ox]um [q $oy]um [q $ox]um [q $oy]um
+    getcell [lindex $::dev($name) 8] [expr {$fl ? "v" : "0"}] child 0 0 parent [q $ox]um [q $oy]um
+    identify $name
+}
+# columns of the logic rows: one x a pair
+set colx {}
+set x 0
+foreach n [lindex $rows [expr {[lsearch $rows r4] + 2}]] p [lindex $rows [expr {[lsearch $rows r5] + 2}]] {
+    set wn [expr {[lindex $bb($n) 2] - [lindex $bb($n) 0]}]
+    set wp [expr {[lindex $bb($p) 2] - [lindex $bb($p) 0]}]
+    lappend colx [expr {$x + max($wn, $wp) / 2}]
+    set x [expr {$x + max($wn, $wp) + $gap}]
+}
+# channel heights from their track counts
+proc chanh {c} {return [expr {2 * $::margin + ([llength [dict get $::channels $c]] - 1) * $::pitch}]}
+set y 3.0
+set ci 0
+foreach {row fl names} $rows {
+    set h [rowheight $names]
+    set yrail [expr {$fl ? $y + $h : $y}]
+    set rowtop [expr {$y + $h}]
+    set x 0
+    set k 0
+    foreach n $names {
+        if {$n eq "-"} {set x [expr {$x + 2 * $gap}]; continue}
+        set wd [expr {[lindex $bb($n) 2] - [lindex $bb($n) 0]}]
+        if {[lsearch $columns $row] >= 0} {set x [expr {[lindex $colx $k] - $wd / 2}]}
+        place $n $x $yrail $fl
+        set x [expr {$x + $wd + $gap}]
+        incr k
+    }
+    set rowinfo($row) [list $yrail $fl $names]
+    incr ci
+    set y $rowtop
+    if {[dict exists $channels c$ci]} {
+        set chan(c$ci) [expr {$y + $margin}]
+        set y [expr {$y + [chanh c$ci]}]
+    }
+}
+set ytop $y
+
+# DEVICE WIRING
+# gates: one m1 bar over the finger contacts, via stack on the first finger
+# strips: a via1 on each strip of a net, one m2 bar; body-net strips run to the ring (rail)
+foreach name [array names dev] {
+    lassign $dev($name) kind wf l nf gate even odd body
+    set yg [gy $name [ygate $name]]
+    if {$nf > 1} {
+        hw m1 $yg [gx $name [expr {[finger $name 0] - 0.23}]] [gx $name [expr {[finger $name [expr {$nf - 1}]] + 0.23}]] 0.23
+    }
+    set xg [gx $name [finger $name 0]]
+    cbox m1 $xg $yg 0.32 0.26
+    via1 $xg $yg
+    foreach net [list $even $odd] {
+        if {$net eq $body} {
+            foreach j [strips $name $net] {
+                set xs [gx $name [strip $name $j]]
+                rect m1 [expr {$xs - 0.115}] [ringbot $name] [expr {$xs + 0.115}] [gy $name [dbot $name]]
+            }
+            continue
+        }
+        set yb [ybar $name $net]
+        set js [strips $name $net]
+        foreach j $js {via1 [gx $name [strip $name $j]] $yb}
+        hw m2 $yb [gx $name [strip $name [lindex $js 0]]] [gx $name [strip $name [lindex $js end]]] 0.26
+    }
+}
+# jogs between neighbours of a row: m2 along the bars, down or up in the gap
+foreach {net a b} $jogs {
+    set ya [ybar $a $net]; set yb [ybar $b $net]
+    set xa [gx $a [strip $a [lindex [strips $a $net] end]]]
+    set xb [gx $b [strip $b [lindex [strips $b $net] 0]]]
+    set xm [expr {([right $a] + [left $b]) / 2}]
+    if {abs($ya - $yb) < 0.01} {
+        hw m2 $ya $xa $xb 0.26
+    } else {
+        hw m2 $ya $xa [expr {$xm + 0.13}] 0.26
+        vw m2 $xm $ya $yb 0.26
+        hw m2 $yb [expr {$xm - 0.13}] $xb 0.26
+    }
+}
+
+# CHANNELS
+# each net of a channel gets a track; every pin of a facing row that is on it drops an m3 stub
+set spinex0 [expr {-2.0}]
+proc spinex {net} {
+    set i [lsearch $::spines $net]
+    return [expr {$::spinex0 - ([llength $::spines] - 1 - $i) * $::pitch}]
+}
+proc facing {c} {
+    # rows whose gates face channel c: the row below it, and a flipped row above it
+    set i [string range $c 1 end]
+    set out [list r$i]
+    set up r[expr {$i + 1}]
+    if {[info exists ::rowinfo($up)] && [lindex $::rowinfo($up) 1]} {lappend out $up}
+    return $out
+}
+foreach {c nets} $channels {
+    set k 0
+    foreach net $nets {
+        set yt [expr {$chan($c) + $k * $pitch}]
+        set track($c,$net) $yt
+        set xs {}
+        foreach row [facing $c] {
+            foreach name [lindex $rowinfo($row) 2] {
+                if {$name eq "-"} continue
+                lassign $dev($name) kind wf l nf gate even odd body
+                foreach role {gate even odd} {
+                if {[set $role] ne $net || $net eq $body} continue
+                lassign [access $name $net $role] xp yp
+                if {$role ne "gate"} {
+                    # pad from the bar's end strip out to the stub
+                    set xe [gx $name [strip $name [lindex [strips $name $net] end]]]
+                    set xf [gx $name [strip $name [lindex [strips $name $net] 0]]]
+                    hw m2 $yp [expr {min($xp, $xf)}] [expr {max($xp, $xe)}] 0.26
+                }
+                via2 $xp $yp
+                vw m3 $xp $yp $yt 0.3
+                via2 $xp $yt
+                lappend xs $xp
+                }
+            }
+        }
+        if {[lsearch $spines $net] >= 0} {
+            lappend xs [spinex $net]
+            via2 [spinex $net] $yt
+            lappend spiney($net) $yt
+        }
+        set ends($c,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+        hw m2 $yt [expr {[lindex $ends($c,$net) 0] - 0.185}] [expr {[lindex $ends($c,$net) 1] + 0.185}] 0.3
+        incr k
+    }
+}
+foreach net $spines {
+    set ys $spiney($net)
+    vw m3 [spinex $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+}
+
+# RAILS
+# m1 along the ring sides of each row, one piece a body net
+foreach {row fl names} $rows {
+    set yrail [lindex $rowinfo($row) 0]
+    set prev ""
+    foreach name $names {
+        if {$name eq "-"} {set prev ""; continue}
+        set body [lindex $dev($name) 7]
+        if {$body ne $prev} {
+            lappend railpieces($row) [list $body [left $name] [right $name]]
+        } else {
+            lset railpieces($row) end 2 [right $name]
+        }
+        set prev $body
+    }
+    set rowy($row) $yrail
+}
+# pull-down stack rails: wide m1 under row r1
+foreach piece $railpieces(r1) {
+    lassign $piece net x1 x2
+    rect m1 [expr {$x1 - 0.3}] [expr {$rowy(r1) - 2.0}] [expr {$x2 + 0.3}] [expr {$rowy(r1) + 0.115}]
+    portlabel $net m1 [expr {($x1 + $x2) / 2}] [expr {$rowy(r1) - 1.0}]
+}
+# quiet rails run right to two m3 buses
+set xrows 0
+foreach name [array names dev] {set xrows [expr {max($xrows, [right $name])}]}
+set xbus(VDDIO_Q) [expr {$xrows + 1.5}]
+set xbus(VSSIO_Q) [expr {$xbus(VDDIO_Q) + 1.6}]
+set busw 1.0
+foreach row {r2 r3 r4 r5} {
+    foreach piece $railpieces($row) {
+        lassign $piece net x1 x2
+        hw m1 $rowy($row) $x1 [expr {$xbus($net) + 0.2}] 0.23
+        stack $xbus($net) $rowy($row) m3
+        lappend busy($net) $rowy($row)
+    }
+}
+
+# DIVIDER
+# bars joined top and bottom in turn; taps at the bottom ends
+lassign $bb(res) rllx rlly rurx rury
+set rx0 [expr {$xbus(VSSIO_Q) + 1.2 - $rllx}]
+set ry0 [expr {$chan(c2) + [chanh c2] + 1.0 - $rlly}]
+box values [q $rx0]um [q $ry0]um [q $rx0]um [q $ry0]um
+getcell $rcell(all) 0 child 0 0 parent [q $rx0]um [q $ry0]um
+identify XR
+proc barx {i} {return [expr {$::rx0 + ($i - ($::nbar - 1) / 2.0) * 0.83}]}
+set rpad [expr {$rl / 2.0 + 1.0}]   ;# end contact centre from the bar centre
+set ytopend [expr {$ry0 + $rpad}]
+set ybotend [expr {$ry0 - $rpad}]
+set i 0
+set taps {}
+foreach {name w l nseg from to} $resistors {
+    if {$i == 0} {lappend taps [list $from $i]}
+    for {set s 0} {$s < $nseg} {incr s} {
+        set bar [expr {$i + $s}]
+        if {$s < $nseg - 1} {
+            set yj [expr {$s % 2 == 0 ? $ytopend + 0.9 : $ybotend - 0.9}]
+            hw m1 $yj [expr {[barx $bar] - 0.125}] [expr {[barx [expr {$bar + 1}]] + 0.125}] 0.3
+        }
+    }
+    incr i $nseg
+    if {$i < $nbar} {
+        hw m1 [expr {$ybotend - 0.9}] [expr {[barx [expr {$i - 1}]] - 0.125}] [expr {[barx $i] + 0.125}] 0.3
+        lappend taps [list $to [expr {$i - 1}]]
+    } else {
+        lappend taps [list $to [expr {$i - 1}]]
+    }
+}
+# tap via stacks: m3 down to the channel tracks (VCN, VCS), up for VCP
+set ytap [expr {$ybotend - 0.6}]
+foreach tap $taps {
+    lassign $tap net bar
+    set xt [barx $bar]
+    cbox m1 $xt $ytap 0.32 0.6
+    via1 $xt $ytap; via2 $xt $ytap
+    set tapx($net) $xt
+}
+# ring to the VSSIO_Q bus
+set yring [expr {$ry0}]
+hw m1 $yring [expr {$xbus(VSSIO_Q)}] [expr {$rx0 + $rllx}] 0.3
+via1 $xbus(VSSIO_Q) $yring; via2 $xbus(VSSIO_Q) $yring
+# VDDIO_Q end to its bus, under the resistor
+set yvq [expr {$ry0 + $rlly - 0.8}]
+vw m3 $tapx(VDDIO_Q) $ytap $yvq 0.3
+via2 $tapx(VDDIO_Q) $yvq
+hw m2 $yvq $xbus(VDDIO_Q) $tapx(VDDIO_Q) 0.3
+via2 $xbus(VDDIO_Q) $yvq
+lappend busy(VDDIO_Q) $yvq
+# channel tracks to their taps
+foreach {net c} {VCN c2 VCS c2 VCP c3} {
+    set yt $track($c,$net)
+    hw m2 $yt [lindex $ends($c,$net) 1] [expr {$tapx($net) + 0.185}] 0.3
+    via2 $tapx($net) $yt
+    vw m3 $tapx($net) $ytap $yt 0.3
+}
+
+# CAPACITORS
+# above row r5: XCCP over the logic, XCCN over the divider
+set ycap [expr {$ytop + 2.5}]
+foreach {name w l top bot} $capacitors {
+    lassign $bb($name) cllx clly curx cury
+    if {$name eq "XCCN"} {
+        set cx [expr {$xbus(VDDIO_Q) - 0.6 - $cllx}]
+    } else {
+        set cx [expr {$xbus(VDDIO_Q) - 0.6 - 3.0 - $curx}]
+    }
+    set cy [expr {$ycap - $clly}]
+    box values [q $cx]um [q $cy]um [q $cx]um [q $cy]um
+    getcell $ccell($name) 0 child 0 0 parent [q $cx]um [q $cy]um
+    identify $name
+    set capo($name) [list $cx $cy]
+}
+# XCCN: bottom plate on the VSSIO_Q bus, top plate (m4) down to the VCN tap
+lassign $capo(XCCN) cx cy
+lassign $bb(XCCN) cllx clly curx cury
+vw m3 $xbus(VSSIO_Q) [expr {[lindex $busy(VSSIO_Q) 0] - 0.3}] [expr {$cy + $clly + 1.0}] $busw
+via3 $tapx(VCN) $ytap
+vw m4 $tapx(VCN) $ytap [expr {$cy + $clly + 1.0}] 0.6
+# XCCP: top plate (m4) on the r5 rail, bottom plate strip (m4) down to the VCP tap
+lassign $capo(XCCP) px py
+lassign $bb(XCCP) pllx plly purx pury
+set yr5 $rowy(r5)
+foreach xv [list [expr {$px - 8}] [expr {$px}] [expr {$px + 6}]] {
+    vw m4 $xv $yr5 [expr {$py + $plly + 1.0}] 0.6
+    stack $xv $yr5 m4
+}
+set xstrip [expr {$px + 11.67}]
+set ylow [expr {$py + $plly - 1.2}]
+vw m4 $xstrip $ylow [expr {$py + $plly + 1.0}] 0.48
+hw m4 $ylow $xstrip $tapx(VCP) 0.6
+via3 $tapx(VCP) $ytap
+vw m4 $tapx(VCP) $ytap $ylow 0.6
+# VDDIO_Q bus
+vw m3 $xbus(VDDIO_Q) [expr {[tcl::mathfunc::min {*}$busy(VDDIO_Q)] - 0.3}] [expr {[tcl::mathfunc::max {*}$busy(VDDIO_Q)] + 0.3}] $busw
+portlabel VDDIO_Q m3 $xbus(VDDIO_Q) $rowy(r3)
+portlabel VSSIO_Q m3 $xbus(VSSIO_Q) $rowy(r2)
+
+# ISOLATED SUBSTRATE
+# everything but row r1 sits on VSSIO_Q
+set xmin [expr {[spinex [lindex $spines 0]] - 2.0}]
+set xmax [expr {max($rx0 + $rurx, [lindex $capo(XCCN) 0] + [lindex $bb(XCCN) 2]) + 2.0}]
+set yiso [expr {$rowy(r2) - 1.2}]
+rect isosub $xmin $yiso $xmax [expr {$ycap + 25.0}]
+
+# N-WELLS
+# one well a PMOS row piece, over the generators' own
+foreach row {r1 r3 r5} {
+    set ns {}
+    foreach name [lindex $rowinfo($row) 2] {if {$name ne "-" && [lindex $dev($name) 0] eq "p"} {lappend ns $name}}
+    set x1 [tcl::mathfunc::min {*}[lmap n $ns {left $n}]]
+    set x2 [tcl::mathfunc::max {*}[lmap n $ns {right $n}]]
+    set y1 [tcl::mathfunc::min {*}[lmap n $ns {expr {min([ringbot $n], [ringtop $n])}}]]
+    set y2 [tcl::mathfunc::max {*}[lmap n $ns {expr {max([ringbot $n], [ringtop $n])}}]]
+    rect nwell [expr {$x1 - 0.475}] [expr {$y1 - 0.475}] [expr {$x2 + 0.475}] [expr {$y2 + 0.475}]
+}
+
+# PORTS
+foreach net $spines {
+    if {$net in {NG NGM}} {
+        netlabel $net m3 [spinex $net] [lindex $spiney($net) 0]
+    } elseif {$net in {PAD PG PGL}} {
+        portlabel $net m3 [spinex $net] [lindex $spiney($net) 0]
+    }
+}
+foreach {net c} $trackports {
+    set xl [expr {[lindex $ends($c,$net) 0] - 1.5}]
+    hw m2 $track($c,$net) $xl [lindex $ends($c,$net) 0] 0.3
+    portlabel $net m2 [expr {$xl + 0.2}] $track($c,$net)
+}
+
+# OUTPUT
+select top cell
+file mkdir build/layout
+gds write build/layout/pdslice.gds
+# Magic's full rules while drawing (PDSLICE_DRC=1); they change the output style, so after the GDS
+if {[info exists ::env(PDSLICE_DRC)]} {
+    drc style drc(full)
+    drc on
+    drc check
+    drc catchup
+    puts "DRC errors: [drc list count total]"
+    set f [open build/layout/pdslice.drc w]
+    puts $f [drc listall why]
+    close $f
+}
+load pdslice
+select top cell
+lassign [lmap v [box values] {expr {$v * 0.005}}] bx1 by1 bx2 by2
+puts [format "pdslice: %.1f x %.1f um" [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]
+quit -noprompt

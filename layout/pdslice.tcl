@@ -5,49 +5,52 @@
 # Sizes of spice/predrv.spice and spice/pulldown.spice: w total, l, nf fingers (w/nf a finger).
 # even, odd: nets of the even (0, 2, ...) and odd source/drain strips, counted from the left;
 # a strip on the body net is tied to the device's guard ring, which is the row's rail.
-#   name  kind w    l    nf gate   even    odd      body
+# options: the generator's own, over the defaults in genopts
+#   name  kind w    l    nf gate   even    odd      body     options
 set devices {
-    XMM   n   140  0.5  14 NGM    PAD     VSSIO    VSSIO
-    XMS   n   10   0.5  2  NG     PAD     VSSIO    VSSIO
-    XNMH  n   2    1    1  DNB    NGM     VSSIO    VSSIO
-    XNGH  n   4    0.5  1  DNB    NG      VSSIO    VSSIO
-    XPGH  p   16   0.5  2  UPON   PG      VDDIO    VDDIO
-    XPLH  p   16   0.5  2  UPON   PGL     VDDIO    VDDIO
-    XFB   n   1    0.5  1  NGM    NGM     FBX      VSSIO_Q
-    XFP   n   16   0.5  2  PAD    FBX     VSSIO_Q  VSSIO_Q
-    XPGC  n   80   0.5  8  VCN    PG      PGC1     VSSIO_Q
-    XPGS  n   16   0.5  2  UPON   PGM1    PGC1     VSSIO_Q
-    XPGM  n   80   1    8  VBN    PGM1    VSSIO_Q  VSSIO_Q
-    XCSW  n   4    0.5  1  VBN    VCS     VSSIO_Q  VSSIO_Q
-    XNMC  p   80   0.5  8  VCP    NGM     NMC1     VDDIO_Q
-    XNMS  p   16   0.5  2  DNB    NMM1    NMC1     VDDIO_Q
-    XNMM  p   80   2    8  VBP    NMM1    VDDIO_Q  VDDIO_Q
-    XNGM  p   24   2    2  VBP    NGM1    VDDIO_Q  VDDIO_Q
-    XNGS  p   8    0.5  1  DNB    NGM1    NGC1     VDDIO_Q
-    XNGC  p   24   0.5  2  VCP    NG      NGC1     VDDIO_Q
-    XINN  n   1    0.5  1  IN     INB     VSSIO_Q  VSSIO_Q
-    XENN  n   1    0.5  1  EN     ENB     VSSIO_Q  VSSIO_Q
-    XSLN  n   1    4    1  PGL    PGLON   VSSIO_Q  VSSIO_Q
-    XD1N  n   2    0.5  1  IN     DNON    VSSIO_Q  VSSIO_Q
-    XD2N  n   2    0.5  1  ENB    DNON    VSSIO_Q  VSSIO_Q
-    XD3N  n   2    0.5  1  PGLON  DNON    VSSIO_Q  VSSIO_Q
-    XDBN  n   4    0.5  1  DNON   DNB     VSSIO_Q  VSSIO_Q
-    XU1N  n   2    0.5  1  INB    UPON    VSSIO_Q  VSSIO_Q
-    XU2N  n   2    0.5  1  ENB    UPON    VSSIO_Q  VSSIO_Q
-    XU3N  n   4    0.5  1  NG     UPON    VSSIO_Q  VSSIO_Q
-    XU4N  n   1    1    1  NGM    UPON    VSSIO_Q  VSSIO_Q
-    XINP  p   2    0.5  1  IN     INB     VDDIO_Q  VDDIO_Q
-    XENP  p   2    0.5  1  EN     ENB     VDDIO_Q  VDDIO_Q
-    XSLP  p   4    0.5  1  PGL    PGLON   VDDIO_Q  VDDIO_Q
-    XD1P  p   4    0.5  1  IN     VDDIO_Q DN1      VDDIO_Q
-    XD2P  p   4    0.5  1  ENB    DN1     DN2      VDDIO_Q
-    XD3P  p   4    0.5  1  PGLON  DN2     DNON     VDDIO_Q
-    XDBP  p   8    0.5  1  DNON   DNB     VDDIO_Q  VDDIO_Q
-    XU1P  p   4    0.5  1  INB    VDDIO_Q UP1      VDDIO_Q
-    XU2P  p   4    0.5  1  ENB    UP1     UP2      VDDIO_Q
-    XU3P  p   4    0.5  1  NG     UP2     UP3      VDDIO_Q
-    XU4P  p   4    0.5  1  NGM    UP3     UPON     VDDIO_Q
+    XMM   n   140  0.5  14 NGM    PAD     VSSIO    VSSIO  {}
+    XMS   n   10   0.5  2  NG     PAD     VSSIO    VSSIO  {}
+    XNMH  n   2    1    1  DNB    NGM     VSSIO    VSSIO  {}
+    XNGH  n   4    0.5  1  DNB    NG      VSSIO    VSSIO  {}
+    XPGH  p   16   0.5  2  UPON   PG      VDDIO    VDDIO  {}
+    XPLH  p   16   0.5  2  UPON   PGL     VDDIO    VDDIO  {}
+    XFB   n   1    0.5  1  NGM    NGM     FBX      VSSIO_Q  {}
+    XFP   n   16   0.5  2  PAD    FBX     VSSIO_Q  VSSIO_Q  {}
+    XPGC  n   80   0.5  8  VCN    PG      PGC1     VSSIO_Q  {}
+    XPGS  n   16   0.5  2  UPON   PGM1    PGC1     VSSIO_Q  {}
+    XPGM  n   80   1    8  VBN    PGM1    VSSIO_Q  VSSIO_Q  {}
+    XCSW  n   4    0.5  1  VBN    VCS     VSSIO_Q  VSSIO_Q  {}
+    XNMC  p   80   0.5  8  VCP    NGM     NMC1     VDDIO_Q  {}
+    XNMS  p   16   0.5  2  DNB    NMM1    NMC1     VDDIO_Q  {}
+    XNMM  p   80   2    8  VBP    NMM1    VDDIO_Q  VDDIO_Q  {}
+    XNGM  p   24   2    2  VBP    NGM1    VDDIO_Q  VDDIO_Q  {}
+    XNGS  p   8    0.5  1  DNB    NGM1    NGC1     VDDIO_Q  {}
+    XNGC  p   24   0.5  2  VCP    NG      NGC1     VDDIO_Q  {}
+    XINN  n   1    0.5  1  IN     INB     VSSIO_Q  VSSIO_Q  {}
+    XENN  n   1    0.5  1  EN     ENB     VSSIO_Q  VSSIO_Q  {}
+    XSLN  n   1    4    1  PGL    PGLON   VSSIO_Q  VSSIO_Q  {}
+    XD1N  n   2    0.5  1  IN     DNON    VSSIO_Q  VSSIO_Q  {}
+    XD2N  n   2    0.5  1  ENB    DNON    VSSIO_Q  VSSIO_Q  {}
+    XD3N  n   2    0.5  1  PGLON  DNON    VSSIO_Q  VSSIO_Q  {}
+    XDBN  n   4    0.5  1  DNON   DNB     VSSIO_Q  VSSIO_Q  {}
+    XU1N  n   2    0.5  1  INB    UPON    VSSIO_Q  VSSIO_Q  {}
+    XU2N  n   2    0.5  1  ENB    UPON    VSSIO_Q  VSSIO_Q  {}
+    XU3N  n   4    0.5  1  NG     UPON    VSSIO_Q  VSSIO_Q  {}
+    XU4N  n   1    1    1  NGM    UPON    VSSIO_Q  VSSIO_Q  {}
+    XINP  p   2    0.5  1  IN     INB     VDDIO_Q  VDDIO_Q  {}
+    XENP  p   2    0.5  1  EN     ENB     VDDIO_Q  VDDIO_Q  {}
+    XSLP  p   4    0.5  1  PGL    PGLON   VDDIO_Q  VDDIO_Q  {}
+    XD1P  p   4    0.5  1  IN     VDDIO_Q DN1      VDDIO_Q  {}
+    XD2P  p   4    0.5  1  ENB    DN1     DN2      VDDIO_Q  {}
+    XD3P  p   4    0.5  1  PGLON  DN2     DNON     VDDIO_Q  {}
+    XDBP  p   8    0.5  1  DNON   DNB     VDDIO_Q  VDDIO_Q  {}
+    XU1P  p   4    0.5  1  INB    VDDIO_Q UP1      VDDIO_Q  {}
+    XU2P  p   4    0.5  1  ENB    UP1     UP2      VDDIO_Q  {}
+    XU3P  p   4    0.5  1  NG     UP2     UP3      VDDIO_Q  {}
+    XU4P  p   4    0.5  1  NGM    UP3     UPON     VDDIO_Q  {}
 }
+# every MOS: gate contacts at the top only, guard ring tied on the rail side
+set genopts {m 1 guard 1 topc 1 botc 0 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100}
 # divider: one bar of res_high_po a segment, segments in series; body VSSIO_Q
 #   name  w     l    segments  from     to
 set resistors {
@@ -96,6 +99,8 @@ set jogs {
 }
 # vertical trunks left of the rows, from the left edge inwards
 set spines {PAD PG PGL UPON DNB NG NGM}
+# the pad current's path: bars, stubs, tracks and trunk this wide, a stub on every strip
+set widths {PAD 1.0}
 # ports labelled on a channel track's left end
 set trackports {IN c4 EN c4 VBN c2 VBP c3}
 
@@ -115,9 +120,9 @@ proc rect {layer x1 y1 x2 y2} {
 proc hw {layer y x1 x2 w} {rect $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}]}
 proc vw {layer x y1 y2 w} {rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2}
 proc cbox {layer x y dx dy} {rect $layer [expr {$x - $dx/2}] [expr {$y - $dy/2}] [expr {$x + $dx/2}] [expr {$y + $dy/2}]}
-# contacts as Magic's wiring rules size them
-proc via1 {x y} {cbox m1 $x $y 0.32 0.26; cbox m2 $x $y 0.32 0.26; cbox via1 $x $y 0.26 0.26}
-proc via2 {x y} {cbox m2 $x $y 0.37 0.28; cbox m3 $x $y 0.33 0.33; cbox via2 $x $y 0.28 0.28}
+# contacts as Magic's wiring rules size them; a longer one (h) is an array of cuts
+proc via1 {x y {h 0.26}} {cbox m1 $x $y 0.32 $h; cbox m2 $x $y 0.32 $h; cbox via1 $x $y 0.26 $h}
+proc via2 {x y {w 0.28}} {cbox m2 $x $y [expr {$w + 0.09}] $w; cbox m3 $x $y [expr {$w + 0.05}] [expr {$w + 0.05}]; cbox via2 $x $y $w $w}
 proc via3 {x y} {cbox m3 $x $y 0.38 0.32; cbox m4 $x $y 0.33 0.33; cbox via3 $x $y 0.32 0.32}
 # m1 to m3 or m4 where no m3 wire meets it: m3 pad of the minimum area
 proc stack {x y top} {
@@ -154,11 +159,10 @@ snap internal
 drc off
 set gtp(n) 0.275 ;# gate contact centre above the diffusion
 set gtp(p) 0.32
-foreach {name kind w l nf gate even odd body} $devices {
+foreach {name kind w l nf gate even odd body opts} $devices {
     set wf [expr {double($w) / $nf}]
     set gen [expr {$kind eq "n" ? "sky130_fd_pr__nfet_g5v0d10v5" : "sky130_fd_pr__pfet_g5v0d10v5"}]
-    set cell [gen $gen ${gen}_$name w $wf l $l nf $nf m 1 guard 1 topc 1 botc 0 \
-        viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100]
+    set cell [gen $gen ${gen}_$name w $wf l $l nf $nf {*}[dict merge $genopts $opts]]
     set dev($name) [list $kind $wf $l $nf $gate $even $odd $body $cell]
 }
 # the divider's bars, all in one generator cell (an even count a resistor keeps its taps at the bottom)
@@ -205,18 +209,32 @@ proc strips {name net} {
     }
     return $js
 }
+proc width {net} {return [expr {[dict exists $::widths $net] ? [dict get $::widths $net] : 0.3}]}
+proc wide {net} {return [dict exists $::widths $net]}
+proc wideon {name} {
+    foreach net [lrange $::dev($name) 5 6] {if {[wide $net]} {return 1}}
+    return 0
+}
+proc barh {net} {return [expr {[wide $net] ? [width $net] - 0.15 : 0.26}]}
 proc ybar {name net} {
     lassign $::dev($name) kind wf l nf gate even odd body
-    set y [expr {$even eq $net ? [dtop $name] - 0.3 : [dbot $name] + 0.25}]
+    set y [expr {$even eq $net ? [dtop $name] - 0.15 - max(0.15, [barh $net] / 2) : [dbot $name] + 0.25}]
     return [gy $name $y]
+}
+# gate contact: the first finger, or outside the ring's left side where a wide net takes every strip
+proc xgate {name} {
+    return [expr {[wideon $name] ? [left $name] - 0.5 : [gx $name [finger $name 0]]}]
 }
 # where a net leaves a device for a channel: x and y of its via2
 proc access {name net role} {
     lassign $::dev($name) kind wf l nf gate even odd body
     if {$role eq "gate"} {
-        return [list [gx $name [finger $name 0]] [gy $name [ygate $name]]]
+        return [list [list [xgate $name] [gy $name [ygate $name]]]]
     }
     set js [strips $name $net]
+    if {[wide $net]} {
+        return [lmap j $js {list [gx $name [strip $name $j]] [ybar $name $net]}]
+    }
     if {$nf == 1} {
         set x [expr {[strip $name [lindex $js 0]] + ($net eq $even ? -$::ext : $::ext)}]
     } elseif {[llength $js] >= 2} {
@@ -226,7 +244,7 @@ proc access {name net role} {
     } else {
         set x [expr {[strip $name $nf] + $::ext}]
     }
-    return [list [gx $name $x] [ybar $name $net]]
+    return [list [list [gx $name $x] [ybar $name $net]]]
 }
 proc yfacing {name} {return [expr {$::org($name,fl) ? [ringbot $name] : [ringtop $name]}]}
 
@@ -256,7 +274,11 @@ foreach n [lindex $rows [expr {[lsearch $rows r4] + 2}]] p [lindex $rows [expr {
     set x [expr {$x + max($wn, $wp) + $gap}]
 }
 # channel heights from their track counts
-proc chanh {c} {return [expr {2 * $::margin + ([llength [dict get $::channels $c]] - 1) * $::pitch}]}
+proc chanh {c} {
+    set h [expr {2 * $::margin - $::pitch}]
+    foreach net [dict get $::channels $c] {set h [expr {$h + $::pitch + [width $net] - 0.3}]}
+    return $h
+}
 set y 3.0
 set ci 0
 foreach {row fl names} $rows {
@@ -292,7 +314,8 @@ foreach name [array names dev] {
     if {$nf > 1} {
         hw m1 $yg [gx $name [expr {[finger $name 0] - 0.23}]] [gx $name [expr {[finger $name [expr {$nf - 1}]] + 0.23}]] 0.23
     }
-    set xg [gx $name [finger $name 0]]
+    set xg [xgate $name]
+    if {[wideon $name]} {hw m1 $yg $xg [gx $name [finger $name 0]] 0.23}
     cbox m1 $xg $yg 0.32 0.26
     via1 $xg $yg
     foreach net [list $even $odd] {
@@ -305,8 +328,8 @@ foreach name [array names dev] {
         }
         set yb [ybar $name $net]
         set js [strips $name $net]
-        foreach j $js {via1 [gx $name [strip $name $j]] $yb}
-        hw m2 $yb [gx $name [strip $name [lindex $js 0]]] [gx $name [strip $name [lindex $js end]]] 0.26
+        foreach j $js {via1 [gx $name [strip $name $j]] $yb [barh $net]}
+        hw m2 $yb [gx $name [strip $name [lindex $js 0]]] [gx $name [strip $name [lindex $js end]]] [barh $net]
     }
 }
 # jogs between neighbours of a row: m2 along the bars, down or up in the gap
@@ -328,8 +351,13 @@ foreach {net a b} $jogs {
 # each net of a channel gets a track; every pin of a facing row that is on it drops an m3 stub
 set spinex0 [expr {-2.0}]
 proc spinex {net} {
-    set i [lsearch $::spines $net]
-    return [expr {$::spinex0 - ([llength $::spines] - 1 - $i) * $::pitch}]
+    set x [expr {$::spinex0 + $::pitch}]
+    set wprev 0.3
+    foreach n [lreverse $::spines] {
+        set x [expr {$x - $::pitch - ([width $n] - 0.3) / 2 - ($wprev - 0.3) / 2}]
+        set wprev [width $n]
+        if {$n eq $net} {return $x}
+    }
 }
 proc facing {c} {
     # rows whose gates face channel c: the row below it, and a flipped row above it
@@ -340,9 +368,11 @@ proc facing {c} {
     return $out
 }
 foreach {c nets} $channels {
-    set k 0
+    set yt [expr {$chan($c) - $pitch}]
+    set wprev 0.3
     foreach net $nets {
-        set yt [expr {$chan($c) + $k * $pitch}]
+        set yt [expr {$yt + $pitch + ([width $net] + $wprev) / 2 - 0.3}]
+        set wprev [width $net]
         set track($c,$net) $yt
         set xs {}
         foreach row [facing $c] {
@@ -351,33 +381,39 @@ foreach {c nets} $channels {
                 lassign $dev($name) kind wf l nf gate even odd body
                 foreach role {gate even odd} {
                 if {[set $role] ne $net || $net eq $body} continue
-                lassign [access $name $net $role] xp yp
+                foreach pt [access $name $net $role] {
+                lassign $pt xp yp
+                set ws [expr {$role eq "gate" ? 0.3 : [width $net]}]
+                set wv [expr {$ws - 0.05}]
                 if {$role ne "gate"} {
                     # pad from the bar's end strip out to the stub
                     set xe [gx $name [strip $name [lindex [strips $name $net] end]]]
                     set xf [gx $name [strip $name [lindex [strips $name $net] 0]]]
-                    hw m2 $yp [expr {min($xp, $xf)}] [expr {max($xp, $xe)}] 0.26
+                    hw m2 $yp [expr {min($xp, $xf)}] [expr {max($xp, $xe)}] [barh $net]
+                    set wv [expr {min($wv, [barh $net])}]
                 }
-                via2 $xp $yp
-                vw m3 $xp $yp $yt 0.3
-                via2 $xp $yt
+                via2 $xp $yp [expr {max(0.28, $wv)}]
+                vw m3 $xp $yp $yt $ws
+                via2 $xp $yt [expr {max(0.28, min($ws, [width $net]) - 0.05)}]
                 lappend xs $xp
+                }
                 }
             }
         }
         if {[lsearch $spines $net] >= 0} {
             lappend xs [spinex $net]
-            via2 [spinex $net] $yt
+            via2 [spinex $net] $yt [expr {max(0.28, [width $net] - 0.05)}]
             lappend spiney($net) $yt
         }
         set ends($c,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-        hw m2 $yt [expr {[lindex $ends($c,$net) 0] - 0.185}] [expr {[lindex $ends($c,$net) 1] + 0.185}] 0.3
-        incr k
+        set he [expr {max(0.185, [width $net] / 2)}]
+        hw m2 $yt [expr {[lindex $ends($c,$net) 0] - $he}] [expr {[lindex $ends($c,$net) 1] + $he}] [width $net]
     }
 }
 foreach net $spines {
     set ys $spiney($net)
-    vw m3 [spinex $net] [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] 0.3
+    set he [expr {[width $net] / 2}]
+    vw m3 [spinex $net] [expr {[tcl::mathfunc::min {*}$ys] - $he}] [expr {[tcl::mathfunc::max {*}$ys] + $he}] [width $net]
 }
 
 # RAILS

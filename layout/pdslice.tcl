@@ -1,6 +1,3 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/pdslice.tcl
-# Writes build/layout/pdslice.gds. Units are um.
-
 # DEVICES
 # Sizes of spice/predrv.spice and spice/pulldown.spice: w total, l, nf fingers (w/nf a finger).
 # even, odd: nets of the even (0, 2, ...) and odd source/drain strips, counted from the left;
@@ -8,46 +5,46 @@
 # options: the generator's own, over the defaults in genopts
 #   name  kind w    l    nf gate   even    odd      body     options
 set devices {
-    XMM   n   140  0.5  14 NGM    PAD     VSSIO    VSSIO  {}
-    XMS   n   10   0.5  2  NG     PAD     VSSIO    VSSIO  {}
-    XNMH  n   2    1    1  DNB    NGM     VSSIO    VSSIO  {}
-    XNGH  n   4    0.5  1  DNB    NG      VSSIO    VSSIO  {}
-    XPGH  p   16   0.5  2  UPON   PG      VDDIO    VDDIO  {}
-    XPLH  p   16   0.5  2  UPON   PGL     VDDIO    VDDIO  {}
-    XFB   n   1    0.5  1  NGM    NGM     FBX      VSSIO_Q  {}
-    XFP   n   16   0.5  2  PAD    FBX     VSSIO_Q  VSSIO_Q  {}
-    XPGC  n   80   0.5  8  VCN    PG      PGC1     VSSIO_Q  {}
-    XPGS  n   16   0.5  2  UPON   PGM1    PGC1     VSSIO_Q  {}
-    XPGM  n   80   1    8  VBN    PGM1    VSSIO_Q  VSSIO_Q  {}
-    XCSW  n   4    0.5  1  VBN    VCS     VSSIO_Q  VSSIO_Q  {}
-    XNMC  p   80   0.5  8  VCP    NGM     NMC1     VDDIO_Q  {}
-    XNMS  p   16   0.5  2  DNB    NMM1    NMC1     VDDIO_Q  {}
-    XNMM  p   80   2    8  VBP    NMM1    VDDIO_Q  VDDIO_Q  {}
-    XNGM  p   24   2    2  VBP    NGM1    VDDIO_Q  VDDIO_Q  {}
-    XNGS  p   8    0.5  1  DNB    NGM1    NGC1     VDDIO_Q  {}
-    XNGC  p   24   0.5  2  VCP    NG      NGC1     VDDIO_Q  {}
-    XINN  n   1    0.5  1  IN     INB     VSSIO_Q  VSSIO_Q  {}
-    XENN  n   1    0.5  1  EN     ENB     VSSIO_Q  VSSIO_Q  {}
-    XSLN  n   1    4    1  PGL    PGLON   VSSIO_Q  VSSIO_Q  {}
-    XD1N  n   2    0.5  1  IN     DNON    VSSIO_Q  VSSIO_Q  {}
-    XD2N  n   2    0.5  1  ENB    DNON    VSSIO_Q  VSSIO_Q  {}
-    XD3N  n   2    0.5  1  PGLON  DNON    VSSIO_Q  VSSIO_Q  {}
-    XDBN  n   4    0.5  1  DNON   DNB     VSSIO_Q  VSSIO_Q  {}
-    XU1N  n   2    0.5  1  INB    UPON    VSSIO_Q  VSSIO_Q  {}
-    XU2N  n   2    0.5  1  ENB    UPON    VSSIO_Q  VSSIO_Q  {}
-    XU3N  n   4    0.5  1  NG     UPON    VSSIO_Q  VSSIO_Q  {}
-    XU4N  n   1    1    1  NGM    UPON    VSSIO_Q  VSSIO_Q  {}
-    XINP  p   2    0.5  1  IN     INB     VDDIO_Q  VDDIO_Q  {}
-    XENP  p   2    0.5  1  EN     ENB     VDDIO_Q  VDDIO_Q  {}
-    XSLP  p   4    0.5  1  PGL    PGLON   VDDIO_Q  VDDIO_Q  {}
-    XD1P  p   4    0.5  1  IN     VDDIO_Q DN1      VDDIO_Q  {}
-    XD2P  p   4    0.5  1  ENB    DN1     DN2      VDDIO_Q  {}
-    XD3P  p   4    0.5  1  PGLON  DN2     DNON     VDDIO_Q  {}
-    XDBP  p   8    0.5  1  DNON   DNB     VDDIO_Q  VDDIO_Q  {}
-    XU1P  p   4    0.5  1  INB    VDDIO_Q UP1      VDDIO_Q  {}
-    XU2P  p   4    0.5  1  ENB    UP1     UP2      VDDIO_Q  {}
-    XU3P  p   4    0.5  1  NG     UP2     UP3      VDDIO_Q  {}
-    XU4P  p   4    0.5  1  NGM    UP3     UPON     VDDIO_Q  {}
+    XMM   n    140  0.5  14 NGM    PAD     VSSIO    VSSIO    {}
+    XMS   n    10   0.5  2  NG     PAD     VSSIO    VSSIO    {}
+    XNMH  n    2    1    1  DNB    NGM     VSSIO    VSSIO    {}
+    XNGH  n    4    0.5  1  DNB    NG      VSSIO    VSSIO    {}
+    XPGH  p    16   0.5  2  UPON   PG      VDDIO    VDDIO    {}
+    XPLH  p    16   0.5  2  UPON   PGL     VDDIO    VDDIO    {}
+    XFB   n    1    0.5  1  NGM    NGM     FBX      VSSIO_Q  {}
+    XFP   n    16   0.5  2  PAD    FBX     VSSIO_Q  VSSIO_Q  {}
+    XPGC  n    80   0.5  8  VCN    PG      PGC1     VSSIO_Q  {}
+    XPGS  n    16   0.5  2  UPON   PGM1    PGC1     VSSIO_Q  {}
+    XPGM  n    80   1    8  VBN    PGM1    VSSIO_Q  VSSIO_Q  {}
+    XCSW  n    4    0.5  1  VBN    VCS     VSSIO_Q  VSSIO_Q  {}
+    XNMC  p    80   0.5  8  VCP    NGM     NMC1     VDDIO_Q  {}
+    XNMS  p    16   0.5  2  DNB    NMM1    NMC1     VDDIO_Q  {}
+    XNMM  p    80   2    8  VBP    NMM1    VDDIO_Q  VDDIO_Q  {}
+    XNGM  p    24   2    2  VBP    NGM1    VDDIO_Q  VDDIO_Q  {}
+    XNGS  p    8    0.5  1  DNB    NGM1    NGC1     VDDIO_Q  {}
+    XNGC  p    24   0.5  2  VCP    NG      NGC1     VDDIO_Q  {}
+    XINN  n    1    0.5  1  IN     INB     VSSIO_Q  VSSIO_Q  {}
+    XENN  n    1    0.5  1  EN     ENB     VSSIO_Q  VSSIO_Q  {}
+    XSLN  n    1    4    1  PGL    PGLON   VSSIO_Q  VSSIO_Q  {}
+    XD1N  n    2    0.5  1  IN     DNON    VSSIO_Q  VSSIO_Q  {}
+    XD2N  n    2    0.5  1  ENB    DNON    VSSIO_Q  VSSIO_Q  {}
+    XD3N  n    2    0.5  1  PGLON  DNON    VSSIO_Q  VSSIO_Q  {}
+    XDBN  n    4    0.5  1  DNON   DNB     VSSIO_Q  VSSIO_Q  {}
+    XU1N  n    2    0.5  1  INB    UPON    VSSIO_Q  VSSIO_Q  {}
+    XU2N  n    2    0.5  1  ENB    UPON    VSSIO_Q  VSSIO_Q  {}
+    XU3N  n    4    0.5  1  NG     UPON    VSSIO_Q  VSSIO_Q  {}
+    XU4N  n    1    1    1  NGM    UPON    VSSIO_Q  VSSIO_Q  {}
+    XINP  p    2    0.5  1  IN     INB     VDDIO_Q  VDDIO_Q  {}
+    XENP  p    2    0.5  1  EN     ENB     VDDIO_Q  VDDIO_Q  {}
+    XSLP  p    4    0.5  1  PGL    PGLON   VDDIO_Q  VDDIO_Q  {}
+    XD1P  p    4    0.5  1  IN     VDDIO_Q DN1      VDDIO_Q  {}
+    XD2P  p    4    0.5  1  ENB    DN1     DN2      VDDIO_Q  {}
+    XD3P  p    4    0.5  1  PGLON  DN2     DNON     VDDIO_Q  {}
+    XDBP  p    8    0.5  1  DNON   DNB     VDDIO_Q  VDDIO_Q  {}
+    XU1P  p    4    0.5  1  INB    VDDIO_Q UP1      VDDIO_Q  {}
+    XU2P  p    4    0.5  1  ENB    UP1     UP2      VDDIO_Q  {}
+    XU3P  p    4    0.5  1  NG     UP2     UP3      VDDIO_Q  {}
+    XU4P  p    4    0.5  1  NGM    UP3     UPON     VDDIO_Q  {}
 }
 # every MOS: gate contacts at the top only, guard ring tied on the rail side
 set genopts {m 1 guard 1 topc 1 botc 0 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100}
@@ -169,6 +166,9 @@ foreach {name kind w l nf gate even odd body opts} $devices {
 set nbar 0
 foreach {name w l nseg from to} $resistors {incr nbar $nseg}
 set rl [expr {double([lindex $resistors 2]) / [lindex $resistors 3]}]
+foreach {name w l nseg from to} $resistors {
+    if {abs(double($l) / $nseg - $rl) > 0.001 || $nseg % 2} {error "$name: bars of $rl um, an even count"}
+}
 set rcell(all) [gen sky130_fd_pr__res_high_po_0p35 sky130_fd_pr__res_high_po_0p35_XR \
     w [lindex $resistors 1] l $rl nx $nbar m 1 hv_guard 1 guard 1 viagl 100 viagb 0]
 foreach {name w l top bot} $capacitors {
@@ -246,7 +246,6 @@ proc access {name net role} {
     }
     return [list [list [gx $name $x] [ybar $name $net]]]
 }
-proc yfacing {name} {return [expr {$::org($name,fl) ? [ringbot $name] : [ringtop $name]}]}
 
 # PLACE
 # row r: ring bottoms (rails) on one line; flipped rows hang from it
@@ -588,6 +587,7 @@ foreach {net c} $trackports {
 }
 
 # OUTPUT
+# picture for the docs afterwards: klayout -zz -r layout/png.py
 select top cell
 file mkdir build/layout
 gds write build/layout/pdslice.gds

@@ -1,4 +1,3 @@
-# klayout -zz -r layout/png.py  (after make layout): doc/pdslice_layout.png
 import pya
 
 # LAYERS

@@ -22,6 +22,7 @@ build/rtl/wake_seq: rtl/wake_seq.sv
 	iverilog -g2012 -o $@ $<
 
 # DRAWN PULL-DOWN SLICE
+PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # always redrawn (a second): the GDS is never committed and follows the script
 layout:

@@ -538,11 +538,11 @@ vw m4 $tapx(VCN) $ytap [expr {$cy + $clly + 1.0}] 0.6
 lassign $capo(XCCP) px py
 lassign $bb(XCCP) pllx plly purx pury
 set yr5 $rowy(r5)
-foreach xv [list [expr {$px - 8}] [expr {$px}] [expr {$px + 6}]] {
+foreach xv [list [expr {$px + 0.7 * $pllx}] $px [expr {$px + 0.6 * $purx}]] {
     vw m4 $xv $yr5 [expr {$py + $plly + 1.0}] 0.6
     stack $xv $yr5 m4
 }
-set xstrip [expr {$px + 11.67}]
+set xstrip [expr {$px + $purx + 1.2}]   ;# the generator's bottom-plate strip
 set ylow [expr {$py + $plly - 1.2}]
 vw m4 $xstrip $ylow [expr {$py + $plly + 1.0}] 0.48
 hw m4 $ylow $xstrip $tapx(VCP) 0.6

@@ -49,15 +49,30 @@ XPGS PGC1 UPON PGM1 VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64
 XPGH PG UPON VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 XPLH PGL UPON VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
-* NG turn-on: 6 IU starved source from VBP (unit w=4 l=2), cascoded
+* NG and NGM turn-on: two equal 12 IU starved sources from VBP (one unit w=4 l=2 a finger), cascoded
 * the switch sits below the cascode, so little stored charge jumps onto the gate at turn-on
-XNGM NGM1 VBP VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=24 l=2 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
-XNGC NG VCP NGC1 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=24 l=0.5 nf=2 ad=6.96 as=6.96 pd=49.16 ps=49.16
-XNGS NGC1 DNB NGM1 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* NGM turn-on: 20 IU starved source from VBP, cascoded; the pad feedback takes it while the pad is high
-XNMM NMM1 VBP VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=80 l=2 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
-XNMC NGM VCP NMC1 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
+XNGM NGM1 VBP VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ NG slews the start device fully on within the edge
+XNGC NG VCP NGC1 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
+XNGS NGC1 DNB NGM1 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+* the pad feedback takes NGM's current while the pad is high
+XNMM NMM1 VBP VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ sets the main device's current and its ramp
+XNMC NGM VCP NMC1 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 XNMS NMC1 DNB NMM1 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+
+* NG and NGM pre-charge
+* Two followers lift the gates from a node clamped two NMOS drops up, so the starved sources do
+* not spend the first few ns below threshold; with body effect the followers stop just under the
+* stack devices' Vth. XKN ends it as NG turns on and holds the node low while the pad is low.
+XKP KE NG VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few uA, off once NG is high
+XKE KC DNB KE VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKA KC KC KB VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKB KB KB VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XKD KC DNB VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKDB KB DNB VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN KC NG VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPCG VDDIO_Q KC NG VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPCM VDDIO_Q KC NGM VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * NG, NGM turn-off and hold, on the stack rail
 * NGM's is weak on purpose: cutting a landing current fast rings the VSSIO bond
 XNGH NG DNB VSSIO VSSIO sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -20,11 +20,16 @@ LPAD1 pad1 padp1 10n
 VAP1 padp1 load1 0
 CL1 load1 0 50p
 
-* stand-in bias, shared by both slices
-IBN 0 vbn 10u
-XBN vbn vbn vssq vssq sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-IBP vbp 0 10u
-XBP vbp vbp vddq vddq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* stand-in bias, shared by both slices: a sink and a source of {units} unit fingers at IU each, with
+* the bias's own 1 pF on each line; two fingers give about the line impedance of the real legs
+* (1.5 units), and more fingers shrink the stand-in's own mismatch (--at units=32 for the slice's alone)
+.param iu=10u units=2
+IBN 0 vbn {units*iu}
+XBN vbn vbn vssq vssq sky130_fd_pr__nfet_g5v0d10v5 w={2*units} l=1 nf={units} ad={0.58*units} as={0.58*units} pd={4.58*units} ps={4.58*units}
+XCBN vbn vssq sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+IBP vbp 0 {units*iu}
+XBP vbp vbp vddq vddq sky130_fd_pr__pfet_g5v0d10v5 w={4*units} l=2 nf={units} ad={1.16*units} as={1.16*units} pd={8.58*units} ps={8.58*units}
+XCBP vddq vbp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * same data on both pads: 0 1 0 1 0
 VIN ins 0 PWL(0 0 10n 0 10.3n {vdd} 30n {vdd} 30.3n 0 50n 0 50.3n {vdd} 70n {vdd} 70.3n 0)

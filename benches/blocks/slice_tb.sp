@@ -18,11 +18,18 @@ LPAD pad padp {lbond}
 VAPD padp load 0
 CLOAD load 0 50p
 
-* stand-in bias: 10 uA into a unit sink, 10 uA out of a unit source
-IBN 0 vbn 10u
-XBN vbn vbn vssq vssq sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-IBP vbp 0 10u
-XBP vbp vbp vddq vddq sky130_fd_pr__pfet_g5v0d10v5 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* stand-in bias: a sink and a source of {units} unit fingers at IU each, with
+* the bias's own 1 pF on each line; two fingers give about the line impedance of the real legs
+* (1.5 units), and more fingers shrink the stand-in's own mismatch (--at units=32 for the slice's alone)
+.param iu=10u units=2
+* the stand-in's current as a voltage, for the static-current figures
+VIU ibias 0 {units*iu}
+IBN 0 vbn {units*iu}
+XBN vbn vbn vssq vssq sky130_fd_pr__nfet_g5v0d10v5 w={2*units} l=1 nf={units} ad={0.58*units} as={0.58*units} pd={4.58*units} ps={4.58*units}
+XCBN vbn vssq sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+IBP vbp 0 {units*iu}
+XBP vbp vbp vddq vddq sky130_fd_pr__pfet_g5v0d10v5 w={4*units} l=2 nf={units} ad={1.16*units} as={1.16*units} pd={8.58*units} ps={8.58*units}
+XCBP vddq vbp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * data at 50 Mb/s through 100 ohm: 0 1 0 1 0 1 1 1 0 0 0
 VIN ins 0 PWL(0 0 10n 0 10.3n {vdd} 30n {vdd} 30.3n 0 50n 0 50.3n {vdd} 70n {vdd} 70.3n 0
@@ -39,7 +46,7 @@ BCB cbx 0 V = u(v(vddio)-min(v(pg),v(pgl))-0.4) * u(max(v(x1.ng),v(x1.ngm))-v(vs
 .ic v(load)=0
 .tran 10p 200n
 .control
-save v(vbn) v(vbp) v(vbrd) v(load) v(pad) v(pg) v(pgl) v(x1.ng) v(x1.ngm) v(vbn) v(vbp) v(vddio) v(vssio) v(vssq) v(vddq) v(in) v(cbx) i(VAVD) i(VAVS) i(VAVQ) i(VAPD)
+save v(ibias) v(vbn) v(vbp) v(vbrd) v(load) v(pad) v(pg) v(pgl) v(x1.ng) v(x1.ngm) v(vbn) v(vbp) v(vddio) v(vssio) v(vssq) v(vddq) v(in) v(cbx) i(VAVD) i(VAVS) i(VAVQ) i(VAPD)
 run
 meas tran vdd find v(vbrd) at=1n
 let v20 = 0.2*vdd
@@ -103,9 +110,10 @@ let overshoot_mv = 1e3*(vover - vdd)
 let isup = i(VAVD) + i(VAVQ)
 meas tran ihi avg isup from=135n to=150n
 meas tran ilo avg isup from=185n to=200n
-* less the 10 uA of the stand-in bias source on VDDIO_Q
-let istat_high_ua = 1e6*ihi - 10
-let istat_low_ua = 1e6*ilo - 10
+* less the stand-in's VBP source, which draws from VDDIO_Q
+meas tran ibp find v(ibias) at=1n
+let istat_high_ua = 1e6*(ihi - ibp)
+let istat_low_ua = 1e6*(ilo - ibp)
 * bias line kick, against its own quiet rail
 let vbnq = v(vbn) - v(vssq)
 let vbpq = v(vddq) - v(vbp)

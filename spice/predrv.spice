@@ -27,8 +27,8 @@ XD3P DNON PGLON DN2 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 
 XD1N DNON IN VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD2N DNON ENB VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XD3N DNON PGLON VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XDBP DNB DNON VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XDBN DNB DNON VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDBP DNB DNON VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDBN DNB DNON VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ DNB falls in about 0.3 ns, for the same reason
 
 * pull-up enable: UPON = IN & EN & NG, NGM low
 * NGM's sense is weak (trips near 1.3 V): the pad is already low, and PG still needs a volt
@@ -46,8 +46,8 @@ XPGM PGM1 VBN VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=23.2
 XPGC PG VCN PGC1 VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
 XPGS PGC1 UPON PGM1 VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * PG, PGL turn-off and hold, on the stack rail
-XPGH PG UPON VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-XPLH PGL UPON VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XPGH PG UPON VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PG up in about 1 ns: a faster edge rings the quiet rails through the sink's drain
+XPLH PGL UPON VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * NG and NGM turn-on: two equal 12 IU starved sources from VBP (one unit w=4 l=2 a finger), cascoded
 * the switch sits below the cascode, so little stored charge jumps onto the gate at turn-on

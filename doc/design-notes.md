@@ -76,6 +76,49 @@ of the named bench and corner.
   switch was open, jumps to its operating point and couples into the line through Cgd. The
   longer VBP unit (l=2, for matching) raised the VBP kick from 44 to 58 mV.
 
+## Slice repairs for mismatch and the slow corner
+
+- **The fall stalled at ss_cold in two mismatch samples.** The start device carried only about
+  1 mA, so the whole fall, the hand-off to the fully-on main device included, hung on the
+  mirror current, which scales with the starving current. NG and NGM also spent 3.5-5 ns
+  charging up to threshold on that same current. With the block bench's stand-in bias at half
+  its current at ss_cold the load was still at 1.5 V at the end of the bit. The start device is
+  now w=40 (8-15 mA once NG is up, whatever the starving current), the NGM source drops from 20
+  to 12 units, and a gate pre-charge lifts NG and NGM to just under threshold at turn-on.
+- **The block bench ran faster than the macro** (5.1 against 5.9 ns at ss_cold). Its stand-in
+  lines had 0.1 pF and one unit diode and were kicked by about 100 mV. The stand-in now has 1 pF
+  on each line and two units, and a `units` parameter whose large values isolate the slice's
+  own mismatch from the stand-in's.
+- **More current into a wider XFB doubled the fall's dI/dt** (w=2 l=0.5 at 40 units: 23 mA/ns at
+  ff_cold), and a capacitor on NGM to slow it brought crowbar and a missing rise at ss_hot.
+  XFB is matched by length instead (w=2 l=1, half the Vth sigma of w=1 l=0.5).
+- **A start device of w=60 with an 8-unit mirror** ran the fall to the end of the bit, and the
+  next rise rang VSSIO by 0.25 V. Rejected.
+- **A pre-charge that stopped on sensing the gate overshot** (NG to 1.3 V at ff_cold, positive
+  bounce 265 mV). It is now a follower from a two-diode clamp; with w=1 diodes the clamp sat
+  above threshold (10.5 mA/ns at tt), so the diodes are w=4.
+- **High-impedance pre-charge nodes stopped ngspice** with "timestep too small" in two mismatch
+  samples. XKN now ends the pre-charge as NG turns on and holds the clamp node low while the
+  pad is low.
+- **The estimated wire loads were 4-30 times too high.** Extracted, NG carries 41 fF, NGM 53 fF,
+  PG 30 fF and PAD 33 fF, against the 200/200/200/1000 fF that the schematic assumed; edges are
+  faster and bounce higher on the drawn slice (switching, tt: fall 3.79-4.12 ns extracted against
+  4.48-4.86 ns schematic, bounce 234 against 206 mV).
+
+## Layout
+
+- **The generator's cell names collided.** Magic's device generator names its cells by a weak
+  hash, so devices of different sizes got the same cell and were drawn on top of one another.
+  Each device now gets a cell of its own, named after it.
+- **The resistors extracted as res_generic_po** when Magic's DRC ran before the GDS was written,
+  because the DRC changed Magic's output style and dropped the RPM layer. The script writes the
+  GDS first.
+- **Minimum-area and via-spacing errors on the rail-to-bus via stacks, an m1 notch at the
+  divider taps and undersized via2 on the trunks** (the last left the trunks open in LVS). Each
+  was mended in the script's drawing rules.
+- **The pad current ran through one 0.3 um bar.** The pad net is drawn as 1 um metal 2 and 3
+  with a stub on every drain strip of the start and main devices.
+
 ## Shifters
 
 - **The safe shifter's falling-VCCD trip cannot reach 1 V without static current.** A detector

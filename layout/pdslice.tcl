@@ -6,45 +6,54 @@
 #   name  kind w    l    nf gate   even    odd      body     options
 set devices {
     XMM   n    140  0.5  14 NGM    PAD     VSSIO    VSSIO    {}
-    XMS   n    10   0.5  2  NG     PAD     VSSIO    VSSIO    {}
+    XMS   n    40   0.5  4  NG     PAD     VSSIO    VSSIO    {}
     XNMH  n    2    1    1  DNB    NGM     VSSIO    VSSIO    {}
     XNGH  n    4    0.5  1  DNB    NG      VSSIO    VSSIO    {}
-    XPGH  p    16   0.5  2  UPON   PG      VDDIO    VDDIO    {}
-    XPLH  p    16   0.5  2  UPON   PGL     VDDIO    VDDIO    {}
-    XFB   n    1    0.5  1  NGM    NGM     FBX      VSSIO_Q  {}
+    XPGH  p    4    0.5  1  UPON   PG      VDDIO    VDDIO    {}
+    XPLH  p    4    0.5  1  UPON   PGL     VDDIO    VDDIO    {}
+    XFB   n    2    1    1  NGM    NGM     FBX      VSSIO_Q  {}
     XFP   n    16   0.5  2  PAD    FBX     VSSIO_Q  VSSIO_Q  {}
     XPGC  n    80   0.5  8  VCN    PG      PGC1     VSSIO_Q  {}
     XPGS  n    16   0.5  2  UPON   PGM1    PGC1     VSSIO_Q  {}
     XPGM  n    80   1    8  VBN    PGM1    VSSIO_Q  VSSIO_Q  {}
     XCSW  n    4    0.5  1  VBN    VCS     VSSIO_Q  VSSIO_Q  {}
-    XNMC  p    80   0.5  8  VCP    NGM     NMC1     VDDIO_Q  {}
+    XNMC  p    48   0.5  6  VCP    NGM     NMC1     VDDIO_Q  {}
     XNMS  p    16   0.5  2  DNB    NMM1    NMC1     VDDIO_Q  {}
-    XNMM  p    80   2    8  VBP    NMM1    VDDIO_Q  VDDIO_Q  {}
-    XNGM  p    24   2    2  VBP    NGM1    VDDIO_Q  VDDIO_Q  {}
-    XNGS  p    8    0.5  1  DNB    NGM1    NGC1     VDDIO_Q  {}
-    XNGC  p    24   0.5  2  VCP    NG      NGC1     VDDIO_Q  {}
+    XNMM  p    48   2    12 VBP    NMM1    VDDIO_Q  VDDIO_Q  {}
+    XNGM  p    48   2    12 VBP    NGM1    VDDIO_Q  VDDIO_Q  {}
+    XNGS  p    16   0.5  2  DNB    NGM1    NGC1     VDDIO_Q  {}
+    XNGC  p    48   0.5  6  VCP    NG      NGC1     VDDIO_Q  {}
     XINN  n    1    0.5  1  IN     INB     VSSIO_Q  VSSIO_Q  {}
     XENN  n    1    0.5  1  EN     ENB     VSSIO_Q  VSSIO_Q  {}
     XSLN  n    1    4    1  PGL    PGLON   VSSIO_Q  VSSIO_Q  {}
     XD1N  n    2    0.5  1  IN     DNON    VSSIO_Q  VSSIO_Q  {}
     XD2N  n    2    0.5  1  ENB    DNON    VSSIO_Q  VSSIO_Q  {}
     XD3N  n    2    0.5  1  PGLON  DNON    VSSIO_Q  VSSIO_Q  {}
-    XDBN  n    4    0.5  1  DNON   DNB     VSSIO_Q  VSSIO_Q  {}
+    XDBN  n    1    0.5  1  DNON   DNB     VSSIO_Q  VSSIO_Q  {}
     XU1N  n    2    0.5  1  INB    UPON    VSSIO_Q  VSSIO_Q  {}
     XU2N  n    2    0.5  1  ENB    UPON    VSSIO_Q  VSSIO_Q  {}
     XU3N  n    4    0.5  1  NG     UPON    VSSIO_Q  VSSIO_Q  {}
     XU4N  n    1    1    1  NGM    UPON    VSSIO_Q  VSSIO_Q  {}
+    XKN   n    1    0.5  1  NG     KC      VSSIO_Q  VSSIO_Q  {}
+    XKD   n    1    0.5  1  DNB    KC      VSSIO_Q  VSSIO_Q  {}
+    XKDB  n    1    0.5  1  DNB    KB      VSSIO_Q  VSSIO_Q  {}
+    XKA   n    4    0.5  1  KC     KC      KB       VSSIO_Q  {}
+    XKB   n    4    0.5  1  KB     KB      VSSIO_Q  VSSIO_Q  {}
+    XPCG  n    2    0.5  1  KC     VDDIO_Q NG       VSSIO_Q  {}
+    XPCM  n    2    0.5  1  KC     VDDIO_Q NGM      VSSIO_Q  {}
     XINP  p    2    0.5  1  IN     INB     VDDIO_Q  VDDIO_Q  {}
     XENP  p    2    0.5  1  EN     ENB     VDDIO_Q  VDDIO_Q  {}
     XSLP  p    4    0.5  1  PGL    PGLON   VDDIO_Q  VDDIO_Q  {}
     XD1P  p    4    0.5  1  IN     VDDIO_Q DN1      VDDIO_Q  {}
     XD2P  p    4    0.5  1  ENB    DN1     DN2      VDDIO_Q  {}
     XD3P  p    4    0.5  1  PGLON  DN2     DNON     VDDIO_Q  {}
-    XDBP  p    8    0.5  1  DNON   DNB     VDDIO_Q  VDDIO_Q  {}
+    XDBP  p    4    0.5  1  DNON   DNB     VDDIO_Q  VDDIO_Q  {}
     XU1P  p    4    0.5  1  INB    VDDIO_Q UP1      VDDIO_Q  {}
     XU2P  p    4    0.5  1  ENB    UP1     UP2      VDDIO_Q  {}
     XU3P  p    4    0.5  1  NG     UP2     UP3      VDDIO_Q  {}
     XU4P  p    4    0.5  1  NGM    UP3     UPON     VDDIO_Q  {}
+    XKP   p    1    2    1  NG     VDDIO_Q KE       VDDIO_Q  {}
+    XKE   p    1    0.5  1  DNB    KE      KC       VDDIO_Q  {}
 }
 # every MOS: gate contacts at the top only, guard ring tied on the rail side
 set genopts {m 1 guard 1 topc 1 botc 0 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100}
@@ -63,13 +72,13 @@ set capacitors {
 
 # PLACEMENT
 # Rows from the bottom; each row's gates face the channel above it, but r5 (flipped) faces down.
-# Logic rows r4 (NMOS) and r5 (PMOS) are columns of a pair that shares its gate net.
+# Logic rows r4 (NMOS) and r5 (PMOS) are columns of a pair that shares its gate net; - leaves a slot empty.
 set rows {
     r1 0 {XMM XMS XNMH XNGH - XPGH XPLH}
     r2 0 {XFB XFP XPGC XPGS XPGM XCSW}
     r3 0 {XNMC XNMS XNMM XNGM XNGS XNGC}
-    r4 0 {XINN XENN XSLN XD1N XD2N XD3N XDBN XU1N XU2N XU3N XU4N}
-    r5 1 {XINP XENP XSLP XD1P XD2P XD3P XDBP XU1P XU2P XU3P XU4P}
+    r4 0 {XINN XENN XSLN XD1N XD2N XD3N XDBN XU1N XU2N XU3N XU4N XKN XKD XKDB XKA XKB XPCG XPCM}
+    r5 1 {XINP XENP XSLP XD1P XD2P XD3P XDBP XU1P XU2P XU3P XU4P XKP XKE -   -   -   -    -}
 }
 set columns {r4 r5}
 # tracks of each channel, bottom first (c1 lies above r1, c4 between r4 and r5)
@@ -77,7 +86,7 @@ set channels {
     c1 {PAD NGM NG DNB UPON PG PGL}
     c2 {PAD NGM PG VCN UPON VBN VCS}
     c3 {NGM DNB VBP VCP NG}
-    c4 {IN EN INB ENB PGL PGLON DNON DNB UPON NG NGM}
+    c4 {IN EN INB ENB PGL PGLON DNON DNB UPON NG NGM KC KB VDDIO_Q}
 }
 # strips joined inside a row: net, left device, right device
 set jogs {
@@ -93,6 +102,7 @@ set jogs {
     UP1  XU1P XU2P
     UP2  XU2P XU3P
     UP3  XU3P XU4P
+    KE   XKP  XKE
 }
 # vertical trunks left of the rows, from the left edge inwards
 set spines {PAD PG PGL UPON DNB NG NGM}
@@ -100,6 +110,8 @@ set spines {PAD PG PGL UPON DNB NG NGM}
 set widths {PAD 1.0}
 # ports labelled on a channel track's left end
 set trackports {IN c4 EN c4 VBN c2 VBP c3}
+# quiet-rail tracks that run right to their bus
+set bustracks {c4 VDDIO_Q}
 
 # SPACING
 set gap 1.0        ;# ring to ring
@@ -266,11 +278,11 @@ proc place {name x yrail fl} {
 # columns of the logic rows: one x a pair
 set colx {}
 set x 0
+proc wd {name} {return [expr {$name eq "-" ? 0 : [lindex $::bb($name) 2] - [lindex $::bb($name) 0]}]}
 foreach n [lindex $rows [expr {[lsearch $rows r4] + 2}]] p [lindex $rows [expr {[lsearch $rows r5] + 2}]] {
-    set wn [expr {[lindex $bb($n) 2] - [lindex $bb($n) 0]}]
-    set wp [expr {[lindex $bb($p) 2] - [lindex $bb($p) 0]}]
-    lappend colx [expr {$x + max($wn, $wp) / 2}]
-    set x [expr {$x + max($wn, $wp) + $gap}]
+    set wc [expr {max([wd $n], [wd $p])}]
+    lappend colx [expr {$x + $wc / 2}]
+    set x [expr {$x + $wc + $gap}]
 }
 # channel heights from their track counts
 proc chanh {c} {
@@ -287,9 +299,13 @@ foreach {row fl names} $rows {
     set x 0
     set k 0
     foreach n $names {
-        if {$n eq "-"} {set x [expr {$x + 2 * $gap}]; continue}
-        set wd [expr {[lindex $bb($n) 2] - [lindex $bb($n) 0]}]
-        if {[lsearch $columns $row] >= 0} {set x [expr {[lindex $colx $k] - $wd / 2}]}
+        set incol [expr {[lsearch $columns $row] >= 0}]
+        if {$n eq "-"} {
+            if {$incol} {incr k} else {set x [expr {$x + 2 * $gap}]}
+            continue
+        }
+        set wd [wd $n]
+        if {$incol} {set x [expr {[lindex $colx $k] - $wd / 2}]}
         place $n $x $yrail $fl
         set x [expr {$x + $wd + $gap}]
         incr k
@@ -451,6 +467,11 @@ foreach row {r2 r3 r4 r5} {
         stack $xbus($net) $rowy($row) m3
         lappend busy($net) $rowy($row)
     }
+}
+foreach {c net} $bustracks {
+    hw m2 $track($c,$net) [lindex $ends($c,$net) 1] [expr {$xbus($net) + 0.185}] 0.3
+    via2 $xbus($net) $track($c,$net)
+    lappend busy($net) $track($c,$net)
 }
 
 # DIVIDER

@@ -33,4 +33,7 @@ while not it.at_end():
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.zoom_fit()
-view.save_image("doc/pdslice_layout.png", 900, 1200)
+# image of the drawing's own proportions, 1000 pixels along its longer side
+box = view.active_cellview().layout().top_cell().dbbox()
+scale = 1000 / max(box.width(), box.height())
+view.save_image("doc/pdslice_layout.png", round(box.width() * scale), round(box.height() * scale))

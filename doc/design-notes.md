@@ -22,6 +22,13 @@ of the named bench and corner.
   700 ns (bias_start, ss_cold: 961 ns). We added 1 pF of MIM decoupling to each line inside the
   bias, which restores the 1.6 pF the start-up was timed for (155 ns at ss_cold) and halves the
   kick on the lines.
+- **A start-up released before the core's final current is not in yet.** A revision with a
+  strong-inversion core mirror (w=1.5 l=4 units), VBN derived from VBP, and a start-up that
+  injects through a replica and stops early brought the overshoot after PD release to 0.2-5.8 %
+  (bias_start, ff_cold, against 198 % at tt before), but it settled in 248 ns at ss_cold against
+  the 150 ns target and raised the macro's idle current to 92.9 uA at tt (supply bench; the limit
+  is 100 uA, the budget 60 uA). It was not adopted, so the overshoot, settling and hold-margin
+  targets of R16 stay in `signoff/pending`.
 - **The ramp benches alone do not expose a missing start-up.** With the start-up removed, the
   VDDIO_Q ramps still started the core, because its PMOS gate node begins at 0 V. The PD-release
   event is the one that catches it, and every event's final current is compared with a started

@@ -1,0 +1,72 @@
+# Crossings
+
+Before the corners count as closed, each block's shortest bench runs once at the crossings that
+the specification's ranges allow, outside CI, with `make crossings` (configuration
+`benches/crossings.toml`). The figures below come from that run on commit f0cdf58, 2026-12-22,
+with the drawn pull-down slice extracted and every other block schematic. They are single runs
+without mismatch.
+
+| crossing | process | VDDIO | VCCD | temperature | resistors and capacitors |
+|---|---|---|---|---|---|
+| x_ss_cold_low | ss | 3.0 V | 1.71 V | -40 C | typical |
+| x_ff_hot_low | ff | 3.0 V | 1.71 V | 85 C | low |
+| x_ss_cold_high | ss | 3.6 V | 1.71 V | -40 C | high |
+| x_ff_rc_high | ff | 3.6 V | 1.89 V | -40 C | high |
+| x_ss_rc_low | ss | 3.0 V | 1.71 V | -40 C | low |
+
+## Shifters (`ls_tb`)
+
+| crossing | delay rise / fall | skew | safe shifter VCCD trip, rising / falling |
+|---|---|---|---|
+| x_ss_cold_low | 0.64 / 0.68 ns | 0.05 ns | 1.32 / 0 V |
+| x_ff_hot_low | 0.60 / 0.63 ns | 0.03 ns | 1.16 / 0.44 V |
+| x_ss_cold_high | 0.55 / 0.63 ns | 0.08 ns | 1.38 / 0.41 V |
+| x_ff_rc_high | 0.42 / 0.47 ns | 0.05 ns | 1.30 / 0.58 V |
+| x_ss_rc_low | 0.64 / 0.68 ns | 0.05 ns | 1.32 / 0 V |
+
+Every delay stays under 1.5 ns and every skew under 0.2 ns. The falling-VCCD trip of the safe
+shifter stays far below the 1 V that R10 asks for, as at the main corners; it is listed in
+`signoff/pending` (`safe_shifter_vccd_falling`).
+
+## Bias (`bias_tb`)
+
+| crossing | unit sink current | VBP leg | supply current | settling after PD release | off after PD | PD current |
+|---|---|---|---|---|---|---|
+| x_ss_cold_low | 7.54 uA | 18.2 uA | 26.3 uA | 291 ns | 3.7 ns | 0.00002 uA |
+| x_ff_hot_low | 13.14 uA | 30.3 uA | 43.5 uA | 264 ns | 4.0 ns | 0.0014 uA |
+| x_ss_cold_high | 7.25 uA | 18.1 uA | 25.1 uA | 304 ns | 3.2 ns | 0.00003 uA |
+| x_ff_rc_high | 7.38 uA | 19.0 uA | 24.6 uA | 294 ns | 2.8 ns | 0.00003 uA |
+| x_ss_rc_low | 8.76 uA | 20.8 uA | 30.5 uA | 260 ns | 3.6 ns | 0.00002 uA |
+
+The bias starts at every crossing, after PD release and after VDDIO_Q ramps of 100 ns and
+10 us (each ramp's final current within 0.00002 % of PD release's), and every node is off
+within 5 ns of PD. The settling column is the block bench's own measure with its 1.6 pF
+stand-in lines; the same bench gives 291 ns at tt and 321 ns at ss_cold, so no crossing is
+worse than the main corners. The unit current spans 7.25-13.14 uA (0.73-1.31 of tt), which the
+edges below absorb.
+
+## Slice (`slice`, extracted, stand-in bias of 10 uA)
+
+| crossing | fall | rise | peak pad current | delay to the fall |
+|---|---|---|---|---|
+| x_ss_cold_low | 3.55 ns | 4.72 ns | 25.9 mA | 9.2 ns |
+| x_ff_hot_low | 3.62 ns | 4.97 ns | 25.8 mA | 9.6 ns |
+| x_ss_cold_high | 3.57 ns | 4.15 ns | 31.3 mA | 8.2 ns |
+| x_ff_rc_high | 3.30 ns | 3.90 ns | 33.9 mA | 7.4 ns |
+| x_ss_rc_low | 3.56 ns | 4.56 ns | 25.8 mA | 9.2 ns |
+
+## Whole macro (`switching`, real bias)
+
+| crossing | fall | rise | bounce | crowbar | settle | quiet rails | kick |
+|---|---|---|---|---|---|---|---|
+| x_ss_cold_low | 4.19-4.35 ns | 4.69-4.72 ns | 205 mV | 0 pC | 3.5 ns | 26 mV | 56 mV |
+| x_ff_hot_low | 3.48-3.63 ns | 4.94-4.95 ns | 232 mV | 0.011 pC | 4.0 ns | 36 mV | 91 mV |
+| x_ss_cold_high | 4.31-4.55 ns | 4.11-4.14 ns | 223 mV | 0 pC | 3.0 ns | 51 mV | 62 mV |
+| x_ff_rc_high | 4.05-4.32 ns | 3.85-3.89 ns | 236 mV | 0.023 pC | 2.8 ns | 75 mV | 65 mV |
+| x_ss_rc_low | 3.94-4.08 ns | 4.52-4.55 ns | 227 mV | 0 pC | 5.0 ns | 27 mV | 63 mV |
+
+No block stops working at a crossing, and every locked row holds there: edges 3.48-4.97 ns,
+bounce at most 236 mV, crowbar at most 0.023 pC, settling at most 5.0 ns. The quiet rails stay
+under 100 mV. The kick on the bias lines misses its 10 mV target here as at the main corners
+(worst 91 mV on VBP at x_ff_hot_low); it stays in `signoff/pending` (`bias_kick`). No new row was
+needed.

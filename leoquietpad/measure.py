@@ -74,6 +74,28 @@ def crossings(t, v, level, direction):
     return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
 
 
+def rising_starts(t, v, start, full):
+    """Times where v rises through start on an edge that goes on to full.
+
+    A rise through start that falls back below start before reaching full
+    (a glitch) is not an edge and is skipped.
+    """
+    t = check_record(t, v)
+    v = np.asarray(v, dtype=float)
+    if not full > start:
+        raise MeasureError("edge levels out of order")
+    ups = crossings(t, v, start, +1)
+    downs = crossings(t, v, start, -1)
+    fulls = crossings(t, v, full, +1)
+    found = []
+    for time in ups:
+        reached = fulls[fulls >= time]
+        fallen = downs[downs > time]
+        if len(reached) and (len(fallen) == 0 or reached[0] < fallen[0]):
+            found.append(float(time))
+    return np.array(found)
+
+
 # EDGES
 
 def edges(t, v, low, high, lower=0.2, upper=0.8):

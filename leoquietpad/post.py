@@ -211,8 +211,9 @@ def wake(run_dir, vdd, vccd):
     found = [measure.edges(t, data[f"v(load{n})"], 0.0, vdd) for n in (0, 1)]
     for release, stop in release_intervals(t, data["v(pd)"], vccd):
         # the enable's own edge starts the pre-drivers, which pull the bias: the margin runs to
-        # where ENH starts to rise (10 % of VDDIO)
-        enables = measure.crossings(t, data["v(xdut.enh)"], 0.1 * vdd, +1)
+        # where ENH starts to rise (10 % of VDDIO) on an edge that reaches mid-rail; a few
+        # hundred mV of glitch at PD release enables nothing
+        enables = measure.rising_starts(t, data["v(xdut.enh)"], 0.1 * vdd, 0.5 * vdd)
         enables = enables[(enables > release) & (enables < stop)]
         if len(enables) == 0:
             if stop < t[-1]:

@@ -133,6 +133,27 @@ def test_crowbar_empty_interval_fails():
         measure.crowbar_charges(t, current, current, current > 0, [20 * NS, 30 * NS])
 
 
+# EDGE STARTS
+
+@pytest.mark.parametrize("glitch", [0.4, 3.0])
+def test_rising_starts_skips_glitches(glitch):
+    # a 1 ns bump at 10 ns, then a real edge from 50 ns: the bump counts only if it reaches 1.65 V
+    t = np.arange(0, 100 * NS, STEP)
+    v = glitch * np.exp(-((t - 10 * NS) / (1 * NS)) ** 2) + 3.3 * np.clip((t - 50 * NS) / (2 * NS), 0, 1)
+    found = measure.rising_starts(t, v, 0.33, 1.65)
+    start = 50 * NS + 0.1 * 2 * NS
+    if glitch < 1.65:
+        assert list(found) == [pytest.approx(start, abs=2 * STEP)]
+    else:
+        assert len(found) == 2 and found[1] == pytest.approx(start, abs=2 * STEP)
+
+
+def test_rising_starts_levels_out_of_order_fail():
+    t = np.arange(0, 10 * NS, STEP)
+    with pytest.raises(MeasureError):
+        measure.rising_starts(t, np.zeros_like(t), 1.65, 0.33)
+
+
 # SETTLING
 
 def test_settle_exponential_known_answer():

@@ -240,6 +240,9 @@ def wake_record(enable_late):
         times = [410 * NS + k * 20 * NS for k in range(29)] + [1320 * NS + k * 20 * NS for k in range(30)]
         v = steps(t, times, 0.0, VDD, 5 * NS / 0.6)
         loads.append(v)
+    # a 0.4 V glitch on ENH 2 ns after each release enables nothing
+    for release in enable:
+        enh = enh + 0.4 * np.exp(-((t - release - 2 * NS) / (0.5 * NS)) ** 2)
     columns = {"time": t, "v(pd)": pd, "v(xdut.enh)": enh, "v(load0)": loads[0], "v(load1)": loads[1],
                post.BIAS_PROBE: current, post.BIAS_PROBE.replace("xdut.xbias", "xref"): np.full_like(t, 10e-6)}
     return columns

@@ -140,6 +140,14 @@ of the named bench and corner.
 
 ## Benches and logic
 
+- **A glitch on ENH read as an enable.** Right after a 2 ns PD pulse, ENH rises by 0.12-0.39 V
+  for about a nanosecond (wake, every corner) while wake_seq holds EN low. The wake post script
+  took the first rise through 10 % of VDDIO as the enable, so with the drawn slice (whose bias
+  lines carry less wiring than the estimates, so that a 2 ns PD pulse now discharges them) the
+  hold margin after that release read -15.3 ns at ss_cold. An enable is now the start of an ENH
+  edge that goes on to mid-rail; the glitch enables nothing, since the pre-driver's enable
+  inverter switches near mid-rail. The same record then gives at least 84.5 ns of margin.
+
 - **d_cosim stopped on "time reversal in Icarus Shim VPI".** ngspice can reject an analog step
   after the co-simulator has advanced, and d_cosim cannot go back. With a 1 ps time precision
   the shim reported reversals of a few ps as errors. wake_seq now has a 100 ps precision, under

@@ -1,20 +1,32 @@
-Design review of the plan
-=========================
+Design review
+=============
 
-The plan was reviewed twice before and during the first circuits, by working concrete cases
-through it by hand. Each fault that held is listed below with its severity, the fix, and the
-test or run that covers it. Cases 1-12 come from the first review, cases 13-14 from the second.
+The plan was reviewed before the first circuit, again before the supply-ready path and the
+second set of repairs, and once more after the changed plan. Each review worked concrete cases
+through the plan by hand and reported only faults it could show. Each fault that held is
+listed below with its failing case, severity, the fix or the reason for none, the test or run
+that covers it, its last figure and the run that made it. R1-R12 come from the first review,
+R13-R16 and S2 from the second (R13 is its first case, S2 its second), and R17-R19 from the
+review of the changed plan.
+
+"CI" below is ``make check`` on a clean clone (``signoff run`` of ``signoff/pdslice.toml`` and
+``signoff/leoquietpad.toml``) of the commit named in the README's results. Fall and bounce
+figures there are simulated with the extracted pull-down slice; every other block is
+schematic.
+
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 40 8 28 20
+   :widths: 4 30 6 24 16 14 6
 
    * - #
      - Failing case
      - Severity
      - Fix
      - Covered by
-   * - 1
+     - Last figure
+     - Run
+   * - R1
      - With the whole pre-driver on the quiet rails, turning a stack off returns its gate charge
        through both the quiet and the stack bonds, bouncing both grounds by 0.3-0.8 V at ff_cold
        and lifting VDDIO above a PG held at VDDIO_Q.
@@ -22,87 +34,184 @@ test or run that covers it. Cases 1-12 come from the first review, cases 13-14 f
      - Strong turn-off and hold devices of each stack's gates sit on that stack's rail; only the
        starved turn-on paths and the logic are quiet.
      - ``switching``: ``quiet_mv``, ``bounce_fall_mv``, ``bounce_rise_mv``
-   * - 2
+     - ff_cold: falling bits 283.1 mV, rising bits 66.2 mV; quiet rails at most 73.8 mV
+     - CI
+   * - R2
      - A feedback pair with its source on VSSIO senses the pad through the ground bond, so more
        dI/dt releases the main gate further: positive feedback.
      - high
      - The pair senses PAD against VSSIO_Q.
-     - slice block bench at ff_cold with 1 pH and 10 nH bonds (peak dI/dt ratio)
-   * - 3
+     - ``slice_tb`` at ff_cold with 1 pH and 10 nH bonds (peak dI/dt ratio)
+     - 8.6 mA/ns with 10 nH against 23.9 mA/ns with 1 pH (ratio 0.36); loop gain through the pad
+       bond about -0.05
+     - block bench, schematic slice, before drawing
+   * - R3
      - The bounce budget covered only the current's rise; the landing on a fully-on main NMOS is
        underdamped and bounces the other way.
      - high
      - Bounce budgeted on both signs and on the landing.
-     - ``switching``: ``bounce_pos_mv``, ``bounce_neg_mv``
-   * - 4
+     - ``switching``: ``bounce_pos_mv``, ``bounce_neg_mv``; the model's landing case is not
+       written yet
+     - ff_cold: +253.4 mV, -283.1 mV
+     - CI
+   * - R4
      - Crowbar charge read on shared stack rails picks up the other pad's load current when the
        pads switch in opposite directions.
      - medium
      - Per-pad stack pins with their own ammeters; charge integrated over each pad's own
        conduction window.
      - ``tests/test_measure.py`` (other pad's current reads zero); ``switching`` opposite case
-   * - 5
+     - test passes; crowbar at most 0.019 pC (ff_cold)
+     - CI
+   * - R5
      - Sampling the load at the source's bit centre reads false errors once the delay reaches
        12-13 ns, and silent realignment would hide skew.
      - high
      - Sample at VDDIO/2 at each load's own bit centre, from a latency measured on a preamble;
        print latency and skew.
      - ``tests/test_measure.py``, ``tests/test_post.py``; ``prbs``
-   * - 6
+     - 0 errors at every corner; latency 8.6-12.9 ns, skew -1.45 to +0.02 ns
+     - CI
+   * - R6
      - A strong-inversion bias loaded by both pads' starving gates settles in 175-530 ns at
        ss_cold, longer than the wake-up count.
      - high
      - Settling budgeted with the real load; HOLD taken from the measured worst plus 40 ns.
      - ``bias_start``; rows ``bias_start``, ``hold``
-   * - 7
+     - settling at most 172.1 ns (ss_hot, PD release), 140.2 ns at ss_cold; HOLD = 12 cycles;
+       hold margin at least 84.5 ns (ss_hot)
+     - CI
+   * - R7
      - Starving drains kick the shared bias lines through Cgd by 70-250 mV, so each edge depends
        on the previous bit and the other pad.
      - medium
-     - Cascoded starving mirrors; kick budgeted at 10 mV.
-     - ``switching``: ``kick_mv``; ``prbs``: ``skew_ns``
-   * - 8
+     - Cascoded starving mirrors; kick budgeted at 10 mV. The kick that remains comes from the
+       mirrors' drains jumping when their switches close; three attempts are recorded with the
+       pending row.
+     - ``switching``: row ``bias_kick``; ``prbs``: ``skew_ns``
+     - kick 22.8-79.6 mV (worst ff_cold, on VBP), over the 10 mV target (pending bias_kick)
+     - CI
+   * - R8
      - A PD pulse shorter than a clock can be missed by the synchroniser while the counter keeps
        its end value, so EN returns on a half-discharged bias.
      - high
      - PD clears every flop asynchronously; PD turns every bias node off within 5 ns; the count
        restarts on each release.
-     - ``wake`` with PD pulses of 2, 5, 10 and 30 ns and a 100 ns train
-   * - 9
+     - ``wake`` with PD pulses of 2, 5, 10 and 30 ns and a 100 ns train; ``seq_sim`` not built
+       yet
+     - wake at most 317.8 ns (ss_hot); hold margin at least 84.5 ns after every release, the 2 ns
+       pulse included
+     - CI
+   * - R9
      - A constant-gm bias moves about 1.7 times the wrong way across the resistor corners, so the
        fast/slow edge ratio leaves no margin.
      - high
      - Weak-inversion core, whose current rises with temperature; the pad feedback sets the fast
        edge.
      - edge rows at every corner; ``bias_start``: ``i_ref_ua``
-   * - 10
+     - unit current tt 14.72 uA, ss_cold 10.26 uA, ff_cold 14.01 uA (1.5 units); fall 3.60-4.57
+       ns, rise 3.54-5.81 ns over the corners
+     - CI
+   * - R10
      - With VCCD absent the cross-coupled enable and PD shifters settle by mismatch, so pads can
        drive while the core is down; a start-up tested only on a fast ramp can fail a slow one.
      - high
-     - Safe shifters that force Y low without VCCD; start-up shown on 100 ns and 10 us ramps.
-     - ``bias_start``; block bench ``ls_tb``
-   * - 11
+     - Safe shifters that force Y low without VCCD; start-up shown on 100 ns and 10 us ramps. The
+       falling-VCCD trip stays open (pending ``safe_shifter_vccd_falling``).
+     - ``bias_start``; ``ls_tb``
+     - every event within 0.0015 % of the started current; the falling-VCCD trip 0-0.58 V
+       (pending)
+     - CI; make crossings
+   * - R11
      - A model that doubles the single-pad dI/dt ignores the two-pad loop and the shared bond's
        degeneration, and reads 10-50 % high.
      - medium
      - The model integrates the two-pad loop itself.
-     - row ``model_bounce`` (model not built yet)
-   * - 12
+     - row ``model_bounce``
+     - not built yet (pending ``model``)
+     - -
+   * - R12
      - A full check with every bench at every corner and faults rerun everywhere costs 75-165
        CPU-minutes.
      - medium
      - One run per switching case, faults on short benches.
      - CI wall time printed by ``make check``
-   * - 13
+     - @CIWALL@
+     - CI
+   * - R13
      - With PD low and the clock running, a VDDIO power-up or a VCCD dip enables both pads at
-       once on an unsettled bias, and after a full VCCD loss EN is random; no bench covers it.
+       once on an unsettled bias, and after a full VCCD loss EN is random.
      - high
-     - A supply-ready signal, low until VCCD and VDDIO are both valid, must clear wake_seq as
-       PD does; the wake bench must add both power-up orders and a VCCD dip. Not built yet.
-     - pending row ``supply_ready``
-   * - 14
+     - ``supply_ok`` and ``ls_3v3_1v8`` make RDY, which clears wake_seq with PD. Not built yet.
+     - ``power_events`` (not built); pending ``supply_ready``
+     - not built yet
+     - -
+   * - S2
      - Settling measured against the event's own final value passes a bias that never started
        after a slow ramp, because leakage settles at once.
      - high
-     - Every event's final current is compared with a separately started copy, and settling is
-       measured against that current.
+     - Every event's final current is compared with a separately started copy (one include,
+       ``benches/ref_bias.spice``), and settling is measured against that current.
      - row ``bias_final``; ``tests/test_post.py`` (never-started record)
+     - every event's final current within 0.0015 % of the started copy (worst -0.0014 %, ss_hot)
+     - CI
+   * - R14
+     - The quiet rails ring at about 2 GHz with +-200-250 mV at ff_cold at every input edge, and
+       VBN/VBP ride on it.
+     - high
+     - ``decap_q``: eight damped MIM sections, 14 pF behind 35 ohm. That alone left a common-mode
+       ring of both rails (190 mV), driven by fast stack-domain edges beside quiet devices; the
+       PG hold devices and DNB's driver are now slower (PG rises in about 1 ns, DNB falls in 0.3
+       ns).
+     - row ``quiet_rails`` (``switching``: ``quiet_mv``)
+     - quiet rails at most 73.8 mV (ff_cold), 44.4 mV at tt
+     - CI
+   * - R15
+     - Over 20 mismatch samples at tt the fall's sigma is 10.2 %, and at ss_cold two samples
+       stall near 1.2 V for the rest of the bit because the hand-off to the fully-on main device
+       has no margin.
+     - high
+     - Start device sized to finish the fall whatever the starving current, NG/NGM pre-charge,
+       NGM source at 12 units on a strong-inversion l=2 unit, XFB matched by length. The bias's
+       share of the spread (its core PMOS at w=1 l=1) is not repaired yet.
+     - rows ``fall_time_mismatch_slow`` (ss_cold), ``rise_time_mismatch_fast`` (ff_cold) and the
+       locked tt rows, 20 samples each; ``slice_tb`` with ``units=32`` for the slice's own
+       mismatch
+     - fall over 20 samples: tt 3.58-4.74 ns, ss_cold 4.03-5.86 ns, ff_cold 3.33-4.75 ns (sigma
+       6.2, 8.9, 7.7 %, against a 2 % target for 3 sigma of 6 %: pending edge_sigma); rise at
+       ff_cold 3.50-3.71 ns; the slice's own 3 sigma 1.2-1.7 %
+     - CI; block bench
+   * - R16
+     - The bias start-up overshoots to 2.0-5.5 times its final current after PD release and
+       settles by a 150-250 ns decay; the hold margin at ff_cold is 14.7 ns.
+     - high
+     - Release the start-up before the core reaches its final current. Not done yet: the rows
+       stay pending.
+     - rows ``bias_overshoot``, ``bias_settle_fast``, ``hold_target``
+     - overshoot 95-489 % (worst ff_cold); settling at most 172.1 ns (ss_hot) against 150 ns;
+       hold margin at least 84.5 ns (design target 40 ns met)
+     - CI
+   * - R17
+     - A down-shifter whose first stage pulls up through a g5v0d10v5 PMOS reads RDY = 1 at VCCD =
+       0.9 V while RDYH = 0.
+     - high
+     - ``ls_3v3_1v8`` with 1.8 V pull-ups only. Not built yet.
+     - ``power_events`` (not built); pending ``supply_ready``
+     - not built yet
+     - -
+   * - R18
+     - Waiting for RDY adds about 70 ns, so HOLD = 19 puts wake-up at 512-532 ns.
+     - high
+     - PD release to RDY <= 30 ns; HOLD <= 17. Not built yet.
+     - ``wake``: ``rdy_ns`` (not built); pending ``supply_ready``
+     - not built yet
+     - -
+   * - R19
+     - The quiet rails' own ring moves them apart by up to 200 mV under the first edges, so RDY
+       can fall mid-edge on a ramp that stops just above the trip.
+     - high
+     - Hysteresis >= 200 mV, rising trip <= 2.9 V, RDYH's fall deglitched by 30-50 ns. Not built
+       yet.
+     - ``power_events`` (not built); pending ``supply_ready``
+     - not built yet
+     - -

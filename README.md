@@ -46,34 +46,44 @@ predrv and pulldown together form `pdslice`, the drawn core of each pad (layout/
 
 ## Results
 
-All figures come from schematic netlists (no layout is drawn yet) in the CI run of commit
-47077d3 (`make check` on a clean clone, 2026-12-21, 329 s on 8 cores). The corners are tt
-(3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with the
-resistor and capacitor corners of the process corner; mismatch is 20 fixed-seed samples at tt.
+The figures come from the CI run of commit f58c2c0 (`make check` on a clean clone, 2026-12-22,
+@WALL@ s on 8 cores). Every figure is simulated with the drawn pull-down slice extracted from
+its layout (`pdslice`, capacitance only) and every other block as a schematic; the
+schematic-slice column repeats the fall and bounce with `--schematic` (same day, outside CI).
+The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold
+(3.6 V, -40 C), with the resistor and capacitor corners of the process corner; mismatch is 20
+fixed-seed samples.
 
-| row | limit | worst | where | at tt |
-|---|---|---|---|---|
-| fall time, 20-80 % at the load | 3-7 ns | 6.37 ns | ss_cold | 4.71-5.09 ns |
-| rise time, 20-80 % at the load | 3-7 ns | 3.58 ns | ff_cold | 4.55-4.57 ns |
-| shared-ground bounce, two pads | <= 450 mV (stretch 300 mV) | 242 mV | ff_cold | 193 mV |
-| crowbar charge per edge | <= 8 pC | 0.061 pC | ff_cold | 0.037 pC |
-| settling to 10 % of VDDIO | <= 10 ns | 4.69 ns | ss_hot | 3.53 ns |
-| power-down VDDIO leakage | <= 1 uA | 0.035 uA | ff_cold, 85 C | - |
-| enabled idle VDDIO current | <= 100 uA | 53.9 uA | tt | 53.9 uA |
-| wake-up, PD release to first good edge | <= 500 ns | 320 ns | ss_hot | 317 ns |
-| hold margin, bias settled before enable | >= 0 ns | 14.7 ns | ff_cold | 112.9 ns |
-| bias settling after each start-up event | <= 500 ns | 183 ns | ss_hot | 145 ns |
-| bias final current against a started copy | +-2 % | -0.0024 % | ss_cold | -0.0004 % |
-| PRBS7 bit errors, both pads | 0 | 0 | every corner | 0 |
-| fall time over mismatch | 3-7 ns | 6.69 ns | tt sample 11 | - |
-| rise time over mismatch | 3-7 ns | 4.52 ns | tt sample 5 | - |
-| model bounce error, data-dependent jitter | <= 15 %, <= 1 ns | not built | - | - |
-| sequencer bench, reset test, flow | 0 failures, slack >= 0 | not built | - | - |
+| row | limit | worst | where | at tt | schematic slice, worst |
+|---|---|---|---|---|---|
+| fall time, 20-80 % at the load | 3-7 ns | 3.60 ns | ff_cold | 3.83-4.02 ns | 3.57 ns (ff_cold) |
+| rise time, 20-80 % at the load | 3-7 ns | 3.54 ns | ff_cold | 4.56-4.58 ns | - |
+| shared-ground bounce, two pads | <= 450 mV (stretch 300 mV) | 283 mV | ff_cold | 219 mV | 293 mV (ff_cold) |
+| crowbar charge per edge | <= 8 pC | 0.019 pC | ff_cold | 0.005 pC | - |
+| settling to 10 % of VDDIO | <= 10 ns | 5.25 ns | ff_cold | 3.51 ns | - |
+| power-down VDDIO leakage | <= 1 uA | 0.036 uA | ff_cold, 85 C | - | - |
+| enabled idle VDDIO current | <= 100 uA | 53.0 uA | tt | 53.0 uA | - |
+| wake-up, PD release to first good edge | <= 500 ns | 318 ns | ss_hot | 311 ns | - |
+| hold margin, bias settled before enable | >= 0 ns (target 40 ns) | 84.5 ns | ss_hot | 121.6 ns | - |
+| bias settling after each start-up event | <= 500 ns (target 150 ns) | 172 ns | ss_hot | 134 ns | - |
+| bias final current against a started copy | +-2 % | -0.0014 % | ss_hot | -0.0013 % | - |
+| PRBS7 bit errors, both pads | 0 | 0 | every corner | 0 | - |
+| fall time over mismatch | 3-7 ns | 3.58-4.74 ns | tt | - | - |
+| rise time over mismatch | 3-7 ns | 4.51-4.63 ns | tt | - | - |
+| fall time over mismatch at ss_cold | 3-7 ns | 4.03-5.86 ns | ss_cold | - | - |
+| rise time over mismatch at ff_cold | 3-7 ns | 3.50-3.71 ns | ff_cold | - | - |
+| quiet-rail excursion | <= 100 mV | 73.8 mV | ff_cold | 44.4 mV | - |
+| bias-line kick | <= 10 mV | 79.6 mV (missed) | ff_cold | 76.5 mV | - |
+| bias overshoot before enable | <= 20 % | 489 % (missed) | ff_cold | 223 % | - |
+| model bounce error, data-dependent jitter | <= 15 %, <= 1 ns | not built | - | - | - |
+| sequencer bench, reset test, flow | 0 failures, slack >= 0 | not built | - | - | - |
 
-Informational figures of the same run: PRBS7 latency 9.9-13.4 ns and rise/fall skew -0.76 to
-+2.71 ns (ss_hot); bias reference current (1.5 unit sinks) 14.72 uA at tt, 10.26 uA at ss_cold,
-14.01 uA at ff_cold; bias-line kick 20-44 mV and quiet-rail excursion up to 249 mV (ff_cold), both
-over their budgets. The open items are listed in `signoff/pending`.
+The slice's own layout check (`signoff/pdslice.toml`) passes in the same run: zero DRC errors in
+KLayout's and Magic's decks, LVS match, and the slice bench's fall of 3.31-3.91 ns over the four
+corners. Informational figures of the same run: PRBS7 latency 8.6-12.9 ns and rise/fall skew
+-1.45 to +0.02 ns; the fall's sigma over mismatch 6.2 % at tt, 8.9 % at ss_cold and 7.7 % at
+ff_cold, most of it from the shared bias. The open items, with their best figures, are listed
+in `signoff/pending`; the crossings of the specification's ranges are in `doc/crossings.md`.
 
 ![PRBS7 at tt](doc/prbs_tt.png)
 

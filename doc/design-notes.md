@@ -22,13 +22,20 @@ of the named bench and corner.
   700 ns (bias_start, ss_cold: 961 ns). We added 1 pF of MIM decoupling to each line inside the
   bias, which restores the 1.6 pF the start-up was timed for (155 ns at ss_cold) and halves the
   kick on the lines.
-- **A start-up released before the core's final current is not in yet.** A revision with a
-  strong-inversion core mirror (w=1.5 l=4 units), VBN derived from VBP, and a start-up that
-  injects through a replica and stops early brought the overshoot after PD release to 0.2-5.8 %
-  (bias_start, ff_cold, against 198 % at tt before), but it settled in 248 ns at ss_cold against
-  the 150 ns target and raised the macro's idle current to 92.9 uA at tt (supply bench; the limit
-  is 100 uA, the budget 60 uA). It was not adopted, so the overshoot, settling and hold-margin
-  targets of R16 stay in `signoff/pending`.
+- **A start-up released before the core's final current is not in yet.** A revision of the bias
+  (103 devices) was simulated against the slice before its repairs: a matched core (MN2 as four
+  copies of MN1, PMOS mirror cells w=1.5 l=4, a self-cascode that removes MN2's Miller
+  capacitance from NB), a separate helper mirror for VBP so that it no longer inherits VBN's
+  mismatch, and a start-up that clamps each line to a replica from a small beta-multiplier
+  reference and stops by itself. It met the overshoot target (at most 7.1 % in bias_start, 9 %
+  in its block bench) and a 40 ns hold margin with HOLD = 15 (53.8 ns at ss_cold, wake at most
+  379 ns), and cut the unit current's sigma over 20 samples at tt from about 10 % to 2.6 % (VBP)
+  and 3.1 % (VBN). It missed the 150 ns settling target (213-250 ns at ss_hot and ss_cold) and
+  raised the macro's idle current to 93.7 uA at tt against a 60 uA budget (the limit is 100 uA).
+  Its matching is floored by the VBN unit's own diode at l=1 (about 3.6 % for one unit), which
+  only a longer VBN unit in the pre-drivers would lower. It was not adopted in this round, since
+  it was not yet verified with the repaired, drawn slice; the overshoot, settling and matching
+  targets stay in `signoff/pending`.
 - **The ramp benches alone do not expose a missing start-up.** With the start-up removed, the
   VDDIO_Q ramps still started the core, because its PMOS gate node begins at 0 V. The PD-release
   event is the one that catches it, and every event's final current is compared with a started

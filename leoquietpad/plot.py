@@ -26,7 +26,7 @@ def main(argv):
     ground.plot(t, data["v(vss_die)"] * 1e3, lw=0.8, color="tab:red")
     ground.set_ylabel("VSSIO (mV)")
     ground.set_xlabel("time (ns)")
-    figure.suptitle("PRBS7 at 50 Mb/s, both pads, tt (schematic)", fontsize=10)
+    figure.suptitle("PRBS7 at 50 Mb/s, both pads, tt (pull-down slice extracted)", fontsize=10)
     figure.tight_layout()
     figure.savefig(argv[2])
     return 0

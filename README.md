@@ -85,6 +85,8 @@ corners. Informational figures of the same run: PRBS7 latency 8.6-12.9 ns and ri
 ff_cold, most of it from the shared bias. The open items, with their best figures, are listed
 in `signoff/pending`; the crossings of the specification's ranges are in `doc/crossings.md`.
 
+The plot below comes from `make demo` on commit f58c2c0 (prbs at tt, pull-down slice extracted).
+
 ![PRBS7 at tt](doc/prbs_tt.png)
 
 ## Tools and commands

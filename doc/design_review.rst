@@ -1,19 +1,17 @@
 Design review
 =============
 
-The plan was reviewed before the first circuit, again before the supply-ready path and the
-second set of repairs, and once more after the changed plan. Each review worked concrete cases
-through the plan by hand and reported only faults it could show. Each fault that held is
-listed below with its failing case, severity, the fix or the reason for none, the test or run
-that covers it, its last figure and the run that made it. R1-R12 come from the first review,
-R13-R16 and S2 from the second (R13 is its first case, S2 its second), and R17-R19 from the
-review of the changed plan.
+The plan was reviewed twice before the first circuit, the first circuit was reviewed from its
+netlists and waveforms, and the changed plan was reviewed once more. Each review worked concrete
+cases through the design by hand and reported only faults it could show. Each fault that held
+is listed below with its failing case, severity, the fix or the reason for none, the test or
+run that covers it, its last figure and the run that made it. R1-R12 come from the first review
+of the plan, R13 and S2 from its second (its first and second cases), R14-R16 from the review of
+the first circuit, and R17-R19 from the review of the changed plan.
 
 "CI" below is ``make check`` on a clean clone (``signoff run`` of ``signoff/pdslice.toml`` and
-``signoff/leoquietpad.toml``) of the commit named in the README's results. Fall and bounce
-figures there are simulated with the extracted pull-down slice; every other block is
-schematic.
-
+``signoff/leoquietpad.toml``) of the commit named in the README's results. Every figure there
+is simulated with the drawn pull-down slice extracted and every other block as a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -136,7 +134,7 @@ schematic.
      - medium
      - One run per switching case, faults on short benches.
      - CI wall time printed by ``make check``
-     - @CIWALL@
+     - 1321 s on 8 cores
      - CI
    * - R13
      - With PD low and the clock running, a VDDIO power-up or a VCCD dip enables both pads at
@@ -177,9 +175,9 @@ schematic.
      - rows ``fall_time_mismatch_slow`` (ss_cold), ``rise_time_mismatch_fast`` (ff_cold) and the
        locked tt rows, 20 samples each; ``slice_tb`` with ``units=32`` for the slice's own
        mismatch
-     - fall over 20 samples: tt 3.58-4.74 ns, ss_cold 4.03-5.86 ns, ff_cold 3.33-4.75 ns (sigma
-       6.2, 8.9, 7.7 %, against a 2 % target for 3 sigma of 6 %: pending edge_sigma); rise at
-       ff_cold 3.50-3.71 ns; the slice's own 3 sigma 1.2-1.7 %
+     - fall over 20 samples: tt 3.58-4.74 ns, ss_cold 4.03-5.86 ns, ff_cold 3.33-4.75 ns, with a
+       sigma of 6.2, 8.9 and 7.7 % (the target of 6 % for 3 sigma is not met: pending
+       edge_sigma); rise at ff_cold 3.50-3.71 ns; the slice's own 3 sigma 1.2-1.7 %
      - CI; block bench
    * - R16
      - The bias start-up overshoots to 2.0-5.5 times its final current after PD release and
@@ -188,8 +186,8 @@ schematic.
      - Release the start-up before the core reaches its final current. Not done yet: the rows
        stay pending.
      - rows ``bias_overshoot``, ``bias_settle_fast``, ``hold_target``
-     - overshoot 95-489 % (worst ff_cold); settling at most 172.1 ns (ss_hot) against 150 ns;
-       hold margin at least 84.5 ns (design target 40 ns met)
+     - overshoot 94-489 % (worst ff_cold); settling at most 172.1 ns (ss_hot) against 150 ns;
+       hold margin at least 84.5 ns (the 40 ns target is met)
      - CI
    * - R17
      - A down-shifter whose first stage pulls up through a g5v0d10v5 PMOS reads RDY = 1 at VCCD =

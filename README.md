@@ -47,7 +47,7 @@ predrv and pulldown together form `pdslice`, the drawn core of each pad (layout/
 ## Results
 
 The figures come from the CI run of commit f58c2c0 (`make check` on a clean clone, 2026-12-22,
-@WALL@ s on 8 cores). Every figure is simulated with the drawn pull-down slice extracted from
+1321 s on 8 cores). Every figure is simulated with the drawn pull-down slice extracted from
 its layout (`pdslice`, capacitance only) and every other block as a schematic; the
 schematic-slice column repeats the fall and bounce with `--schematic` (same day, outside CI).
 The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold

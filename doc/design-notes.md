@@ -88,7 +88,14 @@ of the named bench and corner.
   (switching, ff_cold), and each recovers over 10-15 ns, the line's 1.6 pF over its diode's
   gm. When a starving switch closes, the mirror's drain, which sat at its rail while the
   switch was open, jumps to its operating point and couples into the line through Cgd. The
-  longer VBP unit (l=2, for matching) raised the VBP kick from 44 to 58 mV.
+  longer VBP unit (l=2, for matching) raised the VBP kick from 44 to 58 mV. Three attempts are
+  recorded, each a trial on a copy of the ff_cold switching run (schematic slice): decap_q
+  left the kick unchanged (58 mV); a neutralising capacitor of 10-30 fF from DNON onto VBP gave
+  37 mV at best, but over-compensated the turn-off and did nothing for the kick at the end of
+  each fall, when NGM reaches its rail and the mirror's drain rises again; 4 pF more on each
+  line gave 9.4 mV on VBN and 19.6 mV on VBP, and slowed the fall by about 0.3 ns, but by the
+  line's C/gm it would stretch the bias settling to several hundred ns (an estimate, not
+  simulated). None was adopted; the drawn slice reads 23-80 mV (CI run of f58c2c0).
 
 ## Slice repairs for mismatch and the slow corner
 

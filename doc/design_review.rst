@@ -171,10 +171,12 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - high
      - Start device sized to finish the fall whatever the starving current, NG/NGM pre-charge,
        NGM source at 12 units on a strong-inversion l=2 unit, XFB matched by length. The bias's
-       share of the spread (its core PMOS at w=1 l=1) is not repaired yet.
+       share of the spread (unit current sigma 10.4 % on VBN, 8.9 % on VBP) is not repaired:
+       three recorded attempts halved it only by slowing the bias's settling to about 300 ns
+       (design notes, Bias).
      - rows ``fall_time_mismatch_slow`` (ss_cold), ``rise_time_mismatch_fast`` (ff_cold) and the
        locked tt rows, 20 samples each; ``slice_tb`` with ``units=32`` for the slice's own
-       mismatch
+       mismatch; ``bias_lines_tb`` with 20 samples for the unit currents
      - fall over 20 samples: tt 3.58-4.74 ns, ss_cold 4.03-5.86 ns, ff_cold 3.33-4.75 ns, with a
        sigma of 6.2, 8.9 and 7.7 % (the target of 6 % for 3 sigma is not met: pending
        edge_sigma); rise at ff_cold 3.50-3.71 ns; the slice's own 3 sigma 1.2-1.7 %
@@ -183,9 +185,12 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - The bias start-up overshoots to 2.0-5.5 times its final current after PD release and
        settles by a 150-250 ns decay; the hold margin at ff_cold is 14.7 ns.
      - high
-     - Release the start-up before the core reaches its final current. Not done yet: the rows
-       stay pending.
-     - rows ``bias_overshoot``, ``bias_settle_fast``, ``hold_target``
+     - Release the start-up before the core reaches its final current. Not met after three
+       recorded attempts (design notes, Bias): a start-up weak enough not to overshoot leaves
+       VBN to slew on its leg's 15 uA (226-334 ns). VBP's start-up pull-down is now too weak to
+       pass VBP's own level (VBP overshoot 482 % to 0.1 % at tt, ``bias_lines_tb``).
+     - rows ``bias_overshoot``, ``bias_settle_fast``, ``hold_target``; ``bias_lines_tb`` for
+       both lines
      - overshoot 94-489 % (worst ff_cold); settling at most 172.1 ns (ss_hot) against 150 ns;
        hold margin at least 84.5 ns (the 40 ns target is met)
      - CI

@@ -31,7 +31,7 @@ XCVBP VDDIO_Q VBP sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF
 XCY VDDIO_Q Y sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ 50 fF, about 4x the rest of Y
 XMS1 S Y VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long: tens of uA, small overshoot
 XMS2 NB PDB S VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ no injection in power-down
-XMS4 S2 Y VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ slews VBP's 1.6 pF down with NB
+XMS4 S2 Y VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ slews VBP's 1.6 pF down with NB, weak enough not to pass VBP's own level (w=2 l=1 overshot 5x)
 XMS5 VBP PDB S2 VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMS3 Y VBN VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ 4 unit sinks: drops Y in a few ns
 XMS6 YB Y VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

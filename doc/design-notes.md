@@ -36,6 +36,29 @@ of the named bench and corner.
   only a longer VBN unit in the pre-drivers would lower. It was not adopted in this round, since
   it was not yet verified with the repaired, drawn slice; the overshoot, settling and matching
   targets stay in `signoff/pending`.
+- **VBP's start-up pull-down overshot VBP's own level five times over.** MS4 (w=2 l=1) pulled
+  VBP to about 0.9 V before Y fell, and VBP came back on its diode's falling current (VBP unit
+  current 482 % above final at tt, settled in 213 ns; `bias_lines_tb`, which probes both lines
+  with 12-unit devices). MS4 is now w=1 l=4: VBP lands within 0.1 % of final at tt. VBN's
+  figures do not move.
+- **Attempt 2 at the start-up overshoot: both legs boosted 5x until a timer ran out (trial, not
+  adopted).** Mirror and diode of each leg were switched in together, so a line slews five
+  times faster towards its own voltage. The timer (a core copy into a MIM) jumped at once on
+  NB's dip and released the boost within tens of ns, and the release kicked NB through the wide
+  boost PMOS's drain swing; the core then settled from below. VBN overshoot 162-796 %, settling
+  202-389 ns (`bias_lines_tb`, four corners).
+- **Attempt 3: the injector's strength swept (trial, not adopted).** MS1 from w=1 l=4 to w=0.42
+  l=40. A weak injector (w=0.42 l=20) removes the overshoot (0-20 %), but VBN then slews on its
+  leg's 15 uA into 1.6 pF and NA (about 0.4 pF of MN1/MN2 gate) charges on MP1's few uA:
+  settling 226-334 ns. Every stronger setting (l=4 to l=16) overshoots by 37-465 %. With this topology no
+  setting meets both targets; a line driver that lands on its own level (a replica-terminated
+  pre-charge, or an active diode of higher gm) is left for a later revision.
+- **Matching traded against settling (two trials, not adopted).** With 12-unit probes the unit
+  current's sigma over 20 samples at tt is 10.4 % (VBN) and 8.9 % (VBP). Core PMOS cells of
+  w=2 l=4 (MP1, MP2 and six for MP3) bring it to 4.2 % and 5.0 %, and VBP's leg off its own
+  l=8 diode to 4.9 % and 4.7 %, but the larger gate load on NB slows VBN's settling from 136
+  to 293-308 ns (mean of the samples), twice the 150 ns target. The remaining spread is the
+  NMOS pair and the l=1 VBN diode, whose length is the pre-drivers' interface.
 - **The ramp benches alone do not expose a missing start-up.** With the start-up removed, the
   VDDIO_Q ramps still started the core, because its PMOS gate node begins at 0 V. The PD-release
   event is the one that catches it, and every event's final current is compared with a started

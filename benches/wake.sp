@@ -27,9 +27,10 @@ XBCLK clk_src 0 0 vccd vccd clk sky130_fd_sc_hd__buf_2
 * One threshold at mid-rail, so no unknown band gives a false clock edge; 10 ps delays and
 * 100 ps edges stand in for the flops' own, not the 1 ns defaults.
 .model adcb adc_bridge(in_low={vccd/2} in_high={vccd/2} rise_delay=10p fall_delay=10p)
-AADC [clk pd] [dclk dpd] adcb
+* rdy held high: this bench runs the power-down path alone
+AADC [clk pd vccd] [dclk dpd drdy] adcb
 .model seq d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_seq"] delay=10p)
-ASEQ [dclk dpd] [den] seq
+ASEQ [dclk dpd drdy] [den] seq
 .model dacb dac_bridge(out_low=0 out_high={vccd} out_undef={vccd/2} t_rise=100p t_fall=100p)
 ADAC [den] [en_seq] dacb
 XBEN en_seq 0 0 vccd vccd en sky130_fd_sc_hd__buf_2

@@ -1,30 +1,37 @@
-// Holds the pad enable low for a fixed count of clock cycles after power-down is released.
+// Holds the pad enable low for a fixed count of clock cycles after power-down is released and
+// the supplies are ready.
 `timescale 1ns/100ps
 
 module wake_seq #(
     // bias_start, schematic: slowest settling 182.7 ns (ss_hot, PD release, both pre-drivers'
-    // load); ss_cold 155.4 ns. 182.7 + 40 ns margin = 11.1 cycles of 20 ns.
+    // load); ss_cold 155.4 ns. 182.7 + 40 ns margin = 11.1 cycles of 20 ns. At most 17, so that
+    // wake-up stays under 500 ns with RDY's 30 ns (architecture, wake_seq).
     parameter int HOLD = 12
 ) (
     input  logic clk,
     input  logic pd,
+    input  logic rdy,
     output logic en
 );
 
   localparam int CW = (HOLD > 1) ? $clog2(HOLD) : 1;
 
+  // pd high or rdy low clears every flop at once
+  logic clr;
+  assign clr = pd | ~rdy;
+
   logic [1:0]    sync;
   logic [CW-1:0] count;
 
   // release synchroniser
-  always_ff @(posedge clk or posedge pd) begin
-    if (pd) sync <= 2'b00;
-    else    sync <= {sync[0], 1'b1};
+  always_ff @(posedge clk or posedge clr) begin
+    if (clr) sync <= 2'b00;
+    else     sync <= {sync[0], 1'b1};
   end
 
   // hold counter, then enable
-  always_ff @(posedge clk or posedge pd) begin
-    if (pd) begin
+  always_ff @(posedge clk or posedge clr) begin
+    if (clr) begin
       count <= '0;
       en    <= 1'b0;
     end else if (sync[1] && !en) begin

@@ -14,9 +14,10 @@ XBP pd0 0 0 vccd vccd pd sky130_fd_sc_hd__buf_2
 
 * bridges: one threshold at mid-rail (no unknown band, so no false clock edge), 10 ps delays
 .model adcb adc_bridge(in_low={vccd/2} in_high={vccd/2} rise_delay=10p fall_delay=10p)
-AADC [clk pd] [dclk dpd] adcb
+* rdy held high: this bench runs the power-down path alone
+AADC [clk pd vccd] [dclk dpd drdy] adcb
 .model seq d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_seq"] delay=10p)
-ASEQ [dclk dpd] [den] seq
+ASEQ [dclk dpd drdy] [den] seq
 * 100 ps edges into the output buffer
 .model dacb dac_bridge(out_low=0 out_high={vccd} out_undef={vccd/2} t_rise=100p t_fall=100p)
 ADAC [den] [en0] dacb

@@ -191,7 +191,7 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        pass VBP's own level (VBP overshoot 482 % to 0.1 % at tt, ``bias_lines_tb``).
      - rows ``bias_overshoot``, ``bias_settle_fast``, ``hold_target``; ``bias_lines_tb`` for
        both lines
-     - overshoot 94-489 % (worst ff_cold); settling at most 172.1 ns (ss_hot) against 150 ns;
+     - overshoot 98.5-501 % (worst ff_cold); settling at most 172.2 ns (ss_hot) against 150 ns;
        hold margin at least 84.5 ns (the 40 ns target is met)
      - CI
    * - R17

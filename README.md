@@ -46,10 +46,11 @@ predrv and pulldown together form `pdslice`, the drawn core of each pad (layout/
 
 ## Results
 
-The figures come from the CI run of commit f58c2c0 (`make check` on a clean clone, 2026-12-22,
-1321 s on 8 cores). Every figure is simulated with the drawn pull-down slice extracted from
+The figures come from the CI run of commit 36e2be7 (`make check` on a clean clone, 2026-12-22,
+1194 s on 8 cores). Every figure is simulated with the drawn pull-down slice extracted from
 its layout (`pdslice`, capacitance only) and every other block as a schematic; the
-schematic-slice column repeats the fall and bounce with `--schematic` (same day, outside CI).
+schematic-slice column repeats the fall and bounce with `--schematic` (on commit f58c2c0, whose
+slice and pull-up are those of 36e2be7; outside CI).
 The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold
 (3.6 V, -40 C), with the resistor and capacitor corners of the process corner; mismatch is 20
 fixed-seed samples.
@@ -63,7 +64,7 @@ fixed-seed samples.
 | settling to 10 % of VDDIO | <= 10 ns | 5.25 ns | ff_cold | 3.51 ns | - |
 | power-down VDDIO leakage | <= 1 uA | 0.036 uA | ff_cold, 85 C | - | - |
 | enabled idle VDDIO current | <= 100 uA | 53.0 uA | tt | 53.0 uA | - |
-| wake-up, PD release to first good edge | <= 500 ns | 318 ns | ss_hot | 311 ns | - |
+| wake-up, PD release to first good edge | <= 500 ns | 318 ns | ss_hot | 310 ns | - |
 | hold margin, bias settled before enable | >= 0 ns (target 40 ns) | 84.5 ns | ss_hot | 121.6 ns | - |
 | bias settling after each start-up event | <= 500 ns (target 150 ns) | 172 ns | ss_hot | 134 ns | - |
 | bias final current against a started copy | +-2 % | -0.0014 % | ss_hot | -0.0013 % | - |
@@ -74,7 +75,7 @@ fixed-seed samples.
 | rise time over mismatch at ff_cold | 3-7 ns | 3.50-3.71 ns | ff_cold | - | - |
 | quiet-rail excursion | <= 100 mV | 73.8 mV | ff_cold | 44.4 mV | - |
 | bias-line kick | <= 10 mV | 79.6 mV (missed) | ff_cold | 76.5 mV | - |
-| bias overshoot before enable | <= 20 % | 489 % (missed) | ff_cold | 223 % | - |
+| bias overshoot before enable | <= 20 % | 501 % (missed) | ff_cold | 218-229 % | - |
 | model bounce error, data-dependent jitter | <= 15 %, <= 1 ns | not built | - | - | - |
 | sequencer bench, reset test, flow | 0 failures, slack >= 0 | not built | - | - | - |
 

@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/leoquietpad.toml
 REPORT := build/signoff/leoquietpad
 
-.PHONY: all setup rtl layout stimuli test signoff check demo crossings clean
+.PHONY: all setup rtl layout stimuli test signoff check demo datasheet crossings clean
 
 all: rtl
 
@@ -59,6 +59,13 @@ check: setup
 demo: setup rtl layout
 	signoff sim $(CONFIG) prbs --corner tt
 	$(PYTHON) -m leoquietpad.plot build/signoff/leoquietpad.sim.prbs/spec/prbs/tt/prbs.txt doc/prbs_tt.png
+
+# DATASHEET FROM THE LAST SIGN-OFF RUN: make datasheet RUN="the CI run of commit ..."
+datasheet:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN=..."; exit 1; }
+	$(PYTHON) -m leoquietpad.figures $(REPORT)/spec doc "$(RUN)"
+	$(PYTHON) -m leoquietpad.datasheet $(REPORT)/spec build/signoff/pdslice/spec "$(RUN)" > build/datasheet.md
+	mv build/datasheet.md doc/datasheet.md
 
 # CROSSINGS, OUTSIDE CI: each block's shortest bench once at each crossing corner
 CROSSING_CORNERS := x_ss_cold_low x_ff_hot_low x_ss_cold_high x_ff_rc_high x_ss_rc_low

@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/leoquietpad.toml
 REPORT := build/signoff/leoquietpad
 
-.PHONY: all setup rtl layout stimuli test signoff check demo crossings clean
+.PHONY: all setup rtl layout stimuli test seq_sim signoff check demo crossings clean
 
 all: rtl
 
@@ -20,6 +20,10 @@ rtl: build/rtl/wake_seq
 build/rtl/wake_seq: rtl/wake_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# WAKE-UP SEQUENCER: SELF-CHECKING BENCH
+seq_sim:
+	bash tb/seq_sim.sh
 
 # DRAWN PULL-DOWN SLICE
 PDK_ROOT ?= /opt/pdk

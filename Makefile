@@ -4,13 +4,13 @@ PYTHON ?= python3
 CONFIG := signoff/leoquietpad.toml
 REPORT := build/signoff/leoquietpad
 
-.PHONY: all setup rtl layout stimuli test seq_sim signoff check demo crossings clean
+.PHONY: all setup rtl layout stimuli test seq_sim seq_flow signoff check demo crossings clean
 
 all: rtl
 
 # TOOLS AND PACKAGES
 setup:
-	@for tool in ngspice iverilog signoff; do \
+	@for tool in ngspice iverilog vvp magic openroad yosys klayout signoff; do \
 	  command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
@@ -21,9 +21,12 @@ build/rtl/wake_seq: rtl/wake_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
-# WAKE-UP SEQUENCER: SELF-CHECKING BENCH
+# WAKE-UP SEQUENCER: SELF-CHECKING BENCH AND OPENROAD FLOW
 seq_sim:
 	bash tb/seq_sim.sh
+
+seq_flow:
+	bash flow/seq_flow.sh
 
 # DRAWN PULL-DOWN SLICE
 PDK_ROOT ?= /opt/pdk

@@ -1,14 +1,16 @@
 #!/usr/bin/env bash
-# Builds the wake_seq bench in Icarus and runs it: the RTL's HOLD with each first clear (pd,
-# rdy with the clock stopped, both with it running), then the counter's range at HOLD 1, 2, 16
-# and 17. Prints the summed failures and unknown outputs; exits non-zero if a build or a run
-# fails or leaves no summary.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 out=${SIGNOFF_DIR:-build/seq_sim}
+# SEQ_RTL and SEQ_EVENTS serve the script's own tests
+rtl=${SEQ_RTL:-rtl/wake_seq.sv}
+[[ -f $rtl ]] || { echo "seq_sim: no $rtl" >&2; exit 1; }
+# the first +events wins
+events=${SEQ_EVENTS:+"+events=$SEQ_EVENTS"}
 mkdir -p "$out"
 
-# RUNS: name, HOLD (0 = the RTL's), plusargs
+# RUNS: name, HOLD (0 = the RTL's), plusargs; the RTL's HOLD with each first clear, then the
+# counter's range
 runs=(
   "rtl_pd   0  +first_clear=pd   +seed=1"
   "rtl_rdy  0  +first_clear=rdy  +seed=2"
@@ -19,6 +21,7 @@ runs=(
   "hold17  17  +first_clear=pd   +seed=7 +events=1000"
 )
 
+# a build or run that fails or leaves no summary stops the bench
 failures=0
 unknown=0
 for run in "${runs[@]}"; do
@@ -26,13 +29,13 @@ for run in "${runs[@]}"; do
   vvp_file="$out/wake_seq_tb_$name.vvp"
   log="$out/wake_seq_tb_$name.log"
   if ! iverilog -g2012 -Wall -P"wake_seq_tb.HOLD_SET=$hold" -o "$vvp_file" \
-       tb/wake_seq_tb.sv rtl/wake_seq.sv > "$log.build" 2>&1; then
+       tb/wake_seq_tb.sv "$rtl" > "$log.build" 2>&1; then
     cat "$log.build"
     echo "seq_sim: build of run $name failed" >&2
     exit 1
   fi
   # shellcheck disable=SC2086
-  if ! vvp -n "$vvp_file" $args > "$log" 2>&1; then
+  if ! vvp -n "$vvp_file" $events $args > "$log" 2>&1; then
     tail -20 "$log"
     echo "seq_sim: run $name failed" >&2
     exit 1

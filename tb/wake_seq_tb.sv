@@ -1,8 +1,3 @@
-// Self-checking bench of wake_seq against a reference written from the architecture's
-// description (Architecture, cells and ports, wake_seq): pd = 1 or rdy = 0 clears at once;
-// after both release, en rises at the (2 + HOLD)-th rising clk edge and stays high until pd
-// rises or rdy falls. The bench samples en between all events and counts failed checks and
-// unknown outputs from the first clear on.
 `timescale 1ns/100ps
 
 module wake_seq_tb;
@@ -46,8 +41,9 @@ module wake_seq_tb;
   bit  done = 1'b0;
   string scenario = "power-on";
 
-  // REFERENCE MODEL
-  // clear: pd high or rdy low (an unknown input counts as a clear)
+  // REFERENCE MODEL, from the architecture (cells and ports, wake_seq): pd = 1 or rdy = 0
+  // clears at once; after both release, en rises at the (2 + HOLD)-th rising clk edge and
+  // stays high until pd rises or rdy falls. An unknown input counts as a clear.
   wire clr_ref = (pd !== 1'b0) || (rdy !== 1'b1);
 
   real t_release = -1.0;   // last fall of the clear
@@ -82,7 +78,7 @@ module wake_seq_tb;
     return !clr_ref && edge_at_release && (edges == hold + 1);
   endfunction
 
-  // CHECKER
+  // CHECKER: en sampled between all events, from the first clear on
   task automatic fail(string what);
     failures++;
     if (failures <= 20)
@@ -147,7 +143,8 @@ module wake_seq_tb;
     set_clear(src, 1'b0);
   endtask
 
-  // RESET TEST: flops start unknown; the first clear must give a known en with the clock stopped
+  // RESET TEST: flops start unknown; the first clear must give a known en, with the clock
+  // stopped (pd, rdy) or running (both)
   string first_clear;
   int    seed;
   int    random_events;
@@ -225,7 +222,7 @@ module wake_seq_tb;
     end
   endtask
 
-  // R8: a clear shorter than a clock cycle must restart the whole count
+  // a clear shorter than a clock cycle must restart the whole count (design review, R8)
   task automatic short_pulses();
     real widths[5] = '{0.5, 2.0, 5.0, 10.0, 19.5};
     real phases[4] = '{0.5, 7.5, 15.5, 19.5};

@@ -10,7 +10,8 @@ export VERILOG_FILES = $(FLOW_DIR)/../rtl/wake_seq.sv
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE = $(FLOW_DIR)/wake_seq.sdc
 
-# CORNERS: VCCD 1.71-1.89 V, -40 to 85 C, inside the kit's 1.60 V hot and 1.95 V cold views
+# CORNERS: VCCD 1.71-1.89 V, -40 to 85 C; repaired at the kit's 1.60 V hot and 1.95 V cold
+# views (seq_sta.tcl times both temperatures of each)
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib

@@ -1,9 +1,10 @@
-"""Violations and worst slacks of a flow/seq_flow.sh run: python3 flow/seq_figures.py WORK"""
+"""Violations and worst slacks of a flow/seq_flow.sh run: python3 flow/seq_figures.py WORK|--views"""
 import re
 import sys
 from pathlib import Path
 
-CORNERS = ("slow", "fast")
+# the kit's 1.60 V slow and 1.95 V fast views, cold and hot: VCCD 1.71-1.89 V, -40 to 85 C
+VIEWS = ("ss_n40C_1v60", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95")
 CHECKS = ("setup", "hold")
 
 
@@ -36,15 +37,15 @@ def whole_count(path):
 
 
 def slacks(path):
-    """{(check, corner): slack in ns}, each printed once by flow/seq_sta.tcl."""
+    """{(check, view): slack in ns}, each printed once by flow/seq_sta.tcl."""
     text = read(path)
     table = {}
     for check in CHECKS:
-        for corner in CORNERS:
-            found = re.findall(rf"^{check}_slack_{corner}_ns = (-?\d+\.\d+)$", text, re.MULTILINE)
+        for view in VIEWS:
+            found = re.findall(rf"^{check}_slack_{view}_ns = (-?\d+\.\d+)$", text, re.MULTILINE)
             if len(found) != 1:
-                raise ReportError(f"{check} slack at {corner}: {len(found)} lines in {path}")
-            table[check, corner] = float(found[0])
+                raise ReportError(f"{check} slack at {view}: {len(found)} lines in {path}")
+            table[check, view] = float(found[0])
     return table
 
 
@@ -69,14 +70,17 @@ def figures(work):
         "magic_drc_violations": magic,
         "violations": route + antenna + klayout + magic,
     }
-    for (check, corner), value in slack.items():
-        out[f"{check}_slack_{corner}_ns"] = value
+    for (check, view), value in slack.items():
+        out[f"{check}_slack_{view}_ns"] = value
     for check in CHECKS:
-        out[f"{check}_slack_ns"] = min(slack[check, corner] for corner in CORNERS)
+        out[f"{check}_slack_ns"] = min(slack[check, view] for view in VIEWS)
     return out
 
 
 def main(argv):
+    if argv[1:] == ["--views"]:
+        print(" ".join(VIEWS))
+        return 0
     if len(argv) != 2:
         print(__doc__, file=sys.stderr)
         return 2

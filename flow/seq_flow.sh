@@ -36,12 +36,15 @@ GDS=$results/6_final.gds magic -dnull -noconsole \
   > "$work/magic_drc.log" 2>&1 || fail "Magic DRC failed (log $work/magic_drc.log)"
 grep '^magic drc rule:' "$work/magic_drc.log" || true
 
-# TIMING at the slow and fast corners
+# TIMING: each of the kit's slow and fast views at the corners' temperatures, one a session
 lib=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
-SLOW_LIB=$lib/sky130_fd_sc_hd__ss_100C_1v60.lib FAST_LIB=$lib/sky130_fd_sc_hd__ff_n40C_1v95.lib \
-  ODB=$results/6_final.odb SPEF=$results/6_final.spef SDC=flow/wake_seq.sdc \
-  openroad -no_init -exit flow/seq_sta.tcl > "$work/sta.log" 2>&1 \
-  || { tail -20 "$work/sta.log"; fail "timing failed (log $work/sta.log)"; }
+: > "$work/sta.log"
+for view in $(python3 flow/seq_figures.py --views); do
+  VIEW=$view LIB=$lib/sky130_fd_sc_hd__$view.lib ODB=$results/6_final.odb \
+    SPEF=$results/6_final.spef SDC=flow/wake_seq.sdc \
+    openroad -no_init -exit flow/seq_sta.tcl >> "$work/sta.log" 2>&1 \
+    || { tail -20 "$work/sta.log"; fail "timing at $view failed (log $work/sta.log)"; }
+done
 # FIGURES: violations and worst slacks; a missing or garbled report stops the bench
 python3 flow/seq_figures.py "$work" || fail "unreadable reports in $work"
 echo "flow_seconds = $(( $(date +%s) - start ))"

@@ -1,14 +1,12 @@
-# DESIGN: routed database, the flow's extracted parasitics, the committed SDC
-foreach var {SLOW_LIB FAST_LIB ODB SPEF SDC} {
-  if {![info exists ::env($var)] || ![file exists $::env($var)]} {
+# DESIGN: one Liberty view, routed database, the flow's extracted parasitics, the committed SDC
+foreach var {VIEW LIB ODB SPEF SDC} {
+  if {![info exists ::env($var)] || ($var ne "VIEW" && ![file exists $::env($var)])} {
     puts stderr "seq_sta: missing $var"
     exit 1
   }
 }
 
-define_corners slow fast
-read_liberty -corner slow $::env(SLOW_LIB)
-read_liberty -corner fast $::env(FAST_LIB)
+read_liberty $::env(LIB)
 read_db $::env(ODB)
 read_spef $::env(SPEF)
 read_sdc $::env(SDC)
@@ -22,18 +20,16 @@ if {![check_setup -verbose]} {
   exit 1
 }
 
-# CHECKS: setup (recovery too) and hold at each corner
+# CHECKS: setup (recovery too) and hold
 set period 20.0
-foreach corner {slow fast} {
-  foreach {kind flag} {setup -max hold -min} {
-    set slack [sta::worst_slack -corner $corner $flag]
-    # no constrained path reads as an infinite slack
-    if {$slack > $period} {
-      puts stderr "seq_sta: no $kind path timed at $corner (slack $slack)"
-      exit 1
-    }
-    puts [format "%s_slack_%s_ns = %.3f" $kind $corner $slack]
+foreach {kind flag} {setup -max hold -min} {
+  set slack [sta::worst_slack $flag]
+  # no constrained path reads as an infinite slack
+  if {$slack > $period} {
+    puts stderr "seq_sta: no $kind path timed at $::env(VIEW) (slack $slack)"
+    exit 1
   }
-  report_checks -corner $corner -path_delay max -group_path_count 2 -format full
-  report_checks -corner $corner -path_delay min -group_path_count 2 -format full
+  puts [format "%s_slack_%s_ns = %.3f" $kind $::env(VIEW) $slack]
 }
+report_checks -path_delay max -group_path_count 2 -format full
+report_checks -path_delay min -group_path_count 2 -format full

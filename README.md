@@ -76,7 +76,7 @@ fixed-seed samples.
 | bias-line kick | <= 10 mV | 79.6 mV (missed) | ff_cold | 76.5 mV | - |
 | bias overshoot before enable | <= 20 % | 489 % (missed) | ff_cold | 223 % | - |
 | model bounce error, data-dependent jitter | <= 15 %, <= 1 ns | not built | - | - | - |
-| sequencer bench, reset test, flow | 0 failures, slack >= 0 | not in that run; `signoff sim` of seq_sim and seq_flow (2026-12-22): 0 failed checks, 0 unknown outputs, 0 violations, setup slack 1.72 ns (slow), hold slack 0.19 ns (fast) | - | - | - |
+| sequencer bench, reset test, flow | 0 failures, slack >= 0 | not in that run; `signoff sim` of seq_sim and seq_flow (2026-12-22): 0 failed checks, 0 unknown outputs, 0 violations, setup slack 1.61 ns (ss, -40 C, 1.60 V), hold slack 0.19 ns (ff, -40 C, 1.95 V) | - | - | - |
 
 The slice's own layout check (`signoff/pdslice.toml`) passes in the same run: zero DRC errors in
 KLayout's and Magic's decks, LVS match, and the slice bench's fall of 3.31-3.91 ns over the four
@@ -104,7 +104,7 @@ under `FLOW_HOME` (with Yosys, OpenROAD and KLayout), Python 3 with NumPy, and G
 | `make demo` | builds wake_seq and the layout, runs the PRBS7 bench at tt and writes `doc/prbs_tt.png` (both loads and VSSIO) |
 | `make check` | installs the Python packages, builds wake_seq and the layout, runs the tests, runs `signoff run` on `signoff/pdslice.toml` and `signoff/leoquietpad.toml`, then prints the spec table, `signoff/pending` and its wall time; this is the test command of CI |
 | `make seq_sim` | the sequencer's self-checking Icarus bench with its reset test (`tb/`), as the `seq_sim` bench runs it |
-| `make seq_flow` | wake_seq through the stock OpenROAD flow (sky130hd) into `build/seq_flow`, KLayout's and Magic's DRC, timing at the slow and fast corners with 5 % derate, as the `seq_flow` bench runs it (about 80 s) |
+| `make seq_flow` | wake_seq through the stock OpenROAD flow (sky130hd) into `build/seq_flow`, KLayout's and Magic's DRC, timing in the kit's slow and fast views at -40 and 100 C with 5 % derate, as the `seq_flow` bench runs it (about 80 s) |
 | `make crossings` | outside CI: each block's shortest bench once at each crossing of the specification's ranges (`benches/crossings.toml`); the figures are recorded in `doc/crossings.md` |
 
 While designing, one bench runs at one corner with

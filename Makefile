@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/leoquietpad.toml
 REPORT := build/signoff/leoquietpad
 
-.PHONY: all setup rtl layout stimuli test signoff check demo crossings clean
+.PHONY: all setup rtl layout stimuli test signoff check demo model-plot crossings clean
 
 all: rtl
 
@@ -59,6 +59,10 @@ check: setup
 demo: setup rtl layout
 	signoff sim $(CONFIG) prbs --corner tt
 	$(PYTHON) -m leoquietpad.plot build/signoff/leoquietpad.sim.prbs/spec/prbs/tt/prbs.txt doc/prbs_tt.png
+
+model-plot: setup layout
+	signoff sim $(CONFIG) model --corner ff_cold --samples 0
+	$(PYTHON) -m leoquietpad.plot_model build/signoff/leoquietpad.sim.model/spec/model/ff_cold doc/bounce_model_ff_cold.png
 
 # CROSSINGS, OUTSIDE CI: each block's shortest bench once at each crossing corner
 CROSSING_CORNERS := x_ss_cold_low x_ff_hot_low x_ss_cold_high x_ff_rc_high x_ss_rc_low

@@ -1,0 +1,527 @@
+import math
+from dataclasses import dataclass, replace
+
+import numpy as np
+
+from leoquietpad import measure, prbs
+from leoquietpad.measure import MeasureError
+
+NS = 1e-9
+MA = 1e-3
+
+# PACKAGE
+L_PAD = 10e-9                   # each pad's bond to its load
+L_GROUND = 10e-9                # VSSIO0 and VSSIO1 share it
+L_SUPPLY = 10e-9                # VDDIO0 and VDDIO1 share it
+C_LOAD = 50e-12
+
+BIT = prbs.BIT_NS * NS
+STEP_BOUNCE = 5e-12
+STEP_RECORD = 20e-12
+PRBS_PERIODS = 4
+
+
+# DRIVER
+
+@dataclass(frozen=True)
+class Stack:
+    """One output stack of a pad, as the model sees it."""
+    slope: float                # intrinsic dI/dt of the gate-ramped current, A/s
+    peak: float                 # current it ramps to, A
+    degeneration: float         # transconductance against its own stack rail, S
+    r_on: float                 # resistance once released, ohm
+    delay: float = 0.0          # data edge to the start of the ramp, s
+
+
+@dataclass(frozen=True)
+class Driver:
+    down: Stack                 # pull-down, returns through the shared ground bond
+    up: Stack                   # pull-up, fed through the shared supply bond
+
+
+def ramp(stack, elapsed, start):
+    """Gate-ramped current before degeneration: a raised cosine from the current at the edge to
+    the stack's peak, whose steepest point is the stack's slope."""
+    rise = max(stack.peak - start, 0.0)
+    duration = math.pi * rise / (2 * stack.slope)
+    if elapsed <= 0.0:
+        return start
+    if elapsed >= duration:
+        return start + rise
+    return start + rise * (1 - math.cos(math.pi * elapsed / duration)) / 2
+
+
+# TWO-PAD LOOP
+
+class Loop:
+    """Pads sharing one ground bond and one supply bond, each with its own bond and load.
+
+    State of pad k: load voltage v[k] and bond current i[k] (positive while the pad pulls
+    the load down); the die's ground and supply nodes move by g = L_GROUND d(sum of
+    pull-down currents)/dt and s = L_SUPPLY d(sum of pull-up currents)/dt. A stack ramps as
+    a current, I = ramp(t) - G * (its rail's excursion), until the pad reaches the line
+    V = r_on * I, and from then on is a resistor. Integrated by backward Euler: the
+    ramping stacks are algebraic, and it stays stable for any degeneration.
+    """
+
+    def __init__(self, drivers, vdd, levels=None, l_ground=L_GROUND, l_supply=L_SUPPLY, l_pad=L_PAD,
+                 c_load=C_LOAD):
+        self.drivers = list(drivers)
+        self.vdd = vdd
+        self.l_ground, self.l_supply, self.l_pad, self.c_load = l_ground, l_supply, l_pad, c_load
+        pads = len(self.drivers)
+        # pads start settled, each stack fully on at its rail
+        self.level = list(levels) if levels is not None else [0] * pads
+        self.v = [vdd if level else 0.0 for level in self.level]
+        self.i = [0.0] * pads
+        self.g = 0.0
+        self.s = 0.0
+        self.mode = ["on"] * pads
+        self.edge_time = [-1.0] * pads          # start of the ramp of the active stack
+        self.edge_current = [0.0] * pads        # its current when it took over
+
+    def stack(self, k):
+        return self.drivers[k].up if self.level[k] else self.drivers[k].down
+
+    def start_edge(self, k, level, t):
+        """Pad k's active stack changes to the one driving level; it ramps from t."""
+        self.level[k] = level
+        self.mode[k] = "ramp"
+        self.edge_time[k] = t
+        # the bond current carries over: the new stack takes it up as its own
+        self.edge_current[k] = -self.i[k] if level else self.i[k]
+
+    def step(self, t, dt):
+        """Advance from t to t + dt."""
+        pads = len(self.drivers)
+        # unknowns: v[0..n-1], i[0..n-1], g, s
+        size = 2 * pads + 2
+        G, S = 2 * pads, 2 * pads + 1
+        a = np.zeros((size, size))
+        b = np.zeros(size)
+        row = 0
+
+        # loads: C dv/dt = -i
+        for k in range(pads):
+            a[row, k] = self.c_load / dt
+            a[row, pads + k] = 1.0
+            b[row] = self.c_load / dt * self.v[k]
+            row += 1
+
+        # shared bonds: g = L_GROUND d(sum of pull-down currents)/dt, the same for the supply with -i
+        a[row, G] = 1.0
+        for k in range(pads):
+            if not self.level[k]:
+                a[row, pads + k] = -self.l_ground / dt
+                b[row] -= self.l_ground / dt * self.i[k]
+        row += 1
+        a[row, S] = 1.0
+        for k in range(pads):
+            if self.level[k]:
+                a[row, pads + k] = self.l_supply / dt
+                b[row] += self.l_supply / dt * self.i[k]
+        row += 1
+
+        # stacks
+        for k in range(pads):
+            stack = self.stack(k)
+            sign = -1.0 if self.level[k] else 1.0           # stack current = sign * i
+            if self.mode[k] == "ramp":
+                # sign * i = ramp - G * rail excursion
+                a[row, pads + k] = sign
+                a[row, S if self.level[k] else G] = stack.degeneration
+                b[row] = ramp(stack, t + dt - self.edge_time[k], self.edge_current[k])
+            elif sign > 0:
+                # L_PAD di/dt = v - g - r_on * i
+                a[row, pads + k] = self.l_pad / dt + stack.r_on
+                a[row, k] = -1.0
+                a[row, G] = 1.0
+                b[row] = self.l_pad / dt * self.i[k]
+            else:
+                # L_PAD dj/dt = vdd - s - v - r_on * j, with j = -i
+                a[row, pads + k] = -(self.l_pad / dt + stack.r_on)
+                a[row, k] = 1.0
+                a[row, S] = 1.0
+                b[row] = self.vdd - self.l_pad / dt * self.i[k]
+            row += 1
+
+        x = np.linalg.solve(a, b)
+        di = [(x[pads + k] - self.i[k]) / dt for k in range(pads)]
+        self.v = [float(x[k]) for k in range(pads)]
+        self.i = [float(x[pads + k]) for k in range(pads)]
+        self.g = float(x[G])
+        self.s = float(x[S])
+
+        # release: a ramping stack becomes a resistor once its pad reaches the line V = r_on * I
+        for k in range(pads):
+            if self.mode[k] != "ramp":
+                continue
+            stack = self.stack(k)
+            pad = self.v[k] - self.l_pad * di[k]
+            if self.level[k]:
+                across, current = self.vdd - self.s - pad, -self.i[k]
+            else:
+                across, current = pad - self.g, self.i[k]
+            if across <= stack.r_on * current:
+                self.mode[k] = "on"
+
+
+def source_edges(bits, t_first=0.0):
+    """(time, pad, new bit) of every change of the bit streams, bit n sent from t_first + n * BIT.
+
+    Each stream starts from the level of its first bit.
+    """
+    found = []
+    for k, stream in enumerate(bits):
+        for n in range(1, len(stream)):
+            if stream[n] != stream[n - 1]:
+                found.append((t_first + n * BIT, k, int(stream[n])))
+    return sorted(found)
+
+
+@dataclass
+class Record:
+    time: np.ndarray
+    loads: np.ndarray           # pads x samples, V
+    currents: np.ndarray        # bond currents, pads x samples, A, positive pulling the load down
+    levels: np.ndarray          # the bit each pad drives, pads x samples
+    ground: np.ndarray          # die ground above the board's, V
+    supply: np.ndarray          # die supply below the board's, V
+
+
+def simulate(drivers, edges, vdd, stop, step, levels=None, **package):
+    """Pads driven by source edges (time, pad, new bit), each stack starting its delay later."""
+    loop = Loop(drivers, vdd, levels, **package)
+    pads = len(drivers)
+    events = []
+    for t_source, k, bit in edges:
+        stack = drivers[k].up if bit else drivers[k].down
+        events.append((t_source + stack.delay, k, bit))
+    events.sort()
+    count = int(math.ceil(stop / step))
+    time = np.arange(count + 1) * step
+    loads = np.zeros((pads, count + 1))
+    currents = np.zeros((pads, count + 1))
+    driven = np.zeros((pads, count + 1), dtype=int)
+    ground = np.zeros(count + 1)
+    supply = np.zeros(count + 1)
+    loads[:, 0] = loop.v
+    driven[:, 0] = loop.level
+    next_event = 0
+    for n in range(count):
+        t = time[n]
+        while next_event < len(events) and events[next_event][0] <= t + 0.5 * step:
+            _, k, bit = events[next_event]
+            loop.start_edge(k, bit, t)
+            next_event += 1
+        loop.step(t, step)
+        loads[:, n + 1] = loop.v
+        currents[:, n + 1] = loop.i
+        driven[:, n + 1] = loop.level
+        ground[n + 1] = loop.g
+        supply[n + 1] = loop.s
+    return Record(time, loads, currents, driven, ground, supply)
+
+
+# SINGLE-PAD RECORDS
+
+SINGLE_COLUMNS = ["v(d)", "v(load)", "v(vss_die)", "v(vdd_die)", "i(vi_vssio)", "i(vi_vddio)"]
+PAIR_COLUMNS = ["v(d0)", "v(d1)", "v(load0)", "v(load1)", "v(vss_die)"]
+SLOPE_SPAN = 0.05 * NS          # dI/dt of the pin current over this span, against sampling noise
+
+
+def read_record(path, names):
+    """A wrdata record of the model's decks; v(x) and i(x) may be written as x or x#branch."""
+    try:
+        with open(path) as handle:
+            header = [field.lower() for field in handle.readline().split()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from error
+    aliases = {}
+    for name in names:
+        match = [alias for alias in (name, name[2:-1], name[2:-1] + "#branch") if alias.lower() in header]
+        if not match:
+            raise MeasureError(f"{path}: no column {name}")
+        aliases[name] = match[0]
+    data = measure.read_wrdata(path, list(aliases.values()))
+    return {"time": data["time"], **{name: data[alias] for name, alias in aliases.items()}}
+
+
+def last_edge(t, v, level, direction):
+    found = measure.crossings(t, v, level, direction)
+    if len(found) == 0:
+        raise MeasureError(f"no {'rising' if direction > 0 else 'falling'} crossing of {level:g} V")
+    return float(found[-1])
+
+
+def window(t, start, stop):
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"window {start / NS:.1f}-{stop / NS:.1f} ns holds no samples")
+    return inside
+
+
+def slope(t, current, inside):
+    """Peak dI/dt of a sampled current, as a difference over SLOPE_SPAN."""
+    later = np.interp(t[inside] + SLOPE_SPAN / 2, t, current)
+    earlier = np.interp(t[inside] - SLOPE_SPAN / 2, t, current)
+    return float(np.max((later - earlier) / SLOPE_SPAN))
+
+
+def single_pad(record, bare, vdd, vccd):
+    """What the transistors show for each stack of one pad, from its last rising and falling edge.
+
+    record has the pad's own 10 nH ground and supply bonds, bare next to none. For each
+    stack: peak current, intrinsic peak dI/dt (bare), the bonded run's peak dI/dt (L dI/dt is
+    the rail's excursion), its landing (the excursion's other sign) and the delay from the
+    data edge to the load's mid-swing.
+    """
+    figures = {}
+    for kind, direction in (("up", +1), ("down", -1)):
+        found = {}
+        for name, data in (("bonded", record), ("bare", bare)):
+            t = data["time"]
+            source = last_edge(t, data["v(d)"], vccd / 2, direction)
+            inside = window(t, source, source + BIT)
+            if kind == "down":
+                current = data["i(vi_vssio)"]
+                excursion = data["v(vss_die)"]                 # ground bounce
+            else:
+                current = data["i(vi_vddio)"]
+                excursion = vdd - data["v(vdd_die)"]           # supply droop
+            found[name] = {"t": t, "source": source, "inside": inside, "current": current,
+                           "excursion": excursion}
+        bonded, bare_run = found["bonded"], found["bare"]
+        t, inside = bonded["t"], bonded["inside"]
+        load = measure.crossings(t[inside], record["v(load)"][inside], vdd / 2, direction)
+        if len(load) == 0:
+            raise MeasureError(f"single pad: the load never crosses mid-swing on the {kind} edge")
+        figures[kind] = {
+            "peak": float(np.max(bonded["current"][inside])),
+            "slope_bare": slope(bare_run["t"], bare_run["current"], bare_run["inside"]),
+            "slope_bonded": float(np.max(bonded["excursion"][inside])) / (L_GROUND if kind == "down" else L_SUPPLY),
+            "landing": float(-np.min(bonded["excursion"][inside])),
+            "delay": float(load[0] - bonded["source"]),
+        }
+        for name, value in figures[kind].items():
+            if not math.isfinite(value):
+                raise MeasureError(f"single pad: {kind} {name} is not finite")
+        if figures[kind]["peak"] <= 0 or figures[kind]["slope_bare"] <= 0 or figures[kind]["slope_bonded"] <= 0:
+            raise MeasureError(f"single pad: the {kind} stack never conducts")
+    return figures
+
+
+# FIT TO THE SINGLE PAD
+
+FIT_STEP = 10e-12
+FIT_STOP = BIT
+
+
+def single_edge(stack, kind, vdd, step=FIT_STEP):
+    """The model's one pad, alone on its bonds, making one edge with stack from t = 0."""
+    driver = Driver(down=stack, up=stack)
+    level = 1 if kind == "down" else 0
+    record = simulate([driver], [(0.0, 0, 1 - level)], vdd, FIT_STOP, step, levels=[level])
+    excursion = record.ground if kind == "down" else record.supply
+    return record.time, record.loads[0], excursion
+
+
+def bisect(function, low, high, target, rising, tolerance=1e-3):
+    """x in [low, high] where a monotonic function meets target."""
+    f_low, f_high = function(low), function(high)
+    if not (min(f_low, f_high) <= target <= max(f_low, f_high)):
+        raise MeasureError(f"fit: target {target:.4g} outside {f_low:.4g}..{f_high:.4g}")
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if (function(middle) < target) == rising:
+            low = middle
+        else:
+            high = middle
+        if high - low <= tolerance * high:
+            break
+    return 0.5 * (low + high)
+
+
+def fit_stack(found, kind, vdd):
+    """A stack of the model that repeats the single pad: its slope with the bond's degeneration,
+    its landing and its delay to mid-swing."""
+    peak, intrinsic = found["peak"], found["slope_bare"]
+    l_rail = L_GROUND if kind == "down" else L_SUPPLY
+    r_start = vdd / peak
+
+    # degeneration: how much the 10 nH bond took off the intrinsic slope
+    def bonded_peak(degeneration):
+        stack = Stack(intrinsic, peak, degeneration, r_start)
+        return float(np.max(single_edge(stack, kind, vdd)[2])) / l_rail
+
+    if found["slope_bonded"] >= bonded_peak(0.0):
+        degeneration = 0.0
+    else:
+        degeneration = bisect(bonded_peak, 0.0, 10.0, found["slope_bonded"], rising=False)
+
+    # on-resistance: the one that lands as the single pad does
+    def landing(r_on):
+        stack = Stack(intrinsic, peak, degeneration, r_on)
+        return float(-np.min(single_edge(stack, kind, vdd)[2]))
+
+    r_on = bisect(landing, 1.0, 500.0, found["landing"], rising=False)
+
+    # delay: the model's mid-swing crossing where the single pad's is
+    stack = Stack(intrinsic, peak, degeneration, r_on)
+    t, load, _ = single_edge(stack, kind, vdd)
+    crossing = measure.crossings(t, load, vdd / 2, +1 if kind == "up" else -1)
+    if len(crossing) == 0:
+        raise MeasureError(f"fit: the model's {kind} edge never reaches mid-swing")
+    return replace(stack, delay=found["delay"] - float(crossing[0]))
+
+
+def fit_driver(figures, vdd):
+    return Driver(down=fit_stack(figures["down"], "down", vdd), up=fit_stack(figures["up"], "up", vdd))
+
+
+# TWO PADS: MODEL AGAINST TRANSISTORS
+
+def together(edges, kind, span=1 * NS):
+    """Times where every pad's source edge is of one kind within span of each other."""
+    pads = {k for _, k, _ in edges}
+    found = []
+    for time, _, bit in edges:
+        group = [(k, b) for t, k, b in edges if abs(t - time) < span]
+        if {k for k, _ in group} == pads and all(b == bit for _, b in group) and bit == kind:
+            if not found or time - found[-1] > span:
+                found.append(time)
+    return found
+
+
+def pair_edges(pair, vccd):
+    t = pair["time"]
+    found = []
+    for k in (0, 1):
+        for direction, bit in ((+1, 1), (-1, 0)):
+            found += [(float(time), k, bit) for time in measure.crossings(t, pair[f"v(d{k})"], vccd / 2, direction)]
+    if not found:
+        raise MeasureError("pair: the inputs never switch")
+    return sorted(found)
+
+
+def pair_prediction(driver, pair, vdd, vccd):
+    """The model driven by the two-pad run's own input edges, over the same time."""
+    return simulate([driver, driver], pair_edges(pair, vccd), vdd, float(pair["time"][-1]), STEP_BOUNCE)
+
+
+def bounce_comparison(predicted, pair, vccd):
+    """Bounce of the model and of the two-pad transistor run where both pads fall together.
+
+    Returns one entry per such edge: (time, model positive, model negative, transistor
+    positive, transistor negative), in V, each from the edge until 2 ns before the next bit.
+    """
+    falls = together(pair_edges(pair, vccd), 0)
+    if not falls:
+        raise MeasureError("pair: the pads never fall together")
+    t = pair["time"]
+    compared = []
+    for time in falls:
+        inside = window(t, time - 2 * NS, time + BIT - 2 * NS)
+        model_inside = window(predicted.time, time - 2 * NS, time + BIT - 2 * NS)
+        tr_pos, tr_neg, _ = measure.bounce(t[inside], pair["v(vss_die)"][inside], np.zeros(np.count_nonzero(inside)))
+        mo_pos, mo_neg, _ = measure.bounce(predicted.time[model_inside], predicted.ground[model_inside],
+                                           np.zeros(np.count_nonzero(model_inside)))
+        compared.append((time, mo_pos, mo_neg, tr_pos, tr_neg))
+    return compared
+
+
+def error_pct(model, transistor):
+    if transistor <= 0:
+        raise MeasureError("the transistor run shows no bounce to compare with")
+    return 100 * (model - transistor) / transistor
+
+
+# DATA-DEPENDENT JITTER
+
+def prbs_streams(periods=PRBS_PERIODS):
+    """Both pads' bits: the preamble, then periods of PRBS7 on DQ0, DQ1 three bits behind."""
+    d0 = prbs.PREAMBLE + prbs.prbs7() * periods
+    d1 = [0] * prbs.OFFSET_BITS + d0[:-prbs.OFFSET_BITS]
+    return [d0, d1]
+
+
+def edge_delays(t, loads, edges, vdd):
+    """Source edge to load mid-swing, for every edge: (pad, new bit, delay)."""
+    found = []
+    for time, k, bit in edges:
+        crossing = measure.crossings(t, loads[k], vdd / 2, +1 if bit else -1)
+        crossing = crossing[(crossing > time) & (crossing < time + BIT)]
+        if len(crossing) == 0:
+            raise MeasureError(f"model: pad {k} misses its edge at {time / NS:.1f} ns")
+        found.append((k, bit, float(crossing[0] - time)))
+    return found
+
+
+def jitter(driver, vdd, periods=PRBS_PERIODS, step=STEP_RECORD):
+    """Over a long PRBS7 record: peak-to-peak of every edge's delay, rising and falling together
+    (the data-dependent jitter), the rise-minus-fall difference of the mean delays, and the
+    larger peak-to-peak of the rising or the falling edges alone."""
+    streams = prbs_streams(periods)
+    edges = source_edges(streams)
+    stop = (len(streams[0]) + 1) * BIT
+    record = simulate([driver, driver], edges, vdd, stop, step)
+    after_preamble = [edge for edge in edges if edge[0] >= len(prbs.PREAMBLE) * BIT]
+    delays = edge_delays(record.time, record.loads, after_preamble, vdd)
+    isi = max(peak_to_peak([edge for edge in delays if edge[1] == bit]) for bit in (0, 1))
+    return peak_to_peak(delays), rise_minus_fall(delays), isi
+
+
+def peak_to_peak(delays):
+    values = [delay for _, _, delay in delays]
+    if len(values) < 2:
+        raise MeasureError("fewer than two edges to judge jitter on")
+    return float(max(values) - min(values))
+
+
+def rise_minus_fall(delays):
+    rises = [delay for _, bit, delay in delays if bit]
+    falls = [delay for _, bit, delay in delays if not bit]
+    if not rises or not falls:
+        raise MeasureError("jitter needs rising and falling edges")
+    return float(np.mean(rises) - np.mean(falls))
+
+
+# BENCH
+
+def figure(name, value, digits=4):
+    print(f"{name} = {value:.{digits}g}")
+
+
+def predict(single_path, bare_path, pair_path, vdd, vccd):
+    """The model fitted to the single-pad runs, and its prediction of the two-pad run."""
+    record = read_record(single_path, SINGLE_COLUMNS)
+    bare = read_record(bare_path, SINGLE_COLUMNS)
+    pair = read_record(pair_path, PAIR_COLUMNS)
+    figures = single_pad(record, bare, vdd, vccd)
+    driver = fit_driver(figures, vdd)
+    return figures, driver, pair, pair_prediction(driver, pair, vdd, vccd)
+
+
+def bench(single_path, bare_path, pair_path, vdd, vccd):
+    figures, driver, pair, predicted = predict(single_path, bare_path, pair_path, vdd, vccd)
+    for kind in ("down", "up"):
+        stack = getattr(driver, kind)
+        print(f"{kind}: peak {stack.peak / MA:.2f} mA, slope {stack.slope / (MA / NS):.2f} mA/ns bare, "
+              f"{figures[kind]['slope_bonded'] / (MA / NS):.2f} mA/ns on 10 nH, degeneration "
+              f"{stack.degeneration * 1e3:.1f} mS, r_on {stack.r_on:.1f} ohm, delay {stack.delay / NS:.2f} ns")
+
+    for time, mo_pos, mo_neg, tr_pos, tr_neg in bounce_comparison(predicted, pair, vccd):
+        print(f"both falling at {time / NS:.1f} ns: model +{mo_pos * 1e3:.1f}/-{mo_neg * 1e3:.1f} mV, "
+              f"transistors +{tr_pos * 1e3:.1f}/-{tr_neg * 1e3:.1f} mV")
+        figure("bounce_model_mv", max(mo_pos, mo_neg) * 1e3)
+        figure("bounce_transistor_mv", max(tr_pos, tr_neg) * 1e3)
+        figure("bounce_pos_error_pct", error_pct(mo_pos, tr_pos))
+        figure("bounce_neg_error_pct", error_pct(mo_neg, tr_neg))
+        figure("bounce_error_pct", abs(error_pct(mo_pos, tr_pos)))
+        figure("bounce_error_pct", abs(error_pct(mo_neg, tr_neg)))
+
+    ddj, skew, isi = jitter(driver, vdd)
+    figure("ddj_ns", ddj / NS)
+    figure("skew_ns", skew / NS)
+    figure("isi_ns", isi / NS)
+    return 0

@@ -199,3 +199,35 @@ of the named bench and corner.
 - **Loads floated in the power-down benches.** With PD high at the operating point the pads are
   in high impedance, and the solver left the 50 pF loads near 2.6 V at ff_cold. The wake and
   supply benches now start the loads at 0 V.
+
+## Bounce and jitter model
+
+Figures are from the model bench (`signoff sim ... model`, pull-down slice extracted) unless
+another run is named.
+
+- **A 1 pH stack bond stopped the bare single-pad run** ("timestep too small" on the die ground
+  at the end of the run, tt). The bare run now uses 0.1 nH, which leaves about 1 % of the 10 nH
+  bond's effect.
+- **A linear current ramp overstated the degeneration.** Fitted to the small slope loss of the
+  single pad (2 % at tt), a ramp of constant dI/dt behind a first-order lag needed 61 mS, and
+  doubled on the shared bond it took 12 % off each pad: the model read 11 % low at tt. The
+  transistor current rises as an S-curve, so the ramp is now a raised cosine with the same peak
+  dI/dt. The degeneration then comes out at 28-36 mS and the positive error at 4-9 %.
+- **The on-resistance read from the waveform overstated the landing by 40 %.** The resistance
+  of the released pull-down falls from about 54 to 14 ohm over the landing (single pad, tt),
+  because NGM is still rising. Taken where the current falls fastest (16.8 ohm), it gave a
+  landing of -156 mV against the single pad's -111 mV. r_on is now fitted so that the model's
+  single pad lands as the transistor one does (26-39 ohm). The cost is a weaker ring after the
+  landing, about 40 mV against the transistors' 150 mV at ff_cold.
+- **The bare run's slope was read 1-3 % low.** The pin current's dI/dt was taken over 0.2 ns,
+  while the bonded run's comes from the die ground's excursion, which is instantaneous. The
+  span is now 0.05 ns.
+- **The first planted fault was not caught.** Wiring the second slice's quiet ground to its stack
+  ground moved the two-pad bounce at tt by only 6 % (error 9.9 %), because the feedback pair
+  and pre-driver tolerate the bounce. The planted fault now wires the second slice's stack
+  ground to the quiet ground. Its pad current then returns through the quiet bond, and the
+  error at tt is 65-80 % (trial on a patched copy, signoff sim).
+- **Two pads drive harder than one, through the bias lines rather than the bond.** The model
+  reads 4-9 % low on both signs at every corner. Both pads kick the shared VBP line (86 mV
+  with two pads, 56 mV with one, at tt), which raises each pad's peak current by 2 %. This is
+  the same kick as the open `bias_kick` row.

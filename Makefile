@@ -4,7 +4,7 @@ PYTHON ?= python3
 CONFIG := signoff/leoquietpad.toml
 REPORT := build/signoff/leoquietpad
 
-.PHONY: all setup rtl layout stimuli test seq_sim seq_flow signoff check demo datasheet crossings clean
+.PHONY: all setup rtl layout stimuli test seq_sim seq_flow signoff check demo model-plot datasheet crossings clean
 
 all: rtl
 
@@ -73,6 +73,10 @@ datasheet:
 	$(PYTHON) -m leoquietpad.figures $(REPORT)/spec doc "$(RUN)"
 	$(PYTHON) -m leoquietpad.datasheet $(REPORT)/spec build/signoff/pdslice/spec "$(RUN)" > build/datasheet.md
 	mv build/datasheet.md doc/datasheet.md
+
+model-plot: setup layout
+	signoff sim $(CONFIG) model --corner ff_cold --samples 0
+	$(PYTHON) -m leoquietpad.plot_model build/signoff/leoquietpad.sim.model/spec/model/ff_cold doc/bounce_model_ff_cold.png
 
 # CROSSINGS, OUTSIDE CI: each block's shortest bench once at each crossing corner
 CROSSING_CORNERS := x_ss_cold_low x_ff_hot_low x_ss_cold_high x_ff_rc_high x_ss_rc_low

@@ -15,11 +15,16 @@ setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 # WAKE-UP SEQUENCER FOR D_COSIM
-rtl: build/rtl/wake_seq
+rtl: build/rtl/wake_seq build/rtl/wake_seq_worst
 
 build/rtl/wake_seq: rtl/wake_seq.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# power_events: the flops come back from a lost core in their worst state (bench-only wrapper)
+build/rtl/wake_seq_worst: rtl/wake_seq.sv benches/wake_seq_worst.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s wake_seq_worst -o $@ $^
 
 # DRAWN PULL-DOWN SLICE
 PDK_ROOT ?= /opt/pdk
@@ -62,7 +67,7 @@ demo: setup rtl layout
 
 # CROSSINGS, OUTSIDE CI: each block's shortest bench once at each crossing corner
 CROSSING_CORNERS := x_ss_cold_low x_ff_hot_low x_ss_cold_high x_ff_rc_high x_ss_rc_low
-CROSSING_BENCHES := ls_tb bias_tb slice switching
+CROSSING_BENCHES := ls_tb supply_ok_tb ls_3v3_1v8_tb bias_tb slice switching
 
 crossings: setup rtl layout
 	mkdir -p build/crossings

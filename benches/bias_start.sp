@@ -21,7 +21,7 @@ XBD0 0 0 0 vccd vccd d0 sky130_fd_sc_hd__buf_2
 XBD1 0 0 0 vccd vccd d1 sky130_fd_sc_hd__buf_2
 
 * MACRO, every 3.3 V rail on the ramped supply, pads into their loads
-XDUT d0 d1 en pd dq0 dq1 vccd 0 vio 0 vio 0 vio 0 leoquietpad
+XDUT d0 d1 en pd rdy dq0 dq1 vccd 0 vio 0 vio 0 vio 0 leoquietpad
 LDQ0 dq0 load0 10n
 LDQ1 dq1 load1 10n
 CLOAD0 load0 0 50p

@@ -21,7 +21,7 @@ XBEN en_src 0 0 vccd vccd en sky130_fd_sc_hd__buf_2
 XBPD pd_src 0 0 vccd vccd pd sky130_fd_sc_hd__buf_2
 
 * MACRO
-XDUT d0 d1 en pd dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 leoquietpad
+XDUT d0 d1 en pd rdy dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 leoquietpad
 
 .tran 20p 400n
 .control

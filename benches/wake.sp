@@ -27,8 +27,9 @@ XBCLK clk_src 0 0 vccd vccd clk sky130_fd_sc_hd__buf_2
 * One threshold at mid-rail, so no unknown band gives a false clock edge; 10 ps delays and
 * 100 ps edges stand in for the flops' own, not the 1 ns defaults.
 .model adcb adc_bridge(in_low={vccd/2} in_high={vccd/2} rise_delay=10p fall_delay=10p)
-* rdy held high: this bench runs the power-down path alone
-AADC [clk pd vccd] [dclk dpd drdy] adcb
+* RDY reaches the sequencer through a kit buffer, its load in the core
+XBRDY rdy 0 0 vccd vccd rdy_core sky130_fd_sc_hd__buf_2
+AADC [clk pd rdy_core] [dclk dpd drdy] adcb
 .model seq d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_seq"] delay=10p)
 ASEQ [dclk dpd drdy] [den] seq
 .model dacb dac_bridge(out_low=0 out_high={vccd} out_undef={vccd/2} t_rise=100p t_fall=100p)
@@ -39,19 +40,20 @@ XBEN en_seq 0 0 vccd vccd en sky130_fd_sc_hd__buf_2
 .ic v(load0)=0 v(load1)=0
 
 * MACRO
-XDUT d0 d1 en pd dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 leoquietpad
+XDUT d0 d1 en pd rdy dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 leoquietpad
 
 * STARTED REFERENCE
 .include benches/ref_bias.spice
 
 .tran 50p 4400n
 .control
-save v(pd) v(xdut.enh) v(load0) v(load1) @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
+set num_threads=1
+save v(pd) v(rdy) v(xdut.enh) v(load0) v(load1) @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(pd) v(xdut.enh) v(load0) v(load1) @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
+wrdata wake.txt v(pd) v(rdy) v(xdut.enh) v(load0) v(load1) @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
 + @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
 .endc
 .end

@@ -199,9 +199,27 @@ def overshoot_pct(t, current, start, stop, reference):
     return max(0.0, 100 * (float(current[inside].max()) - reference) / reference)
 
 
+def rdy_delay(t, rdy, vccd, release, stop):
+    """Time from release until RDY rises through VCCD/2 and stays above it until stop.
+
+    RDY already high at the release and staying high reads 0; RDY not high at stop raises
+    MeasureError.
+    """
+    inside = (t >= release) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"RDY window at {release / NS:.1f} ns holds no samples")
+    low = np.nonzero(rdy[inside] <= vccd / 2)[0]
+    if len(low) == 0:
+        return 0.0
+    if low[-1] == np.count_nonzero(inside) - 1:
+        raise MeasureError(f"RDY not high after the release at {release / NS:.1f} ns")
+    rises = measure.crossings(t[inside], rdy[inside], vccd / 2, +1)
+    return float(rises[-1] - release)
+
+
 def wake(run_dir, vdd, vccd):
     reference_probe = BIAS_PROBE.replace("xdut.xbias", "xref")
-    data = load(run_dir, "wake.txt", ["v(pd)", "v(xdut.enh)", "v(load0)", "v(load1)", BIAS_PROBE,
+    data = load(run_dir, "wake.txt", ["v(pd)", "v(rdy)", "v(xdut.enh)", "v(load0)", "v(load1)", BIAS_PROBE,
                                       reference_probe])
     t = data["time"]
     current = np.abs(data[BIAS_PROBE])
@@ -210,6 +228,7 @@ def wake(run_dir, vdd, vccd):
     reference = measure.mean(t, np.abs(data[reference_probe]), t[-1] - 50 * NS, t[-1])
     found = [measure.edges(t, data[f"v(load{n})"], 0.0, vdd) for n in (0, 1)]
     for release, stop in release_intervals(t, data["v(pd)"], vccd):
+        figure("rdy_ns", rdy_delay(t, data["v(rdy)"], vccd, release, stop) / NS)
         # the enable's own edge starts the pre-drivers, which pull the bias: the margin runs to
         # where ENH starts to rise (10 % of VDDIO) on an edge that reaches mid-rail; a few
         # hundred mV of glitch at PD release enables nothing
@@ -260,8 +279,88 @@ def bias_start(run_dir, vdd, vccd):
         figure("settle_ns", settle / NS)
 
 
+# POWER EVENTS
+
+RDY_ALLOWANCE = 15 * NS         # down-shifter delay after RDYH falls
+CORE_ABSENT = 1.0               # V of VCCD below which the core is absent (R10)
+CORE_FLOOR = 0.5                # V of VCCD below which no core gate or flop switches: RDY not judged
+PAD_SETTLE = 30 * NS            # pads' turn-off before their current is read
+
+
+def time_since(t, condition):
+    """For each sample, the time since condition was last false (inf if never)."""
+    last_false = np.maximum.accumulate(np.where(~condition, t, -np.inf))
+    return np.where(np.isfinite(last_false), t - last_false, np.inf)
+
+
+def rdy_stuck(t, rdyh, rdy, vccd_t, vdd, inside):
+    """Time within inside that RDY stays above VCCD/2 while RDYH is low, beyond the
+    down-shifter's allowance.
+
+    RDYH is low below half the nominal VDDIO; RDY is judged against the instantaneous VCCD/2
+    wherever VCCD is above CORE_FLOOR.
+    """
+    t = measure.check_record(t, rdyh, rdy, vccd_t, inside)
+    low = rdyh < 0.5 * vdd
+    stuck = low & (time_since(t, low) > RDY_ALLOWANCE) & (vccd_t > CORE_FLOOR) & (rdy > 0.5 * vccd_t)
+    return measure.integrate(t[inside], stuck[inside].astype(float))
+
+
+def power_events(run_dir, vdd, vccd):
+    reference_probe = BIAS_PROBE.replace("xdut.xbias", "xref")
+    pins = [f"i(vi_vddio{n})" for n in (0, 1)] + [f"i(vi_vssio{n})" for n in (0, 1)]
+    data = load(run_dir, "power_events.txt", ["v(event)", "v(vccd)", "v(vddio_q)", "v(pd)", "v(rdy)",
+                                              "v(xdut.rdyh)", "v(xdut.enh)", "v(load0)", "v(load1)"]
+                + pins + [BIAS_PROBE, reference_probe])
+    t = data["time"]
+    current = np.abs(data[BIAS_PROBE])
+    reference = measure.mean(t, np.abs(data[reference_probe]), t[-1] - 50 * NS, t[-1])
+    starts = [float(time) for time in measure.crossings(t, data["v(event)"], 0.5, +1)]
+    if not starts:
+        raise MeasureError("no event window in the record")
+    stops = starts[1:] + [float(t[-1])]
+    enables = measure.rising_starts(t, data["v(xdut.enh)"], 0.1 * vdd, 0.5 * vdd)
+    for number, (start, stop) in enumerate(zip(starts, stops)):
+        inside = (t >= start) & (t <= stop)
+
+        # pads enabled only once the bias has settled
+        enabled = enables[(enables > start) & (enables < stop)]
+        if len(enabled):
+            settled = bias_settled(t, current, start, enabled[0], reference, late_until=stop)
+            figure("hold_margin_ns", measure.hold_margin(enabled[0], settled) / NS)
+        elif np.all(data["v(xdut.enh)"][inside] > 0.5 * vdd):
+            print(f"event {number}: pads stayed enabled")
+        else:
+            print(f"event {number}: pads stayed in high impedance")
+        final = measure.mean(t, current, stop - 50 * NS, stop)
+        figure("final_error_pct", 100 * (final - reference) / reference)
+
+        # once the pads are enabled, RDY must hold (R19: the quiet rails' ring under the edges)
+        if len(enabled):
+            falls = measure.crossings(t[inside], data["v(rdy)"][inside] - 0.5 * data["v(vccd)"][inside], 0.0, -1)
+            figure("rdy_drops", int(np.count_nonzero(falls > enabled[0])))
+
+        # RDY low whenever RDYH is low
+        figure("rdy_stuck_ns", rdy_stuck(t, data["v(xdut.rdyh)"], data["v(rdy)"], data["v(vccd)"], vdd,
+                                         inside) / NS)
+
+        # pads while the core is absent (R10)
+        absent = inside & (data["v(vccd)"] < CORE_ABSENT)
+        settled_off = absent & (time_since(t, data["v(vccd)"] < CORE_ABSENT) > PAD_SETTLE)
+        if np.count_nonzero(settled_off) > 1:
+            for n in (0, 1):
+                pin = np.maximum(np.abs(data[f"i(vi_vddio{n})"]), np.abs(data[f"i(vi_vssio{n})"]))
+                load_v = data[f"v(load{n})"][settled_off]
+                print(f"event {number}: pad {n}, core absent: load {load_v.min():.3f}-{load_v.max():.3f} V, "
+                      f"pin current at most {pin[settled_off].max() / UA:.4g} uA")
+                # the static current: the time average over the absence of the larger pin's current
+                span = t[settled_off][-1] - t[settled_off][0]
+                figure("absent_pad_ua", measure.integrate(t[settled_off], pin[settled_off]) / span / UA)
+            figure("absent_enh_v", float(data["v(xdut.enh)"][settled_off].max()))
+
+
 BENCHES = {"switching": switching, "prbs": prbs_bench, "supply": supply, "wake": wake,
-           "bias_start": bias_start}
+           "bias_start": bias_start, "power_events": power_events}
 
 
 def main(argv):

@@ -3,9 +3,10 @@
 `timescale 1ns/100ps
 
 module wake_seq #(
-    // bias_start, schematic: slowest settling 182.7 ns (ss_hot, PD release, both pre-drivers'
-    // load); ss_cold 155.4 ns. 182.7 + 40 ns margin = 11.1 cycles of 20 ns. At most 17, so that
-    // wake-up stays under 500 ns with RDY's 30 ns (architecture, wake_seq).
+    // Slowest bias settling measured with its real load: 182.7 ns after PD release (bias_start,
+    // ss_hot, schematic slice); from RDY rising it is shorter by RDY's own delay. 182.7 + 40 ns
+    // margin = 11.1 cycles of 20 ns. At most 17, so that wake-up stays under 500 ns with RDY's
+    // 30 ns (architecture, wake_seq).
     parameter int HOLD = 12
 ) (
     input  logic clk,

@@ -1,4 +1,4 @@
-.subckt leoquietpad D0 D1 EN PD DQ0 DQ1 VCCD VSSD VDDIO_Q VSSIO_Q VDDIO0 VSSIO0 VDDIO1 VSSIO1
+.subckt leoquietpad D0 D1 EN PD RDY DQ0 DQ1 VCCD VSSD VDDIO_Q VSSIO_Q VDDIO0 VSSIO0 VDDIO1 VSSIO1
 * CORE GATES: PDN = !PD, ENC = EN & !PD
 * Minimum 1.8 V devices; each drives only a shifter input.
 XPDNP PDN PD VCCD VCCD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -17,6 +17,10 @@ XLSPD PDN PDBH PDH VCCD VSSD VDDIO_Q VSSIO_Q ls_1v8_3v3_safe
 * BIAS
 XBIAS PDH PDBH VBN VBP VDDIO_Q VSSIO_Q bias
 
+* SUPPLY READY: RDYH low while the bias is off (PD, core absent through PDBH, VDDIO_Q low)
+XSOK PDBH RDYH VDDIO_Q VSSIO_Q supply_ok
+XLSR RDYH RDY VCCD VSSD ls_3v3_1v8
+
 * QUIET-RAIL DECOUPLING
 XDCQ VDDIO_Q VSSIO_Q decap_q
 
@@ -28,4 +32,5 @@ XDQ1 D1 ENH VBN VBP DQ1 VCCD VSSD VDDIO_Q VSSIO_Q VDDIO1 VSSIO1 dqslice
 CVBN VBN VSSIO_Q 50f
 CVBP VBP VDDIO_Q 50f
 CENH ENH VSSIO_Q 50f
+CRDYH RDYH VSSIO_Q 20f
 .ends leoquietpad

@@ -243,7 +243,13 @@ def wake_record(enable_late):
     # a 0.4 V glitch on ENH 2 ns after each release enables nothing
     for release in enable:
         enh = enh + 0.4 * np.exp(-((t - release - 2 * NS) / (0.5 * NS)) ** 2)
-    columns = {"time": t, "v(pd)": pd, "v(xdut.enh)": enh, "v(load0)": loads[0], "v(load1)": loads[1],
+    # RDY rises through VCCD/2 15 ns after each release (a 2 ns ramp centred there)
+    rdy = np.zeros_like(t)
+    for release in enable:
+        # RDY falls 3 ns after PD rises
+        stop = 1003 * NS if release < 1000 * NS else t[-1] + 1
+        rdy = np.where((t < stop) & (t >= release), VCCD * np.clip((t - release - 14 * NS) / (2 * NS), 0, 1), rdy)
+    columns = {"time": t, "v(pd)": pd, "v(rdy)": rdy, "v(xdut.enh)": enh, "v(load0)": loads[0], "v(load1)": loads[1],
                post.BIAS_PROBE: current, post.BIAS_PROBE.replace("xdut.xbias", "xref"): np.full_like(t, 10e-6)}
     return columns
 
@@ -256,7 +262,26 @@ def test_wake_figures(tmp_path, capsys):
     assert found["hold_margin_ns"] == [pytest.approx(300 - settled, rel=0.02)] * 2
     # first edge at 410 ns + half the 8.3 ns ramp, after the release at 100 ns
     assert found["wake_ns"][:2] == [pytest.approx(410 + 5 / 0.6 / 2 - 100, rel=0.01)] * 2
+    assert found["rdy_ns"] == [pytest.approx(15, abs=0.1)] * 2
 
+
+def test_wake_without_rdy_fails(tmp_path):
+    columns = wake_record(enable_late=0)
+    del columns["v(rdy)"]
+    write_wrdata(tmp_path / "wake.txt", columns)
+    with pytest.raises(MeasureError):
+        post.wake(str(tmp_path), VDD, VCCD)
+
+
+def test_rdy_delay_takes_the_last_rise():
+    t = np.arange(0, 300 * NS, 0.1 * NS)
+    release, stop = 100 * NS, 290 * NS
+    # a glitch high at 110-112 ns, then the real rise through VCCD/2 at 130 ns
+    rdy = VCCD * (((t > 110 * NS) & (t < 112 * NS)) | (t > 130 * NS))
+    assert post.rdy_delay(t, rdy.astype(float), VCCD, release, stop) == pytest.approx(30 * NS, abs=0.2 * NS)
+    assert post.rdy_delay(t, np.full_like(t, VCCD), VCCD, release, stop) == 0.0
+    with pytest.raises(MeasureError):
+        post.rdy_delay(t, np.zeros_like(t), VCCD, release, stop)
 
 def test_wake_enabled_before_bias_settles_is_negative(tmp_path, capsys):
     write_wrdata(tmp_path / "wake.txt", wake_record(enable_late=250 * NS))
@@ -267,3 +292,98 @@ def test_wake_enabled_before_bias_settles_is_negative(tmp_path, capsys):
     assert margins == [pytest.approx(300 - 40 * np.log(50), rel=0.02), pytest.approx(50 - 40 * np.log(50), rel=0.02)]
     # a rise from below never overshoots
     assert found["overshoot_pct"] == [0, 0]
+
+
+# POWER EVENTS
+
+def events_record(rdy_late=0.0, pin_currents=(1e-6, 3e-6)):
+    """Two events: a wake from PD at 100 ns, then the core lost from 1000 to 1300 ns.
+
+    The bias settles 40 ns after each start (a step), ENH rises 200 ns after RDY. rdy_late keeps
+    RDY high that long after RDYH falls at 1000 ns. pin_currents are pad 0's VDDIO and VSSIO
+    pin currents while the core is absent.
+    """
+    t = np.arange(0, 2000 * NS, 0.1 * NS)
+    event = ((t >= 100 * NS) & (t < 999.9 * NS)) | (t >= 1000 * NS)
+    vccd_t = np.where((t >= 1000 * NS) & (t < 1300 * NS), 0.0, VCCD)
+    rdyh = VDD * (((t >= 120 * NS) & (t < 1005 * NS)) | (t >= 1320 * NS))
+    rdy = np.where(rdyh > 0, np.maximum(vccd_t, VCCD * (t < 1005 * NS)), 0.0)
+    rdy = np.where((t >= 1005 * NS) & (t < 1005 * NS + rdy_late), VCCD, rdy)
+    vccd_t = np.where(rdy > vccd_t, VCCD, vccd_t)
+    current = 10e-6 * (((t >= 140 * NS) & (t < 1000 * NS)) | (t >= 1340 * NS))
+    enh = np.zeros_like(t)
+    for on, off in ((320 * NS, 1000 * NS), (1520 * NS, t[-1] + 1)):
+        enh = np.where((t >= on) & (t < off), VDD * np.clip((t - on) / (1 * NS), 0, 1), enh)
+    absent = (t >= 1000 * NS) & (t < 1300 * NS)
+    columns = {"time": t, "v(event)": event.astype(float), "v(vccd)": vccd_t, "v(vddio_q)": np.full_like(t, VDD),
+               "v(pd)": VCCD * (t < 100 * NS), "v(rdy)": rdy, "v(xdut.rdyh)": rdyh, "v(xdut.enh)": enh,
+               "v(load0)": np.full_like(t, VDD), "v(load1)": np.zeros_like(t),
+               "vi_vddio0#branch": pin_currents[0] * absent, "vi_vssio0#branch": pin_currents[1] * absent,
+               "vi_vddio1#branch": np.zeros_like(t), "vi_vssio1#branch": np.zeros_like(t),
+               post.BIAS_PROBE: current, post.BIAS_PROBE.replace("xdut.xbias", "xref"): np.full_like(t, 10e-6)}
+    return columns
+
+
+def test_power_events_figures(tmp_path, capsys):
+    write_wrdata(tmp_path / "power_events.txt", events_record())
+    post.power_events(str(tmp_path), VDD, VCCD)
+    found = figures(capsys)
+    # enabled 180 ns after the bias settled, after both events
+    assert found["hold_margin_ns"] == [pytest.approx(180, abs=0.2)] * 2
+    assert found["final_error_pct"] == [pytest.approx(0, abs=1e-6)] * 2
+    assert found["rdy_stuck_ns"] == [0, 0]
+    assert found["absent_pad_ua"] == [pytest.approx(3, rel=0.01), 0]
+    assert found["absent_enh_v"] == [0]
+    assert found["rdy_drops"] == [0, 0]
+
+
+def test_power_events_rdy_drop_after_enable(tmp_path, capsys):
+    columns = events_record()
+    t = columns["time"]
+    # RDY falls for 10 ns at 1700 ns, after the second enable
+    columns["v(rdy)"] = np.where((t > 1700 * NS) & (t < 1710 * NS), 0.0, columns["v(rdy)"])
+    write_wrdata(tmp_path / "power_events.txt", columns)
+    post.power_events(str(tmp_path), VDD, VCCD)
+    assert figures(capsys)["rdy_drops"] == [0, 1]
+
+
+@pytest.mark.parametrize("pins", [(1e-6, 3e-6), (3e-6, 1e-6)])
+def test_power_events_pad_current_takes_the_larger_pin(tmp_path, capsys, pins):
+    write_wrdata(tmp_path / "power_events.txt", events_record(pin_currents=pins))
+    post.power_events(str(tmp_path), VDD, VCCD)
+    assert figures(capsys)["absent_pad_ua"][0] == pytest.approx(3, rel=0.01)
+
+
+def test_power_events_rdy_high_while_rdyh_low(tmp_path, capsys):
+    # RDY stays high 40 ns after RDYH falls: 25 ns beyond the down-shifter's 15 ns
+    write_wrdata(tmp_path / "power_events.txt", events_record(rdy_late=40 * NS))
+    post.power_events(str(tmp_path), VDD, VCCD)
+    assert figures(capsys)["rdy_stuck_ns"] == [0, pytest.approx(25, abs=0.2)]
+
+
+def test_power_events_enabled_before_the_bias_is_negative(tmp_path, capsys):
+    columns = events_record()
+    t = columns["time"]
+    # the second start-up takes 400 ns: enabled 220 ns too early
+    columns[post.BIAS_PROBE] = np.where((t >= 1300 * NS) & (t < 1740 * NS), 0.0, columns[post.BIAS_PROBE])
+    write_wrdata(tmp_path / "power_events.txt", columns)
+    post.power_events(str(tmp_path), VDD, VCCD)
+    assert figures(capsys)["hold_margin_ns"][1] == pytest.approx(-220, abs=0.2)
+
+
+def test_power_events_garbled_and_missing_fail(tmp_path):
+    columns = events_record()
+    del columns["v(xdut.rdyh)"]
+    write_wrdata(tmp_path / "power_events.txt", columns)
+    with pytest.raises(MeasureError):
+        post.power_events(str(tmp_path), VDD, VCCD)
+    write_wrdata(tmp_path / "power_events.txt", events_record())
+    with open(tmp_path / "power_events.txt", "a") as handle:
+        handle.write("2.1e-06 nan-ish 1 2\n")
+    with pytest.raises(MeasureError):
+        post.power_events(str(tmp_path), VDD, VCCD)
+    columns = events_record()
+    columns["v(event)"] = np.zeros_like(columns["time"])
+    write_wrdata(tmp_path / "power_events.txt", columns)
+    with pytest.raises(MeasureError):
+        post.power_events(str(tmp_path), VDD, VCCD)

@@ -1,0 +1,78 @@
+supply_ok block bench: trips, hysteresis, power-down release, deglitch, current
+
+* A: VDDIO_Q ramps 1.6 to 3.6 V and back in 20 us each, enabled (PDB follows the supply)
+VDA vda 0 pwl(0 1.6 1u 1.6 21u 3.6 23u 3.6 43u 1.6)
+BPA pdba 0 v = v(vda)
+XA pdba rdyha vda 0 supply_ok
+
+* B: PD released at 200 ns, raised at 1.5 us, released again at 1.6 us
+VDB vdb 0 {vdd}
+VPB pdbb 0 pwl(0 0 200n 0 200.5n {vdd} 1500n {vdd} 1500.5n 0 1600n 0 1600.5n {vdd})
+XB pdbb rdyhb vdb 0 supply_ok
+
+* C: dips to 2.0 V, 1 ns edges: 20 ns (must not clear), then 200 ns
+VDC vdc 0 pwl(0 {vdd} 1000n {vdd} 1001n 2.0 1021n 2.0 1022n {vdd}
++ 2000n {vdd} 2001n 2.0 2201n 2.0 2202n {vdd})
+BPC pdbc 0 v = v(vdc)
+XC pdbc rdyhc vdc 0 supply_ok
+
+* loads: the down-shifter, est. wire load 20 fF
+VCC vccd 0 {vccd}
+XLA rdyha rdya vccd 0 ls_3v3_1v8
+XLB rdyhb rdyb vccd 0 ls_3v3_1v8
+XLC rdyhc rdyc vccd 0 ls_3v3_1v8
+CWA rdyha 0 20f
+CWB rdyhb 0 20f
+CWC rdyhc 0 20f
+CYA rdya 0 10f
+CYB rdyb 0 10f
+CYC rdyc 0 10f
+
+.csparam vhalf={vdd/2}
+.csparam chalf={vccd/2}
+.csparam vdip={(vdd+2.0)/2}
+.tran 0.1n 43u 0 2n
+.control
+set num_threads=1
+save vda rdyha rdya vdb pdbb rdyhb rdyb vdc rdyhc rdyc i(vdb) i(vda) xb.x xb.d xb.tap xc.x xc.d xc.xn xc.tap xa.x xa.d xa.okd
+run
+* trips from the slow ramps
+let ua = v(rdyha) - v(vda)/2
+meas tran trip_rise_v find v(vda) when ua=0 rise=1
+meas tran trip_fall_v find v(vda) when ua=0 td=23u fall=1
+let hysteresis_mv = (trip_rise_v - trip_fall_v)*1e3
+* power-down release to RDYH and to RDY
+meas tran t_rel when v(pdbb)=vhalf rise=1
+meas tran t_rdyh when v(rdyhb)=vhalf rise=1
+meas tran t_rdy when v(rdyb)=chalf rise=1
+let release_rdyh_ns = (t_rdyh - t_rel)*1e9
+let release_rdy_ns = (t_rdy - t_rel)*1e9
+meas tran t_pd when v(pdbb)=vhalf fall=1
+meas tran t_rdyh_off when v(rdyhb)=vhalf fall=1
+meas tran t_rdy_off when v(rdyb)=chalf fall=1
+let pd_rdyh_ns = (t_rdyh_off - t_pd)*1e9
+let pd_rdy_ns = (t_rdy_off - t_pd)*1e9
+meas tran t_rel2 when v(pdbb)=vhalf rise=2
+meas tran t_rdyh2 when v(rdyhb)=vhalf rise=2
+let rerelease_rdyh_ns = (t_rdyh2 - t_rel2)*1e9
+* currents: power-down, then enabled
+meas tran ipd avg i(vdb) from=100n to=190n
+meas tran ien avg i(vdb) from=1300n to=1490n
+let i_pd_ua = -ipd*1e6
+let i_enabled_ua = -ien*1e6
+* dips: the short one leaves RDYH high, the long one clears it after the deglitch
+meas tran rdyh_short_min min v(rdyhc) from=1000n to=1100n
+let short_dip_min_v = rdyh_short_min
+meas tran t_dip when v(vdc)=vdip fall=2
+meas tran t_clear when v(rdyhc)=1.0 fall=1
+meas tran t_low when v(xc.xn)=1.0 td=2000n rise=1
+let dip_clear_ns = (t_clear - t_dip)*1e9
+let deglitch_ns = (t_clear - t_low)*1e9
+meas tran rdyc_short_min min v(rdyc) from=1000n to=1100n
+print trip_rise_v trip_fall_v hysteresis_mv release_rdyh_ns release_rdy_ns pd_rdyh_ns pd_rdy_ns
+print rerelease_rdyh_ns i_pd_ua i_enabled_ua short_dip_min_v rdyc_short_min dip_clear_ns deglitch_ns
+set wr_singlescale
+set wr_vecnames
+wrdata supply_ok_tb.txt v(vda) v(rdyha) v(rdya) v(pdbb) v(rdyhb) v(rdyb) v(vdc) v(rdyhc) v(rdyc) v(xb.x) v(xb.d) v(xb.tap) v(xc.x) v(xc.d) v(xc.xn) v(xc.tap) v(xa.x) v(xa.d) v(xa.okd)
+.endc
+.end

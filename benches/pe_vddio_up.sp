@@ -1,0 +1,32 @@
+leoquietpad power_events: VDDIO and VDDIO_Q ramp up after VCCD, PD low
+.include benches/power_events.spice
+.include spice/dqslice.spice
+.include spice/pdslice.spice
+.include spice/leoquietpad.spice
+.include benches/ref_bias.spice
+
+* SUPPLIES: the core is up; every 3.3 V rail ramps from 0 in 200 ns at 100 ns
+VBOARD vdd_board 0 PWL(0 0 100n 0 300n {vdd})
+VCORE vccd 0 {vccd}
+VEVENT event 0 PWL(0 0 100n 0 100.1n 1)
+
+* PD LOW, DQ0 HIGH AND DQ1 LOW ONCE ENABLED
+VPDSRC pd_src 0 0
+VD0L d0_lvl 0 1
+VD1L d1_lvl 0 0
+.ic v(load0)=0 v(load1)=0
+
+.tran 50p 900n
+.control
+set num_threads=1
+save v(event) v(vccd) v(vddio_q) v(pd) v(rdy) v(xdut.rdyh) v(xdut.enh) v(load0) v(load1)
++ i(vi_vddio0) i(vi_vssio0) i(vi_vddio1) i(vi_vssio1)
++ @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
+run
+set wr_singlescale
+set wr_vecnames
+wrdata power_events.txt v(event) v(vccd) v(vddio_q) v(pd) v(rdy) v(xdut.rdyh) v(xdut.enh) v(load0) v(load1)
++ i(vi_vddio0) i(vi_vssio0) i(vi_vddio1) i(vi_vssio1)
++ @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
+.endc
+.end

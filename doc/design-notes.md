@@ -175,6 +175,50 @@ of the named bench and corner.
   NMOS at l=6. It is back at l=2 with a weaker keeper (two l=20 devices in series): 1.25-1.32 V.
 - **No model bin at l=50** for a w=0.42 g5v0d10v5 PMOS at ss: two l=20 devices in series.
 
+## Supply ready
+
+- **A resistor load made the comparator slow.** The first supply_ok loaded its comparator with
+  2 Mohm of res_high_po. The kit's model puts half of the poly's area and sidewall capacitance
+  at each end, about 100 fF on the comparator node, and PD release to RDYH took 67 ns at tt
+  with a 170 ns delay from a dip to RDYH falling (supply_ok_tb). The load is now a long PMOS
+  (w=0.42 l=20) and the node carries only minimum inverters (PD release to RDY 5.9-20.5 ns
+  over the four corners).
+- **The deglitch node was charged by a PMOS that was barely on.** Its gate was the slowly
+  falling comparator node itself. Two minimum inverters now sharpen that node first.
+- **Hysteresis by switching a divider segment needed picofarads.** The divider is compensated
+  by MIM capacitors so that its tap follows VDDIO_Q at once. A small switched segment needs a
+  large capacitor for the same RC, 1-3 pF. The hysteresis is now a second comparator device of
+  half the width, switched in while the supply reads good.
+- **RDYH chattered at the rising trip.** On a slow ramp RDYH rose, fell after 8 ns and rose
+  again (tt), because the hysteresis switch kicked the comparator node while the deglitch node
+  was still rising through its inverter's threshold. That inverter is now a Schmitt trigger.
+- **The rising trip reached 2.92 V at ss_cold** against the 2.9 V limit (divider 0.47). A longer
+  comparator device (l=8 for a density nearer the zero-temperature-coefficient point) moved
+  every trip above 3.6 V, because the load passes more current at the trip than estimated, and
+  was dropped. A divider of 0.48 gives 2.38-2.81 V rising, 2.07-2.52 V falling.
+- **An RC deglitch from MIM and poly would spread with the corners.** The ss corners take both
+  the high resistor and the high capacitor, and ff both low, about +-25 %. The deglitch
+  capacitor is gate oxide.
+- **The down-shifter's output followed VCCD up with A low** on a 10 us VCCD ramp, to 0.85 V at
+  tt (ls_3v3_1v8_tb). A standard 1.8 V PMOS of w=0.42 passes only pA at 0.5 V, no more than
+  the thick NMOS leaks, so the pulled-up node hung at mid-rail. The pull-ups are now
+  low-threshold 1.8 V PMOS and the first inverter is NMOS-strong.
+- **A fast VCCD ramp still let RDY rise with RDYH low.** In the VCCD loss event (pe_vccd_dip0,
+  tt, 1.8 V in 50 ns) RDY reached 0.7 V at a VCCD of 0.9 V, because the weak pull-up cannot
+  charge its node in time. Gate capacitors now tie each node of the down-shifter to the rail
+  that it must hold while A is low.
+- **RDY, left charged while the core was lost, read high as VCCD came back.** With VCCD at 0 V
+  and RDYH low, RDY floated at about 0.4 V, and standard 1.8 V devices at ss_cold did not pull
+  it low before VCCD passed 0.9 V (pe_vccd_dip0, ss_cold: 16 ns above VCCD/2). The same deck at
+  ff_cold stopped with "timestep too small" as VCCD returned. Low-threshold inverters pull it
+  low from about 0.5 V at ss_cold (ls_3v3_1v8_tb), but at ff_cold they leave a glitch of about
+  a nanosecond near 0.95 V of a 50 ns VCCD ramp (block bench) and 4 ns above VCCD/2 in the
+  macro. This is not closed (signoff/pending).
+- **The ramp that stops above the trip could not be a second run of the same deck.** A first
+  pass found the trip and `alterparam` with `reset` started the second, but d_cosim's Icarus
+  process does not restart after `reset` (mismatched input counts), so the sequencer was
+  gone. The bench now stops its ramp when RDYH rises, with a bench-side latch.
+
 ## Benches and logic
 
 - **A glitch on ENH read as an enable.** Right after a 2 ns PD pulse, ENH rises by 0.12-0.39 V

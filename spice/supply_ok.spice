@@ -1,0 +1,72 @@
+.subckt supply_ok PDB RDYH VDDIO_Q VSSIO_Q
+* ENABLE
+XMPI PDI PDB VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNI PDI PDB VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* VT supplies the divider and the comparator, grounded in power-down so that nothing conducts
+XMPT VT PDI VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.4 pF of divider in about 1 ns
+XMNT VT PDI VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* DIVIDER
+* XCT and XCB with the resistors' own end capacitance (about 170 fF at TAP) give both halves
+* the same RC, so TAP is 0.48 of VDDIO_Q at once when VT switches on and under any ramp or dip.
+XRT VT TAP VSSIO_Q sky130_fd_pr__res_high_po w=0.35 l=1282 $ 1.25 Mohm
+XCT VT TAP sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7 $ 0.44 pF
+XRB TAP VSSIO_Q VSSIO_Q sky130_fd_pr__res_high_po w=0.35 l=1183 $ 1.15 Mohm
+XCB TAP VSSIO_Q sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF
+
+* COMPARATOR: the current of XMC (gate at TAP, 0.48 of VT) against that of XML (gate at
+* VSSIO_Q, the whole of VT)
+* XMC's current, mirrored by XMM-XMQ, pulls X up; XML's, mirrored by XMR-XMS, pulls it down.
+* X high reads good, so every undriven state (a low supply, power-down, a fast ramp from 0 V)
+* leaves X at VSSIO_Q and reads bad. The trip is where XMC at 0.48 of VDDIO_Q overcomes the
+* long PMOS: the two thresholds move together with temperature, so the rising trip stays
+* within 2.35-2.80 V over the corners (supply_ok_tb).
+XMC M TAP VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: its current grows without limit above the trip
+XMM M M VT VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMQ X M VT VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XML R VSSIO_Q RL VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two l=20 in series: about 0.5 uA at the trip
+XML2 RL VSSIO_Q VT VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMR R R VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMS X R VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hysteresis: a third of XMC more while the supply reads good lowers the trip by 240-330 mV
+XMH M TAP H VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMHS H OKD VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMXR X PDI VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ X held low in power-down
+* X held to VSSIO_Q against the coupling of the devices on VDDIO_Q during a fast ramp
+XCX X VSSIO_Q sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 10 fF
+
+* SHARPENED COMPARATOR OUTPUT, XN = !X (low reads good)
+XMPX XO X VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: X moves on about 0.5 uA
+XMNX XO X VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPY XP XO VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNY XP XO VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB XN XP VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNB XN XP VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* DEGLITCH
+* D rises at once when the supply reads good and falls through XRD into XCD, so a low reading
+* must last about 40 ns before RDYH falls. XCD is gate oxide, not MIM: the MIM and the
+* resistor both move up at ss and down at ff, which would stretch the delay out of 30-50 ns.
+XMPD D XN VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMND DR XN VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRD D DR VSSIO_Q sky130_fd_pr__res_high_po w=0.35 l=138 $ 0.135 Mohm
+XCD VSSIO_Q D VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=8.4 l=8.4 ad=2.44 as=2.44 pd=17.38 ps=17.38 $ 71 um2 of gate: 34-47 ns over the corners
+XMDR D PDI VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ cleared in power-down
+* Schmitt trigger: a slow D, and the kick of the hysteresis switch on X, must not chatter
+XMP1 SP D VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP1B NOK D SP VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN1 SN D VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN1B NOK D SN VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPF SP NOK VSSIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNF SN NOK VDDIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMP2 OKD NOK VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMN2 OKD NOK VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* OUTPUT: RDYH = PDB and OKD
+XMPA RB PDB VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMPB2 RB OKD VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNA RB PDB RN VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNB2 RN OKD VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMPO RDYH RB VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNO RDYH RB VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends supply_ok

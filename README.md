@@ -11,15 +11,18 @@ current ramps instead of stepping. A current-starved, break-before-make pre-driv
 weak-inversion beta-multiplier bias keeps that ramp across corners, and a segmented PMOS pull-up
 drives the rising edge. The pad side uses g5v0d10v5 devices. PD puts both pads in high impedance
 and turns the bias off, and a wake-up sequencer (SystemVerilog) holds the pads off after PD is
-released until the bias has settled.
+released until the bias has settled. RDY (1.8 V) is high only while the bias is powered and
+VDDIO_Q is above its trip, and a low RDY clears the sequencer like PD, so that a supply event
+with PD low also restarts the count.
 
 ## Block diagram
 
 ```
  core 1.8 V (VCCD/VSSD)     | quiet 3.3 V (VDDIO_Q/VSSIO_Q)                     | stacks, per pad
- CLK --> wake_seq --EN--+
+ CLK --> wake_seq --EN--+         (pd, rdy)
  PD ---+---------------- [EN & !PD] --> ls_1v8_3v3_safe --ENH----------+
        +--[!PD]-------------------------> ls_1v8_3v3_safe --PDBH,PDH--> bias --VBN,VBP--+
+ RDY <-- ls_3v3_1v8 <--RDYH-- supply_ok <--PDBH, VDDIO_Q level
                                                      decap_q (VDDIO_Q-VSSIO_Q)
  D0 ----------------------------------> ls_1v8_3v3 --IN--> predrv --PG,PGL <--> pullup   (VDDIO0) --+-- DQ0
                                                     (ENH,VBN,VBP) --NG,NGM <--> pulldown (VSSIO0) --+
@@ -31,7 +34,7 @@ predrv and pulldown together form `pdslice`, the drawn core of each pad (layout/
 
 | cell | ports |
 |---|---|
-| `leoquietpad` | D0 D1 EN PD DQ0 DQ1 VCCD VSSD VDDIO_Q VSSIO_Q VDDIO0 VSSIO0 VDDIO1 VSSIO1 |
+| `leoquietpad` | D0 D1 EN PD RDY DQ0 DQ1 VCCD VSSD VDDIO_Q VSSIO_Q VDDIO0 VSSIO0 VDDIO1 VSSIO1 |
 | `dqslice` | D EN VBN VBP DQ VCCD VSSD VDDIO_Q VSSIO_Q VDDIO VSSIO |
 | `pdslice` (drawn) | IN EN VBN VBP PG PGL PAD VDDIO_Q VSSIO_Q VDDIO VSSIO |
 | `predrv` | IN EN VBN VBP PG PGL NG NGM VDDIO_Q VSSIO_Q VDDIO VSSIO |
@@ -40,6 +43,8 @@ predrv and pulldown together form `pdslice`, the drawn core of each pad (layout/
 | `bias` | PD PDB VBN VBP VDDIO_Q VSSIO_Q |
 | `decap_q` | VDDIO_Q VSSIO_Q |
 | `ls_1v8_3v3`, `ls_1v8_3v3_safe` | A Y YB VCCD VSSD VDDIO_Q VSSIO_Q |
+| `supply_ok` | PDB RDYH VDDIO_Q VSSIO_Q |
+| `ls_3v3_1v8` | A Y VCCD VSSD |
 | `wake_seq` | clk pd rdy en |
 
 ![pdslice layout](doc/pdslice_layout.png)

@@ -175,6 +175,77 @@ of the named bench and corner.
   NMOS at l=6. It is back at l=2 with a weaker keeper (two l=20 devices in series): 1.25-1.32 V.
 - **No model bin at l=50** for a w=0.42 g5v0d10v5 PMOS at ss: two l=20 devices in series.
 
+## Supply ready
+
+- **A resistor load made the comparator slow.** The first supply_ok loaded its comparator with
+  2 Mohm of res_high_po. The kit's model puts half of the poly's area and sidewall capacitance
+  at each end, about 100 fF on the comparator node, and PD release to RDYH took 67 ns at tt
+  with a 170 ns delay from a dip to RDYH falling (supply_ok_tb). The load is now a long PMOS
+  (w=0.42 l=20) and the node carries only minimum inverters (PD release to RDY 5.9-20.5 ns
+  over the four corners).
+- **The deglitch node was charged by a PMOS that was barely on.** Its gate was the slowly
+  falling comparator node itself. Two minimum inverters now sharpen that node first.
+- **Hysteresis by switching a divider segment needed picofarads.** The divider is compensated
+  by MIM capacitors so that its tap follows VDDIO_Q at once. A small switched segment needs a
+  large capacitor for the same RC, 1-3 pF. The hysteresis is now a second comparator device of
+  half the width, switched in while the supply reads good.
+- **RDYH chattered at the rising trip.** On a slow ramp RDYH rose, fell after 8 ns and rose
+  again (tt), because the hysteresis switch kicked the comparator node while the deglitch node
+  was still rising through its inverter's threshold. That inverter is now a Schmitt trigger.
+- **The rising trip reached 2.92 V at ss_cold** against the 2.9 V limit (divider 0.47). A longer
+  comparator device (l=8 for a density nearer the zero-temperature-coefficient point) moved
+  every trip above 3.6 V, because the load passes more current at the trip than estimated, and
+  was dropped. A divider of 0.48 gives 2.38-2.81 V rising, 2.07-2.52 V falling.
+- **An RC deglitch from MIM and poly would spread with the corners.** The ss corners take both
+  the high resistor and the high capacitor, and ff both low, about +-25 %. The deglitch
+  capacitor is gate oxide.
+- **The down-shifter's output followed VCCD up with A low** on a 10 us VCCD ramp, to 0.85 V at
+  tt (ls_3v3_1v8_tb). A standard 1.8 V PMOS of w=0.42 passes only pA at 0.5 V, no more than
+  the thick NMOS leaks, so the pulled-up node hung at mid-rail. The pull-ups are now
+  low-threshold 1.8 V PMOS and the first inverter is NMOS-strong.
+- **A fast VCCD ramp still let RDY rise with RDYH low.** In the VCCD loss event (pe_vccd_dip0,
+  tt, 1.8 V in 50 ns) RDY reached 0.7 V at a VCCD of 0.9 V, because the weak pull-up cannot
+  charge its node in time. Gate capacitors now tie each node of the down-shifter to the rail
+  that it must hold while A is low.
+- **RDY, left charged while the core was lost, read high as VCCD came back.** With VCCD at 0 V
+  and RDYH low, RDY floated at about 0.4 V, and standard 1.8 V devices at ss_cold did not pull
+  it low before VCCD passed 0.9 V (pe_vccd_dip0, ss_cold: 16 ns above VCCD/2). The same deck at
+  ff_cold stopped with "timestep too small" as VCCD returned. Low-threshold inverters pull it
+  low from about 0.5 V at ss_cold (ls_3v3_1v8_tb), but at ff_cold Y still rose 0.20 V over
+  VCCD/2 on a 50 ns return, and 3.7-4.2 ns above it in the macro (pe_vccd_dip0).
+- **The down-shifter was slow at a low VCCD.** With A falling at VCCD = 0.9 V (the core dip
+  that drops PDBH), Y fell after 35-113 ns (ls_3v3_1v8_tb, all four corners): two l=8 LVT PMOS
+  in series barely conduct at 0.9 V and drive 12 fF on N. One LVT PMOS of l=4-5 still took
+  16-18 ns at ss_cold, where the first inverter trips at N = 0.6 V. The always-on pull-up is
+  now a 400 kohm res_xhigh_po, whose current only scales with VCCD, and N lost its ramp
+  capacitor: 2.6-4.9 ns at 0.9 V, and Y at least 97 mV under VCCD/2 on the 50 ns return. The
+  pull-up draws 3.7-5.6 uA of VCCD while A is high. A return of VCCD in 500 ns (a trial deck,
+  not in the bench) still leaves Y 24 mV (tt) and 82 mV (ff_cold) over VCCD/2 (signoff/pending).
+- **The ramp that stops above the trip could not be a second run of the same deck.** A first
+  pass found the trip and `alterparam` with `reset` started the second, but d_cosim's Icarus
+  process does not restart after `reset` (mismatched input counts), so the sequencer was
+  gone. Per-corner trip levels typed into the deck were tried next; the deck now stops its
+  ramp with a bench-side latch 10 mV of ramp after RDYH rises.
+- **The supply monitor read good from 1.0-1.6 V on a ramp from 0 V.** The first deck of the
+  ramp that stops above the trip started at 2.3 V from its operating point, inside the
+  hysteresis band, where RDYH was already high. From 0 V, RDYH rose at 1.5 V (pe_trip_stop, tt)
+  and the pads were enabled at 2.2 V; the block bench gave 1.02 V on a 4 us ramp and 1.57 V on
+  a 100 ns ramp (supply_ok_tb, new power-up cases). The comparator pulled its node low for good,
+  and below about 1.1 V its long PMOS load cannot pull it up while the inverters after it
+  already work, so an undriven node read good. Fix: X high now reads good. XMC's current is
+  mirrored up onto X and the load's current mirrored down, so every undriven state reads bad;
+  power-up from 0 V now gives RDYH no earlier than 2.2 V on any of four ramps (10 ns-4 us).
+- **A PMOS-input comparator spread its trip too far.** The first try of the fix compared a
+  PMOS (gate at a tap of VT) against an NMOS load. Its rising trip over the corners spanned a
+  ratio of at least 1.34 (2.12-2.80 V at best, DC scans and supply_ok_tb), so no divider put
+  the rising trip under 2.9 V with the falling trip over the 2.0 V dip at ss_hot. The NMOS input
+  against a PMOS load, whose thresholds cancel with temperature, spans 2.35-2.80 V.
+- **The mirrored comparator draws more current at ff_cold.** Above the trip XMC's current grows
+  without limit, and it is mirrored. Halving both branches (XMC l=8, XML two l=20) gave
+  3.1-4.8 uA enabled at tt, ss_hot and ss_cold but 8.2 uA at ff_cold against the 5 uA target.
+  A series limiter on the mirror moved the trips (1.75-2.18 V) or drew 13-23 uA, and was
+  dropped (signoff/pending).
+
 ## Benches and logic
 
 - **A glitch on ENH read as an enable.** Right after a 2 ns PD pulse, ENH rises by 0.12-0.39 V

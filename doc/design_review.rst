@@ -146,13 +146,14 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - high
      - ``supply_ok`` (RDYH = PDBH and VDDIO_Q above its trip) and ``ls_3v3_1v8`` make the
        output RDY, which clears wake_seq asynchronously like PD; the count of HOLD cycles
-       starts once both are released.
+       starts once both are released. The monitor's comparator mirrors its two currents onto a
+       node that reads good only when driven high, so a low or ramping supply reads bad.
      - ``pe_vddio_up``, ``pe_vccd_up``, ``pe_vddio_dip``, ``pe_vccd_dip09``, ``pe_vccd_dip0``
        with the sequencer's flops coming back in their worst state: rows ``hold_*``,
-       ``bias_final_*``
-     - hold margin at least 48.8 ns (VDDIO ramp, ss_hot), every other event at least 105.9
-       ns; every final current within 0.006 % of the started copy
-     - power events at tt, ss_hot, ss_cold, ff_cold, extracted slice, outside CI
+       ``bias_final_*``; ``supply_ok_tb``: row ``supply_power_up``
+     - hold margin at least 108.8 ns (VDDIO ramp, ss_hot), every final current within 0.006 %
+       of the started copy; RDYH first high at 2.48 V or above on ramps from 0 V
+     - CI_RUN
    * - S2
      - Settling measured against the event's own final value passes a bias that never started
        after a slow ramp, because leakage settles at once.
@@ -207,33 +208,36 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - A down-shifter whose first stage pulls up through a g5v0d10v5 PMOS reads RDY = 1 at VCCD =
        0.9 V while RDYH = 0.
      - high
-     - ``ls_3v3_1v8``: a thick NMOS pulls down from A against low-threshold 1.8 V pull-ups and
-       a half latch, gate capacitors hold each node on fast VCCD ramps. RDY falls in every event,
-       but it can stay above VCCD/2 for a few ns too long: while VCCD returns from 0 V
-       (3.7-4.2 ns beyond the 15 ns allowance at tt, ss_hot, ff_cold) and when RDYH falls at
-       VCCD = 0.9 V (ff_cold, 22.4 ns beyond it). Open (pending ``rdy_stuck_*``).
-     - rows ``rdy_stuck_*`` of the power events; ``ls_3v3_1v8_tb``
-     - RDY high while RDYH low: 0 ns in every VDDIO event, at most 22.4 ns beyond the allowance
-       (pe_vccd_dip09, ff_cold); hold margins all positive with the flops in their worst state
-     - power events at four corners, extracted slice, outside CI
+     - ``ls_3v3_1v8``: a thick NMOS pulls down from A against a 400 kohm poly pull-up and a
+       low-threshold half latch, so nothing with a threshold above VCCD holds N; gate
+       capacitors hold P, Q and Y on fast VCCD ramps. RDY falls in every event; as VCCD returns
+       from 0 V it stays above VCCD/2 for a few ns (pending ``rdy_stuck_vccd_dip0``).
+     - rows ``rdy_stuck_*`` of the power events; ``ls_3v3_1v8_tb``: rows ``rdy_fall_low_core``,
+       ``rdy_low_any_core``, ``rdy_low_core_return``
+     - A falling at VCCD = 0.9 V to RDY low: 2.6-4.9 ns; RDY high while RDYH low: 0 ns in every
+       event but the VCCD loss, 1.3-4.4 ns there
+     - CI_RUN
    * - R18
      - Waiting for RDY adds about 70 ns, so HOLD = 19 puts wake-up at 512-532 ns.
      - high
      - supply_ok's divider is compensated by MIM capacitors, so its tap is right as soon as
-       PD releases it, and its comparator node carries only minimum devices: PD release to RDY
-       <= 30 ns. HOLD stays 12 (the slowest settling, 182.7 ns, plus 40 ns).
+       PD releases it (0.4815 of the supply 1 ns after release, ss_hot), and its comparator
+       node carries 5 fF: PD release to RDY <= 30 ns. HOLD stays 12 (the slowest settling,
+       182.7 ns, plus 40 ns).
      - row ``rdy_time`` (``wake``: ``rdy_ns``); ``supply_ok_tb``
-     - PD release to RDY 5.9-20.5 ns over the four corners (block bench); wake at tt: RDY at
-       most 17.8 ns, wake-up at most 320.1 ns
-     - block bench at four corners; ``wake`` at tt, extracted slice, outside CI
+     - WAKE_RDY
+     - CI_RUN
    * - R19
      - The quiet rails' own ring moves them apart by up to 200 mV under the first edges, so RDY
        can fall mid-edge on a ramp that stops just above the trip.
      - high
-     - Rising trip 2.38-2.81 V, hysteresis 244-301 mV (falling trip 2.07-2.52 V), RDYH's fall
-       deglitched by an RC on gate oxide and a Schmitt trigger (31-43 ns from the comparator's
+     - Rising trip 2.38-2.84 V, hysteresis 244-339 mV (falling trip 2.04-2.53 V), RDYH's fall
+       deglitched by an RC on gate oxide and a Schmitt trigger (36-47 ns from the comparator's
        low reading), its rise undelayed.
-     - ``pe_trip_stop``: row ``rdy_hold_trip_stop``; ``supply_ok_tb``
-     - RDYH_TRIP_STOP
-     - TRIP_STOP_RUN
+     - ``pe_trip_stop`` (the ramp stops 10 mV above where RDYH rose in the same run): row
+       ``rdy_hold_trip_stop``; ``supply_ok_tb``: rows ``supply_trip_rise``,
+       ``supply_trip_fall``, ``supply_hysteresis``, ``supply_deglitch``
+     - no RDY fall after the enable at any corner, stopped at 2.51-2.94 V; quiet rails at least
+       2.49-2.78 V apart with both pads switching
+     - CI_RUN
 

@@ -16,7 +16,14 @@ SOURCES = {
     "supply": "extracted",
     "wake": "extracted",
     "bias_start": "extracted",
-    "power_events": "extracted",
+    "pe_vddio_up": "extracted",
+    "pe_vccd_up": "extracted",
+    "pe_vddio_dip": "extracted",
+    "pe_vccd_dip09": "extracted",
+    "pe_vccd_dip0": "extracted",
+    "pe_trip_stop": "extracted",
+    "supply_ok_tb": "schematic (block bench)",
+    "ls_3v3_1v8_tb": "schematic (block bench)",
     "model": "model",
     "seq_sim": "logic (Icarus)",
     "seq_flow": "routed (OpenROAD)",
@@ -122,14 +129,21 @@ SEQUENCING = """\
 The macro needs no supply order. While VCCD is below about 1 V the safe shifters hold the
 enable and the bias's power-up input low, so the pads stay in high impedance and the bias off
 whatever the core logic does. RDY is high only while PD is low, VDDIO_Q is above its rising
-trip and VCCD is present.
+trip and VCCD is present: the supply monitor (`supply_ok`) reads VDDIO_Q through a divider,
+rises at once when the supply is good (rows `supply_trip_rise`, `rdy_time`) and falls once a
+low reading has lasted 30-50 ns (`supply_deglitch`), so the quiet rails' ring under the edges
+never clears it; its hysteresis (`supply_hysteresis`) keeps it high on a supply that stopped
+just above the trip. A fast ramp of VDDIO to about 2 V followed by a slow one can set RDY
+before the slow-ramp trip (`pe_trip_stop` prints where), at a level where the bias already
+runs (row `bias_final_trip_stop`).
 
 The wake-up sequencer (`wake_seq`) takes the 50 MHz clock, PD and RDY, and drives EN. PD high
 or RDY low clears it at once. After both release, a two-flop synchroniser and HOLD clock cycles
 pass before EN rises, which covers the bias's slowest settling with margin. Keep PD high while
 the supplies ramp if the clock is not yet running, release it once both supplies are up, and
-send data only after EN is high. Raising PD stops both pads within a few nanoseconds, and the
-next release repeats the whole wake-up, however short the power-down was.
+send data only after EN is high. Raising PD, or RDY falling on a VDDIO dip or a VCCD loss,
+stops both pads within a few nanoseconds, and the next release repeats the whole wake-up,
+however short the interruption was.
 """
 
 

@@ -199,6 +199,9 @@ def overshoot_pct(t, current, start, stop, reference):
     return max(0.0, 100 * (float(current[inside].max()) - reference) / reference)
 
 
+RDY_WINDOW = 100 * NS          # a release shorter than this does not judge RDY's delay
+
+
 def rdy_delay(t, rdy, vccd, release, stop):
     """Time from release until RDY rises through VCCD/2 and stays above it until stop.
 
@@ -228,7 +231,11 @@ def wake(run_dir, vdd, vccd):
     reference = measure.mean(t, np.abs(data[reference_probe]), t[-1] - 50 * NS, t[-1])
     found = [measure.edges(t, data[f"v(load{n})"], 0.0, vdd) for n in (0, 1)]
     for release, stop in release_intervals(t, data["v(pd)"], vccd):
-        figure("rdy_ns", rdy_delay(t, data["v(rdy)"], vccd, release, stop) / NS)
+        # PD low for less than RDY_WINDOW (the short pulses of R8) leaves RDY no time to rise
+        if stop - release >= RDY_WINDOW:
+            figure("rdy_ns", rdy_delay(t, data["v(rdy)"], vccd, release, stop) / NS)
+        else:
+            print(f"release at {release / NS:.1f} ns: PD low for {(stop - release) / NS:.1f} ns, RDY not judged")
         # the enable's own edge starts the pre-drivers, which pull the bias: the margin runs to
         # where ENH starts to rise (10 % of VDDIO) on an edge that reaches mid-rail; a few
         # hundred mV of glitch at PD release enables nothing

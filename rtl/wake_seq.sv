@@ -3,10 +3,12 @@
 `timescale 1ns/100ps
 
 module wake_seq #(
-    // Slowest bias settling measured with its real load: 182.7 ns after PD release (bias_start,
-    // ss_hot, schematic slice); from RDY rising it is shorter by RDY's own delay. 182.7 + 40 ns
-    // margin = 11.1 cycles of 20 ns. At most 17, so that wake-up stays under 500 ns with RDY's
-    // 30 ns (architecture, wake_seq).
+    // Re-derived with RDY: the slowest bias settling with its real load is 182.7 ns after PD
+    // release (bias_start, ss_hot, schematic slice; 172.2 ns on the extracted slice). After a
+    // supply event the count starts at RDY, which rises only once VDDIO_Q and the core are up,
+    // and every power event keeps a positive hold margin with the flops in their worst state
+    // (pe_* benches). 182.7 + 40 ns margin = 11.1 cycles of 20 ns. At most 17, so that wake-up
+    // stays under 500 ns with RDY's 30 ns (architecture, wake_seq).
     parameter int HOLD = 12
 ) (
     input  logic clk,

@@ -7,10 +7,12 @@ XMPT VT PDI VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.
 XMNT VT PDI VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * DIVIDER
-* XCT and XCB with the resistors' own end capacitance (about 170 fF at TAP) give both halves
-* the same RC, so TAP is 0.48 of VDDIO_Q at once when VT switches on and under any ramp or dip.
+* XCT and XCB with the resistors' own end capacitance give both halves the same RC, so TAP is
+* 0.48 of VDDIO_Q at once when VT switches on and under any ramp or dip (0.4815 1 ns after PD
+* release at ss_hot). With XCT at 0.44 pF TAP started at 0.55 of VT and took about 1 us to
+* settle: the monitor then read good 0.5 V early on a fast ramp, and early after PD release.
 XRT VT TAP VSSIO_Q sky130_fd_pr__res_high_po w=0.35 l=1282 $ 1.25 Mohm
-XCT VT TAP sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7 $ 0.44 pF
+XCT VT TAP sky130_fd_pr__cap_mim_m3_1 w=12.75 l=12.75 $ 0.33 pF, with XRT's own capacitance
 XRB TAP VSSIO_Q VSSIO_Q sky130_fd_pr__res_high_po w=0.35 l=1183 $ 1.15 Mohm
 XCB TAP VSSIO_Q sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF
 
@@ -20,8 +22,8 @@ XCB TAP VSSIO_Q sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF
 * X high reads good, so every undriven state (a low supply, power-down, a fast ramp from 0 V)
 * leaves X at VSSIO_Q and reads bad. The trip is where XMC at 0.48 of VDDIO_Q overcomes the
 * long PMOS: the two thresholds move together with temperature, so the rising trip stays
-* within 2.35-2.80 V over the corners (supply_ok_tb).
-XMC M TAP VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long: its current grows without limit above the trip
+* within 2.40-2.86 V over the corners (slow ramp, scratch runs of the cell).
+XMC M TAP VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=7.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the trip: l=7.5 put the falling trip at 1.99 V (ss_hot), l=8 the rising at 2.91 V (ss_cold)
 XMM M M VT VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMQ X M VT VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XML R VSSIO_Q RL VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two l=20 in series: about 0.5 uA at the trip
@@ -33,7 +35,7 @@ XMH M TAP H VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218
 XMHS H OKD VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMXR X PDI VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ X held low in power-down
 * X held to VSSIO_Q against the coupling of the devices on VDDIO_Q during a fast ramp
-XCX X VSSIO_Q sky130_fd_pr__cap_mim_m3_1 w=2 l=2 $ about 10 fF
+XCX X VSSIO_Q sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 5 fF: at w=1 a fast ramp read good at 1.98 V (ss_hot), at w=2 PD release to RDYH took 34 ns
 
 * SHARPENED COMPARATOR OUTPUT, XN = !X (low reads good)
 XMPX XO X VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: X moves on about 0.5 uA

@@ -265,6 +265,26 @@ def test_wake_figures(tmp_path, capsys):
     assert found["rdy_ns"] == [pytest.approx(15, abs=0.1)] * 2
 
 
+def test_wake_short_release_does_not_judge_rdy(tmp_path, capsys):
+    # PD low for only 15 ns between two pulses: RDY has no time to rise there
+    columns = wake_record(enable_late=0)
+    t = columns["time"]
+    pulse = (t > 1500 * NS) & (t < 1505 * NS) | (t > 1520 * NS) & (t < 1525 * NS)
+    columns["v(pd)"] = np.where(pulse, VCCD, columns["v(pd)"])
+    columns["v(rdy)"] = np.where((t > 1500 * NS) & (t < 1560 * NS), 0.0, columns["v(rdy)"])
+    # the pads go off at the first pulse and come back 300 ns after the last release
+    columns["v(xdut.enh)"] = np.where((t > 1500 * NS) & (t < 1825 * NS), 0.0, columns["v(xdut.enh)"])
+    write_wrdata(tmp_path / "wake.txt", columns)
+    post.wake(str(tmp_path), VDD, VCCD)
+    out = capsys.readouterr().out
+    assert "PD low for 15.0 ns, RDY not judged" in out
+    # RDY after the release at 1525 ns never rises in this record: a long window must fail
+    columns["v(rdy)"] = np.where(t > 1500 * NS, 0.0, columns["v(rdy)"])
+    write_wrdata(tmp_path / "wake.txt", columns)
+    with pytest.raises(MeasureError):
+        post.wake(str(tmp_path), VDD, VCCD)
+
+
 def test_wake_without_rdy_fails(tmp_path):
     columns = wake_record(enable_late=0)
     del columns["v(rdy)"]

@@ -70,3 +70,35 @@ bounce at most 236 mV, crowbar at most 0.023 pC, settling at most 5.0 ns. The qu
 under 100 mV. The kick on the bias lines misses its 10 mV target here as at the main corners
 (worst 91 mV on VBP at x_ff_hot_low); it stays in `signoff/pending` (`bias_kick`). No new row was
 needed.
+
+## Supply monitor (`supply_ok_tb`) and down-shifter (`ls_3v3_1v8_tb`)
+
+These two benches ran at the same five crossings on 2026-12-22 (`signoff sim
+benches/crossings.toml BENCH --corner CROSSING`, the targets of `make crossings` for these two
+benches), on the supply_ok and ls_3v3_1v8 of the commit that adds this section; schematic,
+single runs without mismatch. Trips are read on a 0.1 V/us ramp; power-up is the lowest
+VDDIO_Q at which RDYH first reads high over ramps from 0 V in 10 ns, 100 ns, 1 us and 4 us.
+
+| crossing | rising trip | falling trip | hysteresis | PD release to RDY | deglitch | power-up | PD current | enabled current |
+|---|---|---|---|---|---|---|---|---|
+| x_ss_cold_low | 2.84 V | 2.54 V | 302 mV | 21.6 ns | 40.8 ns | 2.90 V | 0.06 nA | 3.67 uA |
+| x_ff_hot_low | 2.11 V | 1.85 V | 268 mV | 15.7 ns | 30.8 ns | 2.18 V | 0.85 nA | 4.06 uA |
+| x_ss_cold_high | 2.84 V | 2.53 V | 309 mV | 15.0 ns | 46.8 ns | 2.92 V | 0.08 nA | 5.97 uA |
+| x_ff_rc_high | 2.56 V | 2.30 V | 256 mV | 10.2 ns | 44.6 ns | 2.63 V | 0.08 nA | 7.76 uA |
+| x_ss_rc_low | 2.84 V | 2.54 V | 296 mV | 21.2 ns | 34.9 ns | 2.89 V | 0.06 nA | 3.89 uA |
+
+| crossing | delay rise / fall | fall at VCCD 0.9 V | VCCD current, A high | Y under VCCD/2, A low | Y under VCCD/2, core return | Y over VCCD/2, A high |
+|---|---|---|---|---|---|---|
+| x_ss_cold_low | 0.73 / 1.70 ns | 4.38 ns | 4.27 uA | 0.212 V | 0.097 V | 0.45 V |
+| x_ff_hot_low | 0.58 / 1.06 ns | 2.32 ns | 5.69 uA | 0.139 V | 0.140 V | 0.45 V |
+| x_ss_cold_high | 0.70 / 1.90 ns | 4.97 ns | 3.72 uA | 0.212 V | 0.097 V | 0.45 V |
+| x_ff_rc_high | 0.42 / 1.42 ns | 3.39 ns | 4.12 uA | 0.209 V | 0.139 V | 0.45 V |
+| x_ss_rc_low | 0.73 / 1.49 ns | 3.85 ns | 5.02 uA | 0.212 V | 0.096 V | 0.45 V |
+
+Both blocks work at every crossing. Two rows of the project's own miss there: at x_ff_hot_low
+(ff, 85 C, VDDIO 3.0 V) the falling trip is 1.85 V, under the 2.0 V of `supply_trip_fall`, so a
+VDDIO dip to 2.0 V there need not clear RDY (not simulated in the macro at that crossing); the
+enabled current exceeds its 5 uA target
+at x_ss_cold_high and x_ff_rc_high as at ff_cold. Both stand in `signoff/pending`
+(`supply_ok_crossing_ff_hot`, `leoquietpad:spec:supply_enabled_current`). The down-shifter
+meets its rows at every crossing.

@@ -221,6 +221,16 @@ of the named bench and corner.
   capacitor: 2.6-4.9 ns at 0.9 V, and Y at least 97 mV under VCCD/2 on the 50 ns return. The
   pull-up draws 3.7-5.6 uA of VCCD while A is high. A return of VCCD in 500 ns (a trial deck,
   not in the bench) still leaves Y 24 mV (tt) and 82 mV (ff_cold) over VCCD/2 (signoff/pending).
+- **RDY still rises with VCCD's return in the macro.** In pe_vccd_dip0 RDYH falls as VCCD
+  reaches 0 V, so the down-shifter keeps its A-high state through the absence (Q driven to
+  -0.17 V by its rail capacitor, P at 0.11 V); as VCCD returns, the output PMOS lifts RDY to
+  about 0.7 of VCCD until N, lifted by the resistor, turns the chain over at 0.6-0.65 V: RDY
+  stays above VCCD/2 for 1.3-4.4 ns over the corners. The block bench's own return case, with
+  A falling after VCCD is gone, keeps Y under VCCD/2. A pull-down on Y gated by N shortened it
+  to 2.95 ns (tt) and was not kept (signoff/pending).
+- **pe_vccd_dip0 stopped on "timestep too small" at ff_cold** at the pad node (10 nH to a
+  high-impedance driver carrying microamps) as VCCD returned; nothing moved at the pads. The
+  deck integrates with Gear's method, under which it runs through.
 - **The ramp that stops above the trip could not be a second run of the same deck.** A first
   pass found the trip and `alterparam` with `reset` started the second, but d_cosim's Icarus
   process does not restart after `reset` (mismatched input counts), so the sequencer was
@@ -235,6 +245,22 @@ of the named bench and corner.
   already work, so an undriven node read good. Fix: X high now reads good. XMC's current is
   mirrored up onto X and the load's current mirrored down, so every undriven state reads bad;
   power-up from 0 V now gives RDYH no earlier than 2.2 V on any of four ramps (10 ns-4 us).
+- **The mirrored monitor still read good at 1.98 V on a fast ramp that turned slow.** VDDIO
+  rising to 1.9 V in 100 ns and then at 1 V/us (pe_trip_stop, tt) set RDYH at 1.975 V, below the
+  falling trip (2.17 V), so once the ramp stopped there RDY fell under the first edges: the R19
+  case. The divider's top capacitor (0.44 pF) put TAP at 0.55 of VT for about a microsecond
+  after every step of VT, and XMC ran ahead of the slow reference mirror. Tried and dropped: a
+  capacitor from VT to the reference node (the 200 ns dip then cleared only after 176-214 ns),
+  one from VT to XMC's mirror (PD release to RDYH 57-241 ns), a switched extra reference current
+  (rising trip 3.4 V), a series PMOS on the mirror gated by TAP (release 33 ns at ss_hot). Fix:
+  XCT 0.33 pF, so TAP is 0.4815 of VT 1 ns after a step (ss_hot), with XMC at l=7.75 for the
+  trips and X's capacitor at 5 fF for the release. The same ramp then first reads good at
+  2.50-2.93 V, at or above the slow-ramp rising trip at every corner (scratch runs of the cell).
+- **A 20 ns dip to 2.0 V cleared RDYH for about 4 ns at ff_cold, after the supply returned.**
+  The deglitch node had drooped to 1.2 V during the dip, and the Schmitt trigger's threshold
+  rose with the returning supply. RDY then clears the sequencer and the wake-up repeats, which
+  is the safe response to so deep a dip; the block bench measures the deglitch on the 200 ns dip
+  only and prints the short dip's minimum.
 - **A PMOS-input comparator spread its trip too far.** The first try of the fix compared a
   PMOS (gate at a tap of VT) against an NMOS load. Its rising trip over the corners spanned a
   ratio of at least 1.34 (2.12-2.80 V at best, DC scans and supply_ok_tb), so no divider put
@@ -242,7 +268,8 @@ of the named bench and corner.
   against a PMOS load, whose thresholds cancel with temperature, spans 2.35-2.80 V.
 - **The mirrored comparator draws more current at ff_cold.** Above the trip XMC's current grows
   without limit, and it is mirrored. Halving both branches (XMC l=8, XML two l=20) gave
-  3.1-4.8 uA enabled at tt, ss_hot and ss_cold but 8.2 uA at ff_cold against the 5 uA target.
+  3.0-4.8 uA enabled at tt, ss_hot and ss_cold but 8.2 uA at ff_cold against the 5 uA target
+  (supply_ok_tb).
   A series limiter on the mirror moved the trips (1.75-2.18 V) or drew 13-23 uA, and was
   dropped (signoff/pending).
 
@@ -270,6 +297,21 @@ of the named bench and corner.
 - **Loads floated in the power-down benches.** With PD high at the operating point the pads are
   in high impedance, and the solver left the 50 pF loads near 2.6 V at ff_cold. The wake and
   supply benches now start the loads at 0 V.
+
+## Sequencer bench and flow
+
+- **Magic's full DRC deck failed the routed sequencer on licon.8a.** The stock flow's hold
+  repair placed the kit's delay buffers `clkdlybuf4s15_1` and `clkdlybuf4s18_1`, whose own GDS
+  breaks that rule under Magic's full deck. They are in `DONT_USE_CELLS` (`flow/config.mk`);
+  the repair uses plain buffers.
+- **The clear arcs were not timed.** pd and rdy reach en through each flop's asynchronous
+  clear, which OpenSTA leaves out unless `sta_preset_clear_arcs_enabled` is set; it is set in
+  `flow/seq_sta.tcl`, and recovery counts as setup.
+- **Several Liberty views in one timing session mixed their cells.** Each of the kit's 1.60 V
+  and 1.95 V views, cold and hot, is now timed in its own OpenSTA session, and the worst of the
+  four is reported.
+- **The random part of the bench was not repeatable.** It now draws with `$dist_uniform` from a
+  fixed seed (`+seed=`, default 1), so a failing sequence comes back on the next run.
 
 ## Bounce and jitter model
 

@@ -256,6 +256,13 @@ of the named bench and corner.
   XCT 0.33 pF, so TAP is 0.4815 of VT 1 ns after a step (ss_hot), with XMC at l=7.75 for the
   trips and X's capacitor at 5 fF for the release. The same ramp then first reads good at
   2.50-2.93 V, at or above the slow-ramp rising trip at every corner (scratch runs of the cell).
+- **RDY took 46 ns after a 2 ns PD pulse at ss_cold** (wake, against the 30 ns row). The pulse
+  clears the comparator's node, and at 3.0 V the supply is only 5 % above the ss_cold trip, so
+  the comparator re-decides slowly. After a long PD the release is faster (22-27 ns), because the
+  reference mirror is still forming and pulls X down weakly. A weak clear (l=20) keeps the node
+  through the pulse (RDYH back in 0.4 ns) but slowed the release after a long PD to 36.5 ns at
+  ss_hot; a 10 fF node gave 34 ns; a wider deglitch charger or shorter mirror devices gained
+  under 1 ns (scratch runs of the cell). Not met (signoff/pending); wake-up stays under 360 ns.
 - **A 20 ns dip to 2.0 V cleared RDYH for about 4 ns at ff_cold, after the supply returned.**
   The deglitch node had drooped to 1.2 V during the dip, and the Schmitt trigger's threshold
   rose with the returning supply. RDY then clears the sequencer and the wake-up repeats, which

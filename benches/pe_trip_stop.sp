@@ -6,10 +6,10 @@ leoquietpad power_events: VDDIO and VDDIO_Q ramp to 10 mV above the rising trip 
 
 * SUPPLIES
 * Every 3.3 V rail comes up from 0 V to 1.9 V, below every corner's falling trip, in 100 ns,
-* then ramps at 1 V/us. A bench-side latch stops the ramp 10 mV above the level where RDYH
+* then ramps at 1 V/us towards the corner's VDDIO. A bench-side latch stops the ramp 10 mV above the level where RDYH
 * rises in this run: LAT charges from RDYH's rise and opens the track switch after 10 ns
 * (10 mV of ramp). The deck prints where RDYH rose and where the ramp stopped.
-VRAMP ramp 0 PWL(0 0 100n 1.9 1800n 3.6)
+VRAMP ramp 0 PWL(0 0 100n 1.9 {100n + (vdd - 1.9) * 1u} {vdd})
 BLAT 0 lat I = (v(vddio_q) > 0.5 && v(xdut.rdyh) > 0.5 * v(vddio_q) && v(lat) < 2) ? 100u : 0
 CLAT lat 0 1p
 RLAT lat 0 1e12

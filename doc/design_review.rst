@@ -32,7 +32,7 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - Strong turn-off and hold devices of each stack's gates sit on that stack's rail; only the
        starved turn-on paths and the logic are quiet.
      - ``switching``: ``quiet_mv``, ``bounce_fall_mv``, ``bounce_rise_mv``
-     - ff_cold: falling bits 283.1 mV, rising bits 66.2 mV; quiet rails at most 73.8 mV
+     - ff_cold: falling bits 283.2 mV, rising bits 66.2 mV; quiet rails at most 72.7 mV
      - CI
    * - R2
      - A feedback pair with its source on VSSIO senses the pad through the ground bond, so more
@@ -78,7 +78,7 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - Settling budgeted with the real load; HOLD taken from the measured worst plus 40 ns.
      - ``bias_start``; rows ``bias_start``, ``hold``
      - settling at most 172.1 ns (ss_hot, PD release), 140.2 ns at ss_cold; HOLD = 12 cycles;
-       hold margin at least 84.5 ns (ss_hot)
+       hold margin at least 124.2 ns (ss_hot)
      - CI
    * - R7
      - Starving drains kick the shared bias lines through Cgd by 70-250 mV, so each edge depends
@@ -88,7 +88,7 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        mirrors' drains jumping when their switches close; three attempts are recorded with the
        pending row.
      - ``switching``: row ``bias_kick``; ``prbs``: ``skew_ns``
-     - kick 22.8-79.6 mV (worst ff_cold, on VBP), over the 10 mV target (pending bias_kick)
+     - kick 22.8-79.7 mV (worst ff_cold, on VBP), over the 10 mV target (pending bias_kick)
      - CI
    * - R8
      - A PD pulse shorter than a clock can be missed by the synchroniser while the counter keeps
@@ -96,9 +96,9 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - high
      - PD clears every flop asynchronously; PD turns every bias node off within 5 ns; the count
        restarts on each release.
-     - ``wake`` with PD pulses of 2, 5, 10 and 30 ns and a 100 ns train; ``seq_sim`` not built
-       yet
-     - wake at most 317.8 ns (ss_hot); hold margin at least 84.5 ns after every release, the 2 ns
+     - ``wake`` with PD pulses of 2, 5, 10 and 30 ns and a 100 ns train; ``seq_sim`` with pd and
+       rdy pulses shorter than a clock cycle (0 failures)
+     - wake at most 360.2 ns (ss_cold); hold margin at least 124.2 ns after every release, the 2 ns
        pulse included
      - CI
    * - R9
@@ -117,10 +117,12 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - high
      - Safe shifters that force Y low without VCCD; start-up shown on 100 ns and 10 us ramps. The
        falling-VCCD trip stays open (pending ``safe_shifter_vccd_falling``).
-     - ``bias_start``; ``ls_tb``
-     - every event within 0.0015 % of the started current; the falling-VCCD trip 0-0.58 V
-       (pending)
-     - CI; make crossings
+     - ``bias_start``; ``ls_tb``; the power events print each pad's ENH and pin current while
+       VCCD is under 1 V (``absent_enh_v``, ``absent_pad_ua``)
+     - every event within 0.0021 % of the started current; the falling-VCCD trip 0-0.58 V
+       (pending); in ``pe_vccd_dip0`` ENH stays at 3.0 V through 200 ns of VCCD at 0 V at ss_hot
+       and ss_cold (3.8-5.1 uA at the pins), and through the 0.9 V dip at every corner (pending)
+     - CI; make crossings; power events, signoff sim at four corners
    * - R11
      - A model that doubles the single-pad dI/dt ignores the two-pad loop and the shared bond's
        degeneration, and reads 10-50 % high.
@@ -131,14 +133,14 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        model reads 4-9 % low.
      - row ``model_bounce``
      - worst 9.2 % (ss_cold), 7.6-8.0 % at the other corners, model low on both signs
-     - model bench, signoff sim at each corner (slice extracted)
+     - CI
    * - R12
      - A full check with every bench at every corner and faults rerun everywhere costs 75-165
        CPU-minutes.
      - medium
      - One run per switching case, faults on short benches.
      - CI wall time printed by ``make check``
-     - 1321 s on 8 cores
+     - 2078 s on 8 cores
      - CI
    * - R13
      - With PD low and the clock running, a VDDIO power-up or a VCCD dip enables both pads at
@@ -153,7 +155,7 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        ``bias_final_*``; ``supply_ok_tb``: row ``supply_power_up``
      - hold margin at least 108.8 ns (VDDIO ramp, ss_hot), every final current within 0.006 %
        of the started copy; RDYH first high at 2.48 V or above on ramps from 0 V
-     - CI_RUN
+     - CI
    * - S2
      - Settling measured against the event's own final value passes a bias that never started
        after a slow ramp, because leakage settles at once.
@@ -161,7 +163,7 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - Every event's final current is compared with a separately started copy (one include,
        ``benches/ref_bias.spice``), and settling is measured against that current.
      - row ``bias_final``; ``tests/test_post.py`` (never-started record)
-     - every event's final current within 0.0015 % of the started copy (worst -0.0014 %, ss_hot)
+     - every event's final current within 0.0021 % of the started copy (worst -0.0020 %, tt)
      - CI
    * - R14
      - The quiet rails ring at about 2 GHz with +-200-250 mV at ff_cold at every input edge, and
@@ -172,7 +174,7 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        PG hold devices and DNB's driver are now slower (PG rises in about 1 ns, DNB falls in 0.3
        ns).
      - row ``quiet_rails`` (``switching``: ``quiet_mv``)
-     - quiet rails at most 73.8 mV (ff_cold), 44.4 mV at tt
+     - quiet rails at most 72.7 mV (ff_cold), 44.0 mV at tt
      - CI
    * - R15
      - Over 20 mismatch samples at tt the fall's sigma is 10.2 %, and at ss_cold two samples
@@ -187,9 +189,9 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - rows ``fall_time_mismatch_slow`` (ss_cold), ``rise_time_mismatch_fast`` (ff_cold) and the
        locked tt rows, 20 samples each; ``slice_tb`` with ``units=32`` for the slice's own
        mismatch; ``bias_lines_tb`` with 20 samples for the unit currents
-     - fall over 20 samples: tt 3.58-4.74 ns, ss_cold 4.03-5.86 ns, ff_cold 3.33-4.75 ns, with a
+     - fall over 20 samples: tt 3.56-4.76 ns, ss_cold 4.00-5.90 ns, ff_cold 3.33-4.75 ns (an earlier CI run), with a
        sigma of 6.2, 8.9 and 7.7 % (the target of 6 % for 3 sigma is not met: pending
-       edge_sigma); rise at ff_cold 3.50-3.71 ns; the slice's own 3 sigma 1.2-1.7 %
+       edge_sigma); rise at ff_cold 3.53-3.72 ns; the slice's own 3 sigma 1.2-1.7 %
      - CI; block bench
    * - R16
      - The bias start-up overshoots to 2.0-5.5 times its final current after PD release and
@@ -202,7 +204,7 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - rows ``bias_overshoot``, ``bias_settle_fast``, ``hold_target``; ``bias_lines_tb`` for
        both lines
      - overshoot 98.5-501 % (worst ff_cold); settling at most 172.2 ns (ss_hot) against 150 ns;
-       hold margin at least 84.5 ns (the 40 ns target is met)
+       hold margin at least 124.2 ns (the 40 ns target is met)
      - CI
    * - R17
      - A down-shifter whose first stage pulls up through a g5v0d10v5 PMOS reads RDY = 1 at VCCD =
@@ -216,7 +218,7 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        ``rdy_low_any_core``, ``rdy_low_core_return``
      - A falling at VCCD = 0.9 V to RDY low: 2.6-4.9 ns; RDY high while RDYH low: 0 ns in every
        event but the VCCD loss, 1.3-4.4 ns there
-     - CI_RUN
+     - CI
    * - R18
      - Waiting for RDY adds about 70 ns, so HOLD = 19 puts wake-up at 512-532 ns.
      - high
@@ -225,8 +227,9 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        node carries 5 fF: PD release to RDY <= 30 ns. HOLD stays 12 (the slowest settling,
        182.7 ns, plus 40 ns).
      - row ``rdy_time`` (``wake``: ``rdy_ns``); ``supply_ok_tb``
-     - WAKE_RDY
-     - CI_RUN
+     - PD release to RDY 8.1-30.0 ns after every release but one, 45.9 ns after the 2 ns PD
+       pulse at ss_cold (pending ``rdy_time``); wake-up at most 360.2 ns (ss_cold)
+     - CI
    * - R19
      - The quiet rails' own ring moves them apart by up to 200 mV under the first edges, so RDY
        can fall mid-edge on a ramp that stops just above the trip.
@@ -239,5 +242,5 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        ``supply_trip_fall``, ``supply_hysteresis``, ``supply_deglitch``
      - no RDY fall after the enable at any corner, stopped at 2.51-2.94 V; quiet rails at least
        2.49-2.78 V apart with both pads switching
-     - CI_RUN
+     - CI
 

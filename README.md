@@ -51,46 +51,58 @@ predrv and pulldown together form `pdslice`, the drawn core of each pad (layout/
 
 ## Results
 
-The figures come from the CI run of commit 36e2be7 (`make check` on a clean clone, 2026-12-22,
-1194 s on 8 cores). Every figure is simulated with the drawn pull-down slice extracted from
-its layout (`pdslice`, capacitance only) and every other block as a schematic; the
-schematic-slice column repeats the fall and bounce with `--schematic` (on commit f58c2c0, whose
-slice and pull-up are those of 36e2be7; outside CI).
+The figures come from the CI run of commit e4e63cf (`make check` on a clean clone, 2026-12-22,
+2078 s on 8 cores). Every figure of the whole macro is simulated with the drawn pull-down
+slice extracted from its layout (`pdslice`, capacitance only) and every other block as a
+schematic; `supply_ok` and `ls_3v3_1v8` are also judged on their own block benches (schematic).
+The schematic-slice column repeats the fall and bounce with `--schematic` (on commit f58c2c0,
+whose slice and pull-up are those of this run; outside CI).
 The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold
 (3.6 V, -40 C), with the resistor and capacitor corners of the process corner; mismatch is 20
 fixed-seed samples.
 
 | row | limit | worst | where | at tt | schematic slice, worst |
 |---|---|---|---|---|---|
-| fall time, 20-80 % at the load | 3-7 ns | 3.60 ns | ff_cold | 3.83-4.02 ns | 3.57 ns (ff_cold) |
+| fall time, 20-80 % at the load | 3-7 ns | 3.60 ns | ff_cold | 3.83-4.01 ns | 3.57 ns (ff_cold) |
 | rise time, 20-80 % at the load | 3-7 ns | 3.54 ns | ff_cold | 4.56-4.58 ns | - |
-| shared-ground bounce, two pads | <= 450 mV (stretch 300 mV) | 283 mV | ff_cold | 219 mV | 293 mV (ff_cold) |
+| shared-ground bounce, two pads | <= 450 mV (stretch 300 mV) | 283 mV | ff_cold | - | 293 mV (ff_cold) |
 | crowbar charge per edge | <= 8 pC | 0.019 pC | ff_cold | 0.005 pC | - |
 | settling to 10 % of VDDIO | <= 10 ns | 5.25 ns | ff_cold | 3.51 ns | - |
-| power-down VDDIO leakage | <= 1 uA | 0.036 uA | ff_cold, 85 C | - | - |
-| enabled idle VDDIO current | <= 100 uA | 53.0 uA | tt | 53.0 uA | - |
-| wake-up, PD release to first good edge | <= 500 ns | 318 ns | ss_hot | 310 ns | - |
-| hold margin, bias settled before enable | >= 0 ns (target 40 ns) | 84.5 ns | ss_hot | 121.6 ns | - |
+| power-down VDDIO leakage | <= 1 uA | 0.037 uA | ff_cold, 85 C | - | - |
+| enabled idle VDDIO current | <= 100 uA | 57.8 uA | tt | 57.8 uA | - |
+| wake-up, PD release to first good edge | <= 500 ns | 360 ns | ss_cold | 320 ns | - |
+| hold margin, bias settled before enable | >= 0 ns (target 40 ns) | 124.2 ns | ss_hot | 141.5 ns | - |
+| PD release to RDY | <= 30 ns | 45.9 ns (missed, after a 2 ns PD pulse) | ss_cold | 17.1 ns | - |
 | bias settling after each start-up event | <= 500 ns (target 150 ns) | 172 ns | ss_hot | 134 ns | - |
-| bias final current against a started copy | +-2 % | -0.0014 % | ss_hot | -0.0013 % | - |
+| bias final current against a started copy | +-2 % | -0.0020 % | tt | -0.0020 % | - |
 | PRBS7 bit errors, both pads | 0 | 0 | every corner | 0 | - |
-| fall time over mismatch | 3-7 ns | 3.58-4.74 ns | tt | - | - |
-| rise time over mismatch | 3-7 ns | 4.51-4.63 ns | tt | - | - |
-| fall time over mismatch at ss_cold | 3-7 ns | 4.03-5.86 ns | ss_cold | - | - |
-| rise time over mismatch at ff_cold | 3-7 ns | 3.50-3.71 ns | ff_cold | - | - |
-| quiet-rail excursion | <= 100 mV | 73.8 mV | ff_cold | 44.4 mV | - |
-| bias-line kick | <= 10 mV | 79.6 mV (missed) | ff_cold | 76.5 mV | - |
-| bias overshoot before enable | <= 20 % | 501 % (missed) | ff_cold | 218-229 % | - |
+| fall time over mismatch | 3-7 ns | 3.56-4.76 ns | tt | - | - |
+| rise time over mismatch | 3-7 ns | 4.54-4.63 ns | tt | - | - |
+| fall time over mismatch at ss_cold | 3-7 ns | 4.00-5.90 ns | ss_cold | - | - |
+| rise time over mismatch at ff_cold | 3-7 ns | 3.53-3.72 ns | ff_cold | - | - |
+| quiet-rail excursion | <= 100 mV | 72.7 mV | ff_cold | 44.0 mV | - |
+| bias-line kick | <= 10 mV | 79.7 mV (missed) | ff_cold | 76.6 mV | - |
+| bias overshoot before enable | <= 20 % | 502 % (missed) | ff_cold | 218-229 % | - |
+| power events: hold margin after each event | >= 0 ns | 108.8 ns (VDDIO ramp) | ss_hot | 111.6 ns | - |
+| power events: bias final current | +-2 % | 1.41 % (VDDIO stopped at the trip) | ss_cold | 0.73 % | - |
+| power events: RDY high while RDYH low | 0 ns | 4.45 ns (missed, VCCD back from 0 V) | ss_hot | 3.95 ns | - |
+| power events: RDY falls after the enable, ramp stopped 10 mV above the trip | 0 | 0 | every corner | 0 | - |
+| supply_ok: rising / falling trip | <= 2.9 V / >= 2.0 V | 2.84 V / 2.04 V | ss_cold / ss_hot | 2.45 / 2.17 V | - |
+| supply_ok: hysteresis, deglitch | >= 200 mV, 30-50 ns | 244 mV, 35.9-46.8 ns | ff_cold; ff_cold-ss_cold | 286 mV, 38.9 ns | - |
+| supply_ok: first high on a ramp from 0 V | >= 2.0 V | 2.48 V | ss_hot | 2.53 V | - |
+| supply_ok: current in power-down / enabled | <= 10 nA / <= 5 uA | 0.15 nA / 8.18 uA (missed) | ss_hot / ff_cold | 0.09 nA / 4.78 uA | - |
+| ls_3v3_1v8: RDY falling at VCCD 0.9 V | <= 15 ns | 4.92 ns | ss_cold | 3.33 ns | - |
+| ls_3v3_1v8: RDY under VCCD/2 with A low (ramps; core return) | >= 0 V | 0.174 V; 0.097 V | tt; ss_cold | 0.174; 0.112 V | - |
 | model bounce error against the two-pad run | <= 15 % | 9.2 % (model low) | ss_cold | 7.6 % | - |
-| data-dependent jitter, PRBS7 (model, stretch) | <= 1 ns | 1.82 ns (missed) | ss_cold | 0.75 ns | - |
-| sequencer bench, reset test, flow | 0 failures, slack >= 0 | not in that run; `signoff sim` of seq_sim and seq_flow (2026-12-22): 0 failed checks, 0 unknown outputs, 0 violations, setup slack 1.61 ns (ss, -40 C, 1.60 V), hold slack 0.19 ns (ff, -40 C, 1.95 V) | - | - | - |
+| data-dependent jitter, PRBS7 (model, stretch) | <= 1 ns | 1.82 ns (missed) | ss_cold | - | - |
+| sequencer bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | logic (Icarus) | - | - |
+| sequencer flow: violations, setup, hold slack | 0, >= 0, >= 0 | 0, 1.61 ns, 0.19 ns | ss -40 C 1.60 V; ff -40 C 1.95 V | - | - |
 
 The slice's own layout check (`signoff/pdslice.toml`) passes in the same run: zero DRC errors in
-KLayout's and Magic's decks, LVS match, and the slice bench's fall of 3.31-3.91 ns over the four
-corners. Informational figures of the same run: PRBS7 latency 8.6-12.9 ns and rise/fall skew
--1.45 to +0.02 ns; the fall's sigma over mismatch 6.2 % at tt, 8.9 % at ss_cold and 7.7 % at
-ff_cold, most of it from the shared bias. The open items, with their best figures, are listed
-in `signoff/pending`; the crossings of the specification's ranges are in `doc/crossings.md`.
+KLayout's and Magic's decks, LVS match, and the slice bench's fall over the four corners. The
+open items, with their best figures and attempts, are listed in `signoff/pending`; the
+crossings of the specification's ranges are in `doc/crossings.md`, and the datasheet generated
+from this run is `doc/datasheet.md`.
 
 The plot below comes from `make demo` on commit f58c2c0 (prbs at tt, pull-down slice extracted).
 
@@ -98,9 +110,10 @@ The plot below comes from `make demo` on commit f58c2c0 (prbs at tt, pull-down s
 
 ### Bounce and jitter model
 
-The two model rows above are not from that CI run. They come from
+The two model rows above come from the CI run. The table below comes from
 `signoff sim signoff/leoquietpad.toml model --corner X --samples 0` at each of the four
-corners, run once each on the branch that added the model (pull-down slice extracted).
+corners, run once each on the branch that added the model (pull-down slice extracted); its
+worst errors match the CI run's within 0.1 %.
 The model (`leoquietpad/model.py`) takes each stack of one pad from two single-pad runs. Each run
 has the real bias, 10 nH to its 50 pF load, and its own ground and supply bonds of 10 nH or
 0.1 nH. From these runs the model takes the peak current, the peak dI/dt with and without

@@ -22,7 +22,7 @@ XCB TAP VSSIO_Q sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF
 * X high reads good, so every undriven state (a low supply, power-down, a fast ramp from 0 V)
 * leaves X at VSSIO_Q and reads bad. The trip is where XMC at 0.48 of VDDIO_Q overcomes the
 * long PMOS: the two thresholds move together with temperature, so the rising trip stays
-* within 2.40-2.86 V over the corners (slow ramp, scratch runs of the cell).
+* within 2.38-2.84 V over the corners (supply_ok_tb, CI run of e4e63cf).
 XMC M TAP VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=7.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the trip: l=7.5 put the falling trip at 1.99 V (ss_hot), l=8 the rising at 2.91 V (ss_cold)
 XMM M M VT VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMQ X M VT VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -30,7 +30,8 @@ XML R VSSIO_Q RL VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0
 XML2 RL VSSIO_Q VT VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMR R R VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMS X R VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* hysteresis: a third of XMC more while the supply reads good lowers the trip by 240-330 mV
+* hysteresis: XMH (l=20) adds about 0.4 of XMC's current while the supply reads good, which
+* lowers the trip by 244-339 mV (supply_ok_tb, CI run of e4e63cf)
 XMH M TAP H VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHS H OKD VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMXR X PDI VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ X held low in power-down

@@ -225,7 +225,9 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - supply_ok's divider is compensated by MIM capacitors, so its tap is right as soon as
        PD releases it (0.4815 of the supply 1 ns after release, ss_hot), and its comparator
        node carries 5 fF: PD release to RDY <= 30 ns. HOLD stays 12 (the slowest settling,
-       182.7 ns, plus 40 ns).
+       182.7 ns, plus 40 ns). Part of the release's speed is the reference's own lag: released
+       between its trips, the monitor reads good from about its falling trip (pending
+       ``supply_ok_release_in_band``, scratch runs of the cell).
      - row ``rdy_time`` (``wake``: ``rdy_ns``); ``supply_ok_tb``
      - PD release to RDY 8.1-30.0 ns after every release but one, 45.9 ns after the 2 ns PD
        pulse at ss_cold (pending ``rdy_time``); wake-up at most 360.2 ns (ss_cold)

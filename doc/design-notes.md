@@ -279,6 +279,34 @@ of the named bench and corner.
   (supply_ok_tb).
   A series limiter on the mirror moved the trips (1.75-2.18 V) or drew 13-23 uA, and was
   dropped (signoff/pending).
+- **The trips fall with temperature more than with process.** Over the four corners and ff at
+  85 C (crossing x_ff_hot_low) the rising trip spans 2.11-2.84 V: 0.44-0.46 V of it from -40 to
+  85 C at ss and at ff, 0.27-0.29 V from ss to ff. XMC's threshold falls with temperature while
+  the long PMOS load, far above its threshold, passes less current when hot; both lower the
+  trip. At 85 C and ff the falling trip is 1.85 V, under the 2.0 V dip (signoff/pending).
+  A res_xhigh_po reference, whose current rises with temperature and at the low-resistance
+  corner that comes with ff, held the rising trip to 2.39-2.80 V over the four corners, ff at
+  85 C and the two passive crossings (DC scans of the comparator), and a hysteresis made by
+  switching the divider's ratio held it to 236-292 mV; the comparator then drew 1.2-2.9 uA. But
+  9 Mohm of poly carries about 40 fF along its length: after PD release its current took about
+  100 ns to form, XMC ran ahead, and the monitor read good, and latched through its hysteresis,
+  0.3 V under its rising trip as the DC scans place it (PD-release decks of the cell at each
+  corner). Fed from VDDIO_Q
+  through a switch, so that the chain starts charged and its current settles from above, it read
+  good only above its rising trip, but PD release to RDYH took 20-118 ns (1250 um) and 13-122 ns
+  (500 um, input l=9) against rdy_time's 30 ns. Neither was kept.
+- **The present reference also lags after PD release.** The middle node of the two l=20 PMOS
+  charges only after VT rises, so the reference forms more slowly than XMC's current. Released
+  at a supply between its trips, the monitor reads good and its hysteresis keeps it there: RDYH
+  latches from about 0.05 V over the falling trip, and 0.03-0.07 V under the falling trip it
+  pulses high for 37-58 ns before the deglitch lets it fall (PD-release decks of the cell at
+  supplies 45 mV apart, tt, ss_hot, ss_cold, ff_cold and ff at 85 C). The sequencer is cleared
+  long before HOLD, so the pads stay off, but RDY shows the pulse. Fed from VDDIO_Q through a
+  switch, the pair starts charged and the monitor reads good only from its rising trip, but its
+  middle node then settles from above and PD release to RDYH took 17-100 ns; one l=20 device so
+  fed, with XMC at l=3.9 for the same trips, released in 7-35 ns but drew 5.0-14.8 uA enabled
+  (supply_ok_tb at tt, ss_hot, ff_cold). The fast release of the wake bench owes part of its
+  speed to the lag. Not mended (signoff/pending).
 
 ## Benches and logic
 

@@ -305,8 +305,12 @@ of the named bench and corner.
   switch, the pair starts charged and the monitor reads good only from its rising trip, but its
   middle node then settles from above and PD release to RDYH took 17-100 ns; one l=20 device so
   fed, with XMC at l=3.9 for the same trips, released in 7-35 ns but drew 5.0-14.8 uA enabled
-  (supply_ok_tb at tt, ss_hot, ff_cold). The fast release of the wake bench owes part of its
-  speed to the lag. Not mended (signoff/pending).
+  (supply_ok_tb at tt, ss_hot, ff_cold). A MIM capacitor from VT to the middle node (3x3 um)
+  lifts it with the release: no early reading, but release in 8.6-94 ns (ss_cold); 5x5 um
+  overshot and took up to 163 ns. With a reference that has formed, the comparator is slow at
+  ss because 3.0 V is only 5.6 % over the ss_cold rising trip, so the fast release of the wake
+  bench owes part of its speed to the lag. Mending it needs the trips' spread with temperature
+  narrowed first. Not mended (signoff/pending).
 
 ## Benches and logic
 

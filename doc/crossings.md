@@ -87,13 +87,18 @@ VDDIO_Q at which RDYH first reads high over ramps from 0 V in 10 ns, 100 ns, 1 u
 | x_ff_rc_high | 2.56 V | 2.30 V | 256 mV | 10.2 ns | 44.6 ns | 2.63 V | 0.08 nA | 7.76 uA |
 | x_ss_rc_low | 2.84 V | 2.54 V | 296 mV | 21.2 ns | 34.9 ns | 2.89 V | 0.06 nA | 3.89 uA |
 
-| crossing | delay rise / fall | fall at VCCD 0.9 V | VCCD current, A high | Y under VCCD/2, A low | Y under VCCD/2, core return | Y over VCCD/2, A high |
+| crossing | delay rise / fall | fall at VCCD 0.9 V | VCCD current, A high | Y under VCCD/2, A low | Y under VCCD/2, core returns | Y over VCCD/2, A high |
 |---|---|---|---|---|---|---|
-| x_ss_cold_low | 0.73 / 1.70 ns | 4.38 ns | 4.27 uA | 0.212 V | 0.097 V | 0.45 V |
-| x_ff_hot_low | 0.58 / 1.06 ns | 2.32 ns | 5.69 uA | 0.139 V | 0.140 V | 0.45 V |
-| x_ss_cold_high | 0.70 / 1.90 ns | 4.97 ns | 3.72 uA | 0.212 V | 0.097 V | 0.45 V |
-| x_ff_rc_high | 0.42 / 1.42 ns | 3.39 ns | 4.12 uA | 0.209 V | 0.139 V | 0.45 V |
-| x_ss_rc_low | 0.73 / 1.49 ns | 3.85 ns | 5.02 uA | 0.212 V | 0.096 V | 0.45 V |
+| x_ss_cold_low | 0.51 / 2.29 ns | 2.46 ns | 4.28 uA | 0.250 V | 0.242 V | 0.450 V |
+| x_ff_hot_low | 0.43 / 1.28 ns | 2.35 ns | 7.12 uA | 0.249 V | 0.244 V | 0.434 V |
+| x_ss_cold_high | 0.48 / 2.46 ns | 2.79 ns | 3.72 uA | 0.250 V | 0.241 V | 0.450 V |
+| x_ff_rc_high | 0.28 / 1.85 ns | 2.70 ns | 4.31 uA | 0.250 V | 0.246 V | 0.449 V |
+| x_ss_rc_low | 0.51 / 1.85 ns | 2.16 ns | 5.03 uA | 0.250 V | 0.243 V | 0.450 V |
+
+The down-shifter's table is from its NOR output stage and its bench with VCCD returning in
+20 ns-10 us (the commit that brings both), rerun at the same five crossings on 2026-12-22; the
+core-return column is the worst of those returns. At x_ff_hot_low the native pull-down's
+leakage with A high adds 1.4 uA of VCCD current (5.69 uA before); no row judges that current.
 
 Both blocks work at every crossing. Two rows of the project's own miss there: at x_ff_hot_low
 (ff, 85 C, VDDIO 3.0 V) the falling trip is 1.85 V, under the 2.0 V of `supply_trip_fall`, so a

@@ -220,14 +220,14 @@ of the named bench and corner.
   now a 400 kohm res_xhigh_po, whose current only scales with VCCD, and N lost its ramp
   capacitor: 2.6-4.9 ns at 0.9 V, and Y at least 97 mV under VCCD/2 on the 50 ns return. The
   pull-up draws 3.7-5.6 uA of VCCD while A is high. A return of VCCD in 500 ns (a trial deck,
-  not in the bench) still leaves Y 24 mV (tt) and 82 mV (ff_cold) over VCCD/2 (signoff/pending).
+  not in the bench) still left Y 24 mV (tt) and 82 mV (ff_cold) over VCCD/2 (mended below).
 - **RDY still rises with VCCD's return in the macro.** In pe_vccd_dip0 RDYH falls as VCCD
   reaches 0 V, so the down-shifter keeps its A-high state through the absence (Q driven to
   -0.17 V by its rail capacitor, P at 0.11 V); as VCCD returns, the output PMOS lifts RDY to
   about 0.7 of VCCD until N, lifted by the resistor, turns the chain over at 0.6-0.65 V: RDY
   stays above VCCD/2 for 1.3-4.4 ns over the corners. The block bench's own return case, with
   A falling after VCCD is gone, keeps Y under VCCD/2. A pull-down on Y gated by N shortened it
-  to 2.95 ns (tt) and was not kept (signoff/pending).
+  to 2.95 ns (tt) and was not kept (mended below).
 - **pe_vccd_dip0 stopped on "timestep too small" at ff_cold** at the pad node (10 nH to a
   high-impedance driver carrying microamps) as VCCD returned; nothing moved at the pads. The
   deck integrates with Gear's method, under which it runs through.
@@ -311,6 +311,22 @@ of the named bench and corner.
   ss because 3.0 V is only 5.6 % over the ss_cold rising trip, so the fast release of the wake
   bench owes part of its speed to the lag. Mending it needs the trips' spread with temperature
   narrowed first. Not mended (signoff/pending).
+- **RDY followed a slow core return, and a return just after RDYH fell.** With A low and VCCD
+  back in 500 ns Y rose 24-82 mV over VCCD/2 (trial deck), and with A falling as VCCD reached 0 V
+  (pe_vccd_dip0) RDY stayed over VCCD/2 for 1.3-4.45 ns: Q, driven below ground by its rail
+  capacitor, and P, left charged, let the output PMOS lift Y before N turned the chain over.
+  The block bench now returns VCCD in 20 ns-10 us with A low throughout, fallen while VCCD was
+  lost, and fallen as VCCD reached 0 V, into the kit buffer that RDY drives in the macro; with the
+  old cell it gave -0.06 to -0.19 V of headroom. Fix: the output is NOR(Q, N). With A low the
+  resistor holds N at VCCD at every VCCD, so a PMOS gated by N in series with the output PMOS
+  blocks Y's pull-up whatever Q kept, and a native NMOS (nfet_03v3_nvt, conducting from N of
+  about 0.2 V) pulls Y down before VCCD reaches 0.5 V. An LVT pull-down there left Y 0.19 V over
+  VCCD/2 at ss_cold (Y keeps about 0.2 V from the A-high state and no LVT device conducts yet);
+  two native devices in series, for less leakage, left 0.044 V. The ramp capacitors went: Y no
+  longer rests on Q following VCCD, and without them Y rises sooner. Y now stays 0.238-0.251 V
+  under VCCD/2 on every return (ls_3v3_1v8_tb, four corners); the fall at full VCCD is
+  1.45-2.57 ns (was 1.0-2.0 ns) and the native device adds up to 1.4 uA of VCCD current with A
+  high (x_ff_hot_low).
 
 ## Benches and logic
 

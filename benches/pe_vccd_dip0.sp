@@ -16,9 +16,9 @@ VD0L d0_lvl 0 1
 VD1L d1_lvl 0 0
 .ic v(load0)=0 v(load1)=0
 
-* Gear integration: with the trapezoidal rule the run stopped on "timestep too small" at the
-* pad node (10 nH to a high-impedance driver) as VCCD returned at ff_cold
-.option method=gear
+* The trapezoidal rule: with the pads' own capacitance (benches/power_events.spice) it runs
+* through as VCCD returns at every corner; Gear's method, tried first, stopped on "timestep too
+* small" at tt and ff_cold there
 .tran 50p 1500n
 .control
 set num_threads=1

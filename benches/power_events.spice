@@ -9,6 +9,12 @@ LDQ0 dq0 load0 10n
 LDQ1 dq1 load1 10n
 CLOAD0 load0 0 50p
 CLOAD1 load1 0 50p
+* The bond pads' own capacitance, metal over substrate (about 0.2 pF; the edge and bounce benches
+* leave it out, against 50 pF of load). Without it a pad left in high impedance is a node of almost
+* no capacitance behind 10 nH, and pe_vccd_dip0 stopped on "timestep too small" at dq0 at ff_cold
+* as VCCD returned.
+CPAD0 dq0 0 0.2p
+CPAD1 dq1 0 0.2p
 
 * SHARED STACK BONDS, AMMETERS AT EACH PAD'S OWN PINS
 LVSS vss_die 0 10n

@@ -231,6 +231,12 @@ of the named bench and corner.
 - **pe_vccd_dip0 stopped on "timestep too small" at ff_cold** at the pad node (10 nH to a
   high-impedance driver carrying microamps) as VCCD returned; nothing moved at the pads. The
   deck integrates with Gear's method, under which it runs through.
+  With the NOR down-shifter it stopped again at ff_cold (890.5 ns, the PD safe shifter switching
+  as VCCD returned), under Gear's method with a step limit, order 2, tighter tolerances, 100
+  iterations or a 2 kohm loss across each bond, and under the trapezoidal rule at dq0. The power
+  events now give each pad its bond pad's own capacitance, 0.2 pF (the edge and bounce benches
+  still leave it out). With it, Gear's method still stopped at tt and ff_cold (at a core input's
+  source and at vss_die); the trapezoidal rule runs through, and the deck uses it again.
 - **The ramp that stops above the trip could not be a second run of the same deck.** A first
   pass found the trip and `alterparam` with `reset` started the second, but d_cosim's Icarus
   process does not restart after `reset` (mismatched input counts), so the sequencer was

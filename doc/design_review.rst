@@ -211,13 +211,13 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        0.9 V while RDYH = 0.
      - high
      - ``ls_3v3_1v8``: a thick NMOS pulls down from A against a 400 kohm poly pull-up and a
-       low-threshold half latch, so nothing with a threshold above VCCD holds N; gate
-       capacitors hold P, Q and Y on fast VCCD ramps. RDY falls in every event; as VCCD returns
-       from 0 V it stays above VCCD/2 for a few ns (pending ``rdy_stuck_vccd_dip0``).
+       low-threshold half latch, so nothing with a threshold above VCCD holds N; the output is
+       NOR(Q, N), so with A low N blocks RDY's pull-up and a native NMOS pulls RDY down from a
+       VCCD of about 0.2 V, whatever state the chain kept through a loss of the core.
      - rows ``rdy_stuck_*`` of the power events; ``ls_3v3_1v8_tb``: rows ``rdy_fall_low_core``,
        ``rdy_low_any_core``, ``rdy_low_core_return``
-     - A falling at VCCD = 0.9 V to RDY low: 2.6-4.9 ns; RDY high while RDYH low: 0 ns in every
-       event but the VCCD loss, 1.3-4.4 ns there
+     - A falling at VCCD = 0.9 V to RDY low: 2.1-3.4 ns; RDY high while RDYH low: 0 ns in every
+       event at every corner; RDY at least 0.238 V under VCCD/2 on core returns of 20 ns-10 us
      - CI
    * - R18
      - Waiting for RDY adds about 70 ns, so HOLD = 19 puts wake-up at 512-532 ns.
@@ -229,15 +229,15 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        between its trips, the monitor reads good from about its falling trip (pending
        ``supply_ok_release_in_band``, scratch runs of the cell).
      - row ``rdy_time`` (``wake``: ``rdy_ns``); ``supply_ok_tb``
-     - PD release to RDY 8.1-30.0 ns after every release but one, 45.9 ns after the 2 ns PD
-       pulse at ss_cold (pending ``rdy_time``); wake-up at most 360.2 ns (ss_cold)
+     - PD release to RDY 8.0-29.7 ns at tt, ss_hot and ff_cold; at ss_cold 21.2-30.4 ns, and
+       45.7 ns after the 2 ns PD pulse (pending ``rdy_time``); wake-up at most 360.2 ns (ss_cold)
      - CI
    * - R19
      - The quiet rails' own ring moves them apart by up to 200 mV under the first edges, so RDY
        can fall mid-edge on a ramp that stops just above the trip.
      - high
      - Rising trip 2.38-2.84 V, hysteresis 244-339 mV (falling trip 2.04-2.53 V), RDYH's fall
-       deglitched by an RC on gate oxide and a Schmitt trigger (36-47 ns from the comparator's
+       deglitched by an RC on gate oxide and a Schmitt trigger (35-47 ns from the comparator's
        low reading), its rise undelayed.
      - ``pe_trip_stop`` (the ramp stops 10 mV above where RDYH rose in the same run): row
        ``rdy_hold_trip_stop``; ``supply_ok_tb``: rows ``supply_trip_rise``,

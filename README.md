@@ -51,8 +51,8 @@ predrv and pulldown together form `pdslice`, the drawn core of each pad (layout/
 
 ## Results
 
-The figures come from the CI run of commit e4e63cf (`make check` on a clean clone, 2026-12-22,
-2078 s on 8 cores). Every figure of the whole macro is simulated with the drawn pull-down
+The figures come from the CI run of commit 14a1ab7 (`make check` on a clean clone, 2026-12-22,
+2072 s on 8 cores). Every figure of the whole macro is simulated with the drawn pull-down
 slice extracted from its layout (`pdslice`, capacitance only) and every other block as a
 schematic; `supply_ok` and `ls_3v3_1v8` are also judged on their own block benches (schematic).
 The schematic-slice column repeats the fall and bounce with `--schematic` (on commit f58c2c0,
@@ -71,28 +71,28 @@ fixed-seed samples.
 | power-down VDDIO leakage | <= 1 uA | 0.037 uA | ff_cold, 85 C | - | - |
 | enabled idle VDDIO current | <= 100 uA | 57.8 uA | tt | 57.8 uA | - |
 | wake-up, PD release to first good edge | <= 500 ns | 360 ns | ss_cold | 320 ns | - |
-| hold margin, bias settled before enable | >= 0 ns (target 40 ns) | 124.2 ns | ss_hot | 141.5 ns | - |
-| PD release to RDY | <= 30 ns | 45.9 ns (missed, after a 2 ns PD pulse) | ss_cold | 17.1 ns | - |
+| hold margin, bias settled before enable | >= 0 ns (target 40 ns) | 124.2 ns | ss_hot | 141.6 ns | - |
+| PD release to RDY | <= 30 ns | 45.7 ns (missed, after a 2 ns PD pulse; 30.4 ns after the last release) | ss_cold | 16.9 ns | - |
 | bias settling after each start-up event | <= 500 ns (target 150 ns) | 172 ns | ss_hot | 134 ns | - |
-| bias final current against a started copy | +-2 % | -0.0020 % | tt | -0.0020 % | - |
+| bias final current against a started copy | +-2 % | -0.0025 % | tt | -0.0025 % | - |
 | PRBS7 bit errors, both pads | 0 | 0 | every corner | 0 | - |
-| fall time over mismatch | 3-7 ns | 3.56-4.76 ns | tt | - | - |
-| rise time over mismatch | 3-7 ns | 4.54-4.63 ns | tt | - | - |
-| fall time over mismatch at ss_cold | 3-7 ns | 4.00-5.90 ns | ss_cold | - | - |
-| rise time over mismatch at ff_cold | 3-7 ns | 3.53-3.72 ns | ff_cold | - | - |
+| fall time over mismatch | 3-7 ns | 3.58-4.73 ns | tt | - | - |
+| rise time over mismatch | 3-7 ns | 4.51-4.63 ns | tt | - | - |
+| fall time over mismatch at ss_cold | 3-7 ns | 4.02-5.84 ns | ss_cold | - | - |
+| rise time over mismatch at ff_cold | 3-7 ns | 3.50-3.70 ns | ff_cold | - | - |
 | quiet-rail excursion | <= 100 mV | 72.7 mV | ff_cold | 44.0 mV | - |
 | bias-line kick | <= 10 mV | 79.7 mV (missed) | ff_cold | 76.6 mV | - |
 | bias overshoot before enable | <= 20 % | 502 % (missed) | ff_cold | 218-229 % | - |
 | power events: hold margin after each event | >= 0 ns | 108.8 ns (VDDIO ramp) | ss_hot | 111.6 ns | - |
-| power events: bias final current | +-2 % | 1.41 % (VDDIO stopped at the trip) | ss_cold | 0.73 % | - |
-| power events: RDY high while RDYH low | 0 ns | 4.45 ns (missed, VCCD back from 0 V) | ss_hot | 3.95 ns | - |
+| power events: bias final current | +-2 % | 1.40 % (VDDIO stopped at the trip) | ss_cold | 0.73 % | - |
+| power events: RDY high while RDYH low | 0 ns | 0 ns | every corner | 0 ns | - |
 | power events: RDY falls after the enable, ramp stopped 10 mV above the trip | 0 | 0 | every corner | 0 | - |
 | supply_ok: rising / falling trip | <= 2.9 V / >= 2.0 V | 2.84 V / 2.04 V | ss_cold / ss_hot | 2.45 / 2.17 V | - |
-| supply_ok: hysteresis, deglitch | >= 200 mV, 30-50 ns | 244 mV, 35.9-46.8 ns | ff_cold; ff_cold-ss_cold | 286 mV, 38.9 ns | - |
+| supply_ok: hysteresis, deglitch | >= 200 mV, 30-50 ns | 244 mV, 35.4-46.8 ns | ff_cold; ff_cold-ss_cold | 286 mV, 38.9 ns | - |
 | supply_ok: first high on a ramp from 0 V | >= 2.0 V | 2.48 V | ss_hot | 2.53 V | - |
 | supply_ok: current in power-down / enabled | <= 10 nA / <= 5 uA | 0.15 nA / 8.18 uA (missed) | ss_hot / ff_cold | 0.09 nA / 4.78 uA | - |
-| ls_3v3_1v8: RDY falling at VCCD 0.9 V | <= 15 ns | 4.92 ns | ss_cold | 3.33 ns | - |
-| ls_3v3_1v8: RDY under VCCD/2 with A low (ramps; core return) | >= 0 V | 0.174 V; 0.097 V | tt; ss_cold | 0.174; 0.112 V | - |
+| ls_3v3_1v8: RDY falling at VCCD 0.9 V | <= 15 ns | 3.36 ns | ss_hot | 2.69 ns | - |
+| ls_3v3_1v8: RDY under VCCD/2 with A low (ramps; core returns in 20 ns-10 us) | >= 0 V | 0.248 V; 0.239 V | tt; ss_cold | 0.248; 0.248 V | - |
 | model bounce error against the two-pad run | <= 15 % | 9.2 % (model low) | ss_cold | 7.6 % | - |
 | data-dependent jitter, PRBS7 (model, stretch) | <= 1 ns | 1.82 ns (missed) | ss_cold | - | - |
 | sequencer bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | logic (Icarus) | - | - |

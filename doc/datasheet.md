@@ -50,7 +50,10 @@ low reading has lasted 30-50 ns (`supply_deglitch`), so the quiet rails' ring un
 never clears it; its hysteresis (`supply_hysteresis`) keeps it high on a supply that stopped
 just above the trip. A fast ramp of VDDIO to about 2 V followed by a slow one can set RDY
 before the slow-ramp trip (`pe_trip_stop` prints where), at a level where the bias already
-runs (row `bias_final_trip_stop`).
+runs (row `bias_final_trip_stop`). Released from PD with VDDIO_Q between the two trips, RDY can
+read high from about the falling trip; just under it, RDY can pulse high for up to about 60 ns
+(the pending item `supply_ok_release_in_band`). The sequencer's HOLD keeps the pads off through
+such a pulse.
 
 The wake-up sequencer (`wake_seq`) takes the 50 MHz clock, PD and RDY, and drives EN. PD high
 or RDY low clears it at once. After both release, a two-flop synchroniser and HOLD clock cycles
@@ -62,7 +65,7 @@ however short the interruption was.
 
 ## Performance
 
-Every figure below comes from the CI run of commit e4e63cf (2026-12-22), at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C),
+Every figure below comes from the CI run of commit 14a1ab7, at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C),
 ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with mismatch rows over 20 fixed-seed
 samples. In the source column, extracted means the whole macro with its drawn pull-down
 slice extracted from layout and every other block as a schematic; model means the
@@ -76,62 +79,62 @@ reason are in `signoff/pending`.
 | rise_time: Rising 20-80 % edge at the load, every edge of both pads | at least 3, at most 7 ns | 3.539 ns | ff_cold | 3.539 to 5.809 | extracted | met on the schematic |
 | bounce: Peak shared-ground bounce, two pads switching together through one 10 nH ground bond | at most 450 mV | 283.2 mV | ff_cold | 283.2 to 283.2 | extracted | met on the schematic |
 | bounce_low (stretch): Stretch: peak shared-ground bounce | at most 300 mV | 283.2 mV | ff_cold | 283.2 to 283.2 | extracted | met on the schematic (stretch) |
-| crowbar: Charge per edge carried while both output stacks conduct | at most 8 pC | 0.01945 pC | ff_cold | 0 to 0.01945 | extracted | met on the schematic |
+| crowbar: Charge per edge carried while both output stacks conduct | at most 8 pC | 0.01944 pC | ff_cold | 0 to 0.01944 | extracted | met on the schematic |
 | leakage: VDDIO current in power-down | at most 1 uA | 0.03704 uA | ff_cold temp=85 | 0.03704 to 0.03704 | extracted | met on the schematic |
 | wake: Power-down release to the first pad edge inside the 3-7 ns window, bias starting from off | at most 500 ns | 360.2 ns | ss_cold | 287.1 to 360.2 | extracted | met on the schematic |
 | idle: VDDIO current, enabled, pads static | at most 100 uA | 57.76 uA | tt | 57.75 to 57.76 | extracted | met on the schematic |
-| model_bounce: Model's predicted two-pad bounce against the transistor simulation of the same corner | at most 15 % | 9.17 % | ss_cold | 4.258 to 9.17 | model | met on the schematic |
+| model_bounce: Model's predicted two-pad bounce against the transistor simulation of the same corner | at most 15 % | 9.182 % | ss_cold | 4.259 to 9.182 | model | met on the schematic |
 | jitter (stretch): Stretch: data-dependent jitter, PRBS7 at 50 Mb/s (model) | at most 1 ns | 1.818 ns | ss_cold | 0.6753 to 1.818 | model | missed on the schematic (stretch) |
 | prbs_typical: Bits sampled wrong at mid-bit on either load, typical corner | at most 0 | 0 | tt | 0 to 0 | extracted | met on the schematic |
 | prbs: Bits sampled wrong at mid-bit on either load, every corner | at most 0 | 0 | tt | 0 to 0 | extracted | met on the schematic |
 | settle: From each edge's 50 % crossing until the load stays within 10 % of VDDIO of its final level | at most 10 ns | 5.249 ns | ff_cold | 2.466 to 5.249 | extracted | met on the schematic |
-| bias_start: Bias current within 2 % of its final value, after power-down release and after VDDIO power-up | at most 500 ns | 171.7 ns | ss_hot | 11.46 to 171.7 | extracted | met on the schematic |
+| bias_start: Bias current within 2 % of its final value, after power-down release and after VDDIO power-up | at most 500 ns | 172.5 ns | ss_hot | 11.62 to 172.5 | extracted | met on the schematic |
 | hold: The pads leave high impedance only after the bias has settled | at least 0 ns | 124.2 ns | ss_hot | 124.2 to 192.3 | extracted | met on the schematic |
-| fall_time_mismatch: Falling edge over 20 mismatch samples | at least 3, at most 7 ns | 3.562 ns | tt sample 5 | 3.562 to 4.755 | extracted | met on the schematic |
-| rise_time_mismatch: Rising edge over 20 mismatch samples | at least 3, at most 7 ns | 4.539 ns | tt sample 8 | 4.539 to 4.627 | extracted | met on the schematic |
+| fall_time_mismatch: Falling edge over 20 mismatch samples | at least 3, at most 7 ns | 3.578 ns | tt sample 5 | 3.578 to 4.725 | extracted | met on the schematic |
+| rise_time_mismatch: Rising edge over 20 mismatch samples | at least 3, at most 7 ns | 4.514 ns | tt sample 8 | 4.514 to 4.629 | extracted | met on the schematic |
 | seq_bench: Self-checking sequencer bench: failed checks | at most 0 | 0 | tt | 0 to 0 | logic (Icarus) | met |
 | seq_reset: Reset test: outputs unknown after reset | at most 0 | 0 | tt | 0 to 0 | logic (Icarus) | met |
 | seq_routing: Routing and DRC violations of the sequencer's flow | at most 0 | 0 | tt | 0 to 0 | routed (OpenROAD) | met |
 | seq_setup: Worst setup slack at slow and fast corners, 5 % derate | at least 0 ns | 1.613 ns | tt | 1.613 to 1.613 | routed (OpenROAD) | met |
 | seq_hold: Worst hold slack at slow and fast corners, 5 % derate | at least 0 ns | 0.191 ns | tt | 0.191 to 0.191 | routed (OpenROAD) | met |
-| bias_final: Bias current at the end of each start-up event against a separately started copy | at least -2, at most 2 % | -0.002044 % | tt | -0.002044 to 3.477e-07 | extracted | met on the schematic |
-| fall_time_mismatch_slow: Falling edge over 20 mismatch samples at ss_cold | at least 3, at most 7 ns | 3.998 ns | ss_cold sample 5 | 3.998 to 5.898 | extracted | met on the schematic |
-| rise_time_mismatch_fast: Rising edge over 20 mismatch samples at ff_cold | at least 3, at most 7 ns | 3.525 ns | ff_cold sample 8 | 3.525 to 3.721 | extracted | met on the schematic |
-| quiet_rails: Excursion of VDDIO_Q and VSSIO_Q from their board levels while both pads switch | at most 100 mV | 72.7 mV | ff_cold | 25.14 to 72.7 | extracted | met on the schematic |
+| bias_final: Bias current at the end of each start-up event against a separately started copy | at least -2, at most 2 % | -0.002512 % | tt | -0.002512 to 3.738e-07 | extracted | met on the schematic |
+| fall_time_mismatch_slow: Falling edge over 20 mismatch samples at ss_cold | at least 3, at most 7 ns | 4.021 ns | ss_cold sample 5 | 4.021 to 5.841 | extracted | met on the schematic |
+| rise_time_mismatch_fast: Rising edge over 20 mismatch samples at ff_cold | at least 3, at most 7 ns | 3.503 ns | ff_cold sample 8 | 3.503 to 3.704 | extracted | met on the schematic |
+| quiet_rails: Excursion of VDDIO_Q and VSSIO_Q from their board levels while both pads switch | at most 100 mV | 72.7 mV | ff_cold | 25.16 to 72.7 | extracted | met on the schematic |
 | bias_kick: Excursion of VBN and VBP against their own quiet rails while both pads switch | at most 10 mV | 79.67 mV | ff_cold | 22.81 to 79.67 | extracted | missed on the schematic |
-| bias_overshoot: Peak bias current above its started value between power-down release and enable | at most 20 % | 501.7 % | ff_cold | 98.51 to 501.7 | extracted | missed on the schematic |
-| bias_settle_fast: Bias within 2 % of a started copy after every start-up event, design target | at most 150 ns | 171.7 ns | ss_hot | 11.46 to 171.7 | extracted | missed on the schematic |
+| bias_overshoot: Peak bias current above its started value between power-down release and enable | at most 20 % | 501.8 % | ff_cold | 98.51 to 501.8 | extracted | missed on the schematic |
+| bias_settle_fast: Bias within 2 % of a started copy after every start-up event, design target | at most 150 ns | 172.5 ns | ss_hot | 11.62 to 172.5 | extracted | missed on the schematic |
 | hold_target: Time between the bias settling and the pads' enable after every release, design target | at least 40 ns | 124.2 ns | ss_hot | 124.2 to 192.3 | extracted | met on the schematic |
-| rdy_time: Power-down release to RDY rising through VCCD/2, after every release | at most 30 ns | 45.94 ns | ss_cold | 8.081 to 45.94 | extracted | missed on the schematic |
+| rdy_time: Power-down release to RDY rising through VCCD/2, after every release | at most 30 ns | 45.66 ns | ss_cold | 7.956 to 45.66 | extracted | missed on the schematic |
 | hold_vddio_up: Pads enabled only after the bias has settled, after VDDIO and VDDIO_Q ramping up after VCCD | at least 0 ns | 108.8 ns | ss_hot | 108.8 to 135.3 | extracted | met on the schematic |
 | bias_final_vddio_up: Bias current at the end of each window against the started copy, VDDIO and VDDIO_Q ramping up after VCCD | at least -2, at most 2 % | -0.0005462 % | ss_cold | -0.0005462 to -6.442e-05 | extracted | met on the schematic |
 | rdy_stuck_vddio_up: RDY above VCCD/2 while RDYH is low, beyond 15 ns, VDDIO and VDDIO_Q ramping up after VCCD | at most 0 ns | 0 ns | tt | 0 to 0 | extracted | met on the schematic |
-| hold_vccd_up: Pads enabled only after the bias has settled, after VCCD ramping up after VDDIO | at least 0 ns | 125.3 ns | ss_hot | 125.3 to 195 | extracted | met on the schematic |
+| hold_vccd_up: Pads enabled only after the bias has settled, after VCCD ramping up after VDDIO | at least 0 ns | 125.3 ns | ss_hot | 125.3 to 194.9 | extracted | met on the schematic |
 | bias_final_vccd_up: Bias current at the end of each window against the started copy, VCCD ramping up after VDDIO | at least -2, at most 2 % | -0.003224 % | ss_cold | -0.003224 to -0.0003947 | extracted | met on the schematic |
 | rdy_stuck_vccd_up: RDY above VCCD/2 while RDYH is low, beyond 15 ns, VCCD ramping up after VDDIO | at most 0 ns | 0 ns | tt | 0 to 0 | extracted | met on the schematic |
 | hold_vddio_dip: Pads enabled only after the bias has settled, after a VDDIO dip to 2.0 V | at least 0 ns | 123.4 ns | ss_hot | 123.4 to 183.1 | extracted | met on the schematic |
-| bias_final_vddio_dip: Bias current at the end of each window against the started copy, a VDDIO dip to 2.0 V | at least -2, at most 2 % | -0.0058 % | ss_cold | -0.0058 to 3.745e-05 | extracted | met on the schematic |
+| bias_final_vddio_dip: Bias current at the end of each window against the started copy, a VDDIO dip to 2.0 V | at least -2, at most 2 % | -0.005799 % | ss_cold | -0.005799 to 3.737e-05 | extracted | met on the schematic |
 | rdy_stuck_vddio_dip: RDY above VCCD/2 while RDYH is low, beyond 15 ns, a VDDIO dip to 2.0 V | at most 0 ns | 0 ns | tt | 0 to 0 | extracted | met on the schematic |
 | hold_vccd_dip09: Pads enabled only after the bias has settled, after a VCCD dip to 0.9 V | at least 0 ns | 123.4 ns | ss_hot | 123.4 to 195.1 | extracted | met on the schematic |
-| bias_final_vccd_dip09: Bias current at the end of each window against the started copy, a VCCD dip to 0.9 V | at least -2, at most 2 % | -0.005799 % | ss_cold | -0.005799 to -2.875e-06 | extracted | met on the schematic |
+| bias_final_vccd_dip09: Bias current at the end of each window against the started copy, a VCCD dip to 0.9 V | at least -2, at most 2 % | -0.0058 % | ss_cold | -0.0058 to -2.917e-06 | extracted | met on the schematic |
 | rdy_stuck_vccd_dip09: RDY above VCCD/2 while RDYH is low, beyond 15 ns, a VCCD dip to 0.9 V | at most 0 ns | 0 ns | tt | 0 to 0 | extracted | met on the schematic |
 | hold_vccd_dip0: Pads enabled only after the bias has settled, after a VCCD dip to 0 V | at least 0 ns | 120.1 ns | ss_hot | 120.1 to 185.7 | extracted | met on the schematic |
-| bias_final_vccd_dip0: Bias current at the end of each window against the started copy, a VCCD dip to 0 V | at least -2, at most 2 % | -0.005799 % | ss_cold | -0.005799 to -0.0004215 | extracted | met on the schematic |
-| rdy_stuck_vccd_dip0: RDY above VCCD/2 while RDYH is low, beyond 15 ns, a VCCD dip to 0 V | at most 0 ns | 4.45 ns | ss_hot | 0 to 4.45 | extracted | missed on the schematic |
-| hold_trip_stop: Pads enabled only after the bias has settled, VDDIO stopped 10 mV above the rising trip | at least 0 ns | 185 ns | ss_hot | 185 to 211.7 | extracted | met on the schematic |
-| bias_final_trip_stop: Bias current at the end against a started copy on the same supply, VDDIO stopped 10 mV above the trip | at least -2, at most 2 % | 1.409 % | ss_cold | 0.4683 to 1.409 | extracted | met on the schematic |
+| bias_final_vccd_dip0: Bias current at the end of each window against the started copy, a VCCD dip to 0 V | at least -2, at most 2 % | -0.0058 % | ss_cold | -0.0058 to -0.0004214 | extracted | met on the schematic |
+| rdy_stuck_vccd_dip0: RDY above VCCD/2 while RDYH is low, beyond 15 ns, a VCCD dip to 0 V | at most 0 ns | 0 ns | tt | 0 to 0 | extracted | met on the schematic |
+| hold_trip_stop: Pads enabled only after the bias has settled, VDDIO stopped 10 mV above the rising trip | at least 0 ns | 185.1 ns | ss_hot | 185.1 to 211.6 | extracted | met on the schematic |
+| bias_final_trip_stop: Bias current at the end against a started copy on the same supply, VDDIO stopped 10 mV above the trip | at least -2, at most 2 % | 1.402 % | ss_cold | 0.468 to 1.402 | extracted | met on the schematic |
 | rdy_stuck_trip_stop: RDY above VCCD/2 while RDYH is low, beyond 15 ns, VDDIO stopped 10 mV above the trip | at most 0 ns | 0 ns | tt | 0 to 0 | extracted | met on the schematic |
 | rdy_hold_trip_stop: RDY falls after the pads are enabled, both pads switching with VDDIO 10 mV above the rising trip (R19) | at most 0 | 0 | tt | 0 to 0 | extracted | met on the schematic |
-| supply_trip_rise: supply_ok: rising trip of VDDIO_Q on a slow ramp (R19) | at most 2.9 V | 2.84 V | ss_cold | 2.379 to 2.84 | schematic (block bench) | met on the schematic |
-| supply_trip_fall: supply_ok: falling trip above the 2.0 V dip of power_events, so that the dip clears RDYH (R13) | at least 2 V | 2.0399 V | ss_hot | 2.0399 to 2.5313 | schematic (block bench) | met on the schematic |
-| supply_hysteresis: supply_ok: rising trip less falling trip (R19) | at least 200 mV | 244.26 mV | ff_cold | 244.26 to 339.14 | schematic (block bench) | met on the schematic |
-| supply_deglitch: supply_ok: a low reading to RDYH falling (R19) | at least 30, at most 50 ns | 46.781 ns | ss_cold | 35.851 to 46.781 | schematic (block bench) | met on the schematic |
-| supply_power_up: supply_ok: VDDIO_Q where RDYH first reads high, ramps from 0 V in 10 ns to 4 us with PD low | at least 2 V | 2.4783 V | ss_hot | 2.4783 to 3.6 | schematic (block bench) | met on the schematic |
+| supply_trip_rise: supply_ok: rising trip of VDDIO_Q on a slow ramp (R19) | at most 2.9 V | 2.84 V | ss_cold | 2.3788 to 2.84 | schematic (block bench) | met on the schematic |
+| supply_trip_fall: supply_ok: falling trip above the 2.0 V dip of power_events, so that the dip clears RDYH (R13) | at least 2 V | 2.0399 V | ss_hot | 2.0399 to 2.5315 | schematic (block bench) | met on the schematic |
+| supply_hysteresis: supply_ok: rising trip less falling trip (R19) | at least 200 mV | 244.38 mV | ff_cold | 244.38 to 338.98 | schematic (block bench) | met on the schematic |
+| supply_deglitch: supply_ok: a low reading to RDYH falling (R19) | at least 30, at most 50 ns | 46.779 ns | ss_cold | 35.392 to 46.779 | schematic (block bench) | met on the schematic |
+| supply_power_up: supply_ok: VDDIO_Q where RDYH first reads high, ramps from 0 V in 10 ns to 4 us with PD low | at least 2 V | 2.4789 V | ss_hot | 2.4789 to 3.6 | schematic (block bench) | met on the schematic |
 | supply_pd_current: supply_ok: VDDIO_Q current in power-down | at most 10 nA | 0.15099 nA | ss_hot | 0.062397 to 0.15099 | schematic (block bench) | met on the schematic |
 | supply_enabled_current: supply_ok: VDDIO_Q current, enabled, supply good | at most 5 uA | 8.1814 uA | ff_cold | 3.0081 to 8.1814 | schematic (block bench) | missed on the schematic |
-| rdy_fall_low_core: ls_3v3_1v8: A falling to Y below 0.45 V with VCCD at 0.9 V (R17) | at most 15 ns | 4.9185 ns | ss_cold | 2.5846 to 4.9185 | schematic (block bench) | met on the schematic |
-| rdy_low_any_core: ls_3v3_1v8: VCCD/2 less Y with A low, VCCD ramping, dipping and falling, above 0.5 V (R17) | at least 0 V | 0.1738 V | tt | 0.1738 to 0.21245 | schematic (block bench) | met on the schematic |
-| rdy_low_core_return: ls_3v3_1v8: VCCD/2 less Y as VCCD returns in 50 ns after A fell while it was lost (R17) | at least 0 V | 0.096639 V | ss_cold | 0.096639 to 0.13867 | schematic (block bench) | met on the schematic |
+| rdy_fall_low_core: ls_3v3_1v8: A falling to Y below 0.45 V with VCCD at 0.9 V (R17) | at most 15 ns | 3.3611 ns | ss_hot | 2.1003 to 3.3611 | schematic (block bench) | met on the schematic |
+| rdy_low_any_core: ls_3v3_1v8: VCCD/2 less Y with A low, VCCD ramping, dipping and falling, above 0.5 V (R17) | at least 0 V | 0.2483 V | tt | 0.2483 to 0.25001 | schematic (block bench) | met on the schematic |
+| rdy_low_core_return: ls_3v3_1v8: VCCD/2 less Y as VCCD returns in 20 ns to 10 us with A low, fallen while VCCD was lost or as it reached 0 V, or low throughout (R17) | at least 0 V | 0.23848 V | ss_cold | 0.23848 to 0.2478 | schematic (block bench) | met on the schematic |
 
 The drawn pull-down slice alone (its own bench, one pad's package):
 

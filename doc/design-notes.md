@@ -174,6 +174,13 @@ of the named bench and corner.
 - **The rising trip sat at 1.61 V**, too close to the 1.71 V minimum of VCCD, with the sense
   NMOS at l=6. It is back at l=2 with a weaker keeper (two l=20 devices in series): 1.25-1.32 V.
 - **No model bin at l=50** for a w=0.42 g5v0d10v5 PMOS at ss: two l=20 devices in series.
+- **The safe shifter's falling-VCCD trip is slow, not misplaced.** On the block bench's 200 ns
+  VCCD fall the detector node ABS rises only on XMPDT's small current, so it crosses mid-rail
+  well after VCCD passes 1 V: 0.43 V (tt), 0 V (ss_cold, after VCCD reached 0). A wider XMPDT
+  (w=1.5) gave 0.35-0.64 V; a weaker NMOS (l=6) left the falling trip and moved the rising one to
+  1.6 V; XMPS and XMPDT both at w=1.5 l=1 gave 0.21-0.87 V with the rising trip at 1.27-1.33 V
+  (ls_tb at the four corners, trial copies of the cell). None reaches R10's 1 V; the last is the
+  base for the next attempt (signoff/pending).
 
 ## Supply ready
 

@@ -2,7 +2,7 @@
 `timescale 1ns/100ps
 
 module wake_seq_worst #(
-    parameter int HOLD = 12
+    parameter int HOLD = 14
 ) (
     input  logic clk,
     input  logic pd,

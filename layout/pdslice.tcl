@@ -5,27 +5,27 @@
 # options: the generator's own, over the defaults in genopts
 #   name  kind w    l    nf gate   even    odd      body     options
 set devices {
-    XMM   n    140  0.5  14 NGM    PAD     VSSIO    VSSIO    {}
-    XMS   n    40   0.5  4  NG     PAD     VSSIO    VSSIO    {}
-    XNMH  n    2    1    1  DNB    NGM     VSSIO    VSSIO    {}
+    XMM   n    60   0.5  6  NGM    PAD     VSSIO    VSSIO    {}
+    XMS   n    40   1    4  NG     PAD     VSSIO    VSSIO    {}
+    XNMH  n    2    0.5  1  DNB    NGM     VSSIO    VSSIO    {}
     XNGH  n    4    0.5  1  DNB    NG      VSSIO    VSSIO    {}
     XPGH  p    4    0.5  1  UPON   PG      VDDIO    VDDIO    {}
-    XPLH  p    4    0.5  1  UPON   PGL     VDDIO    VDDIO    {}
-    XFB   n    2    1    1  NGM    NGM     FBX      VSSIO_Q  {}
-    XFP   n    16   0.5  2  PAD    FBX     VSSIO_Q  VSSIO_Q  {}
+    XPLH  p    8    0.5  1  UPON   PGL     VDDIO    VDDIO    {}
+    XFB   n    2    3    1  NGM    NGM     FBX      VSSIO_Q  {}
+    XFP   n    32   0.5  4  PAD    FBX     VSSIO_Q  VSSIO_Q  {}
     XPGC  n    80   0.5  8  VCN    PG      PGC1     VSSIO_Q  {}
     XPGS  n    16   0.5  2  UPON   PGM1    PGC1     VSSIO_Q  {}
-    XPGM  n    80   1    8  VBN    PGM1    VSSIO_Q  VSSIO_Q  {}
+    XPGM  n    80   3    8  VBN    PGM1    VSSIO_Q  VSSIO_Q  {}
     XCSW  n    4    0.5  1  VBN    VCS     VSSIO_Q  VSSIO_Q  {}
     XNMC  p    48   0.5  6  VCP    NGM     NMC1     VDDIO_Q  {}
     XNMS  p    16   0.5  2  DNB    NMM1    NMC1     VDDIO_Q  {}
-    XNMM  p    48   2    12 VBP    NMM1    VDDIO_Q  VDDIO_Q  {}
-    XNGM  p    48   2    12 VBP    NGM1    VDDIO_Q  VDDIO_Q  {}
+    XNMM  p    48   3    12 VBP    NMM1    VDDIO_Q  VDDIO_Q  {}
+    XNGM  p    48   3    12 VBP    NGM1    VDDIO_Q  VDDIO_Q  {}
     XNGS  p    16   0.5  2  DNB    NGM1    NGC1     VDDIO_Q  {}
     XNGC  p    48   0.5  6  VCP    NG      NGC1     VDDIO_Q  {}
     XINN  n    1    0.5  1  IN     INB     VSSIO_Q  VSSIO_Q  {}
     XENN  n    1    0.5  1  EN     ENB     VSSIO_Q  VSSIO_Q  {}
-    XSLN  n    1    4    1  PGL    PGLON   VSSIO_Q  VSSIO_Q  {}
+    XSLN  n    1    2    1  PGL    PGLON   VSSIO_Q  VSSIO_Q  {}
     XD1N  n    2    0.5  1  IN     DNON    VSSIO_Q  VSSIO_Q  {}
     XD2N  n    2    0.5  1  ENB    DNON    VSSIO_Q  VSSIO_Q  {}
     XD3N  n    2    0.5  1  PGLON  DNON    VSSIO_Q  VSSIO_Q  {}
@@ -52,7 +52,7 @@ set devices {
     XU2P  p    4    0.5  1  ENB    UP1     UP2      VDDIO_Q  {}
     XU3P  p    4    0.5  1  NG     UP2     UP3      VDDIO_Q  {}
     XU4P  p    4    0.5  1  NGM    UP3     UPON     VDDIO_Q  {}
-    XKP   p    1    2    1  NG     VDDIO_Q KE       VDDIO_Q  {}
+    XKP   p    2    0.5  1  NG     VDDIO_Q KE       VDDIO_Q  {}
     XKE   p    1    0.5  1  DNB    KE      KC       VDDIO_Q  {}
 }
 # every MOS: gate contacts at the top only, guard ring tied on the rail side

@@ -3,13 +3,12 @@
 `timescale 1ns/100ps
 
 module wake_seq #(
-    // Re-derived with RDY: the slowest bias settling with its real load is 182.7 ns after PD
-    // release (bias_start, ss_hot, schematic slice; 172.2 ns on the extracted slice). After a
-    // supply event the count starts at RDY, which rises only once VDDIO_Q and the core are up,
-    // and every power event keeps a positive hold margin with the flops in their worst state
-    // (pe_* benches). 182.7 + 40 ns margin = 11.1 cycles of 20 ns. At most 17, so that wake-up
-    // stays under 500 ns with RDY's 30 ns (architecture, wake_seq).
-    parameter int HOLD = 12
+    // The slowest bias settling with its real load, on either line, is 233.6 ns (bias_start,
+    // ss_cold, extracted slice); 233.6 + 40 ns margin = 13.7 cycles of 20 ns. After a supply
+    // event the count starts at RDY, which rises only once VDDIO_Q and the core are up, and
+    // every power event keeps a positive hold margin with the flops in their worst state
+    // (pe_* benches). At most 17, so that wake-up stays under 500 ns with RDY's 30 ns.
+    parameter int HOLD = 14
 ) (
     input  logic clk,
     input  logic pd,

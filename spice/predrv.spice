@@ -18,7 +18,7 @@ XCCP VDDIO_Q VCP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * PGL sense: high threshold, PGLON stays high until the last segment is nearly off
 XSLP PGLON PGL VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSLN PGLON PGL VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSLN PGLON PGL VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ l=2, not 4: the fall's delay against the rise's
 
 * pull-down enable: DNON = !IN & EN & PGL off
 XD1P DN1 IN VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -42,20 +42,20 @@ XU3N UPON NG VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16
 XU4N UPON NGM VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PG turn-on: 40 IU starved sink from VBN, switch between mirror and cascode
-XPGM PGM1 VBN VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=80 l=1 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
+XPGM PGM1 VBN VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=80 l=3 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
 XPGC PG VCN PGC1 VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=23.2 as=23.2 pd=164.6 ps=164.6
 XPGS PGC1 UPON PGM1 VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * PG, PGL turn-off and hold, on the stack rail
 XPGH PG UPON VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PG up in about 1 ns: a faster edge rings the quiet rails through the sink's drain
-XPLH PGL UPON VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPLH PGL UPON VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ the last segment off first, so the interlock frees the fall sooner
 
-* NG and NGM turn-on: two equal 12 IU starved sources from VBP (one unit w=4 l=2 a finger), cascoded
+* NG and NGM turn-on: two equal 12 IU starved sources from VBP (one unit w=4 l=3 a finger), cascoded
 * the switch sits below the cascode, so little stored charge jumps onto the gate at turn-on
-XNGM NGM1 VBP VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ NG slews the start device fully on within the edge
+XNGM NGM1 VBP VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=48 l=3 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ NG slews the start device fully on within the edge
 XNGC NG VCP NGC1 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 XNGS NGC1 DNB NGM1 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 * the pad feedback takes NGM's current while the pad is high
-XNMM NMM1 VBP VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=48 l=2 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ sets the main device's current and its ramp
+XNMM NMM1 VBP VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=48 l=3 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96 $ sets the main device's current and its ramp
 XNMC NGM VCP NMC1 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=48 l=0.5 nf=6 ad=13.92 as=13.92 pd=99.48 ps=99.48
 XNMS NMC1 DNB NMM1 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
@@ -63,7 +63,7 @@ XNMS NMC1 DNB NMM1 VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=16 l=0.5 nf=2 ad=4.64 
 * Two followers lift the gates from a node clamped two NMOS drops up, so the starved sources do
 * not spend the first few ns below threshold; with body effect the followers stop just under the
 * stack devices' Vth. XKN ends it as NG turns on and holds the node low while the pad is low.
-XKP KE NG VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a few uA, off once NG is high
+XKP KE NG VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lifts KC within a few hundred ps; off once NG is high
 XKE KC DNB KE VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XKA KC KC KB VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XKB KB KB VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -74,7 +74,8 @@ XPCG VDDIO_Q KC NG VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 a
 XPCM VDDIO_Q KC NGM VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * NG, NGM turn-off and hold, on the stack rail
-* NGM's is weak on purpose: cutting a landing current fast rings the VSSIO bond
+* NGM's is weak on purpose: cutting a landing current fast rings the VSSIO bond, and NGM's own
+* gate charge rings it too when dumped in a few hundred ps (w=4 gave 100 mV at ff_cold)
 XNGH NG DNB VSSIO VSSIO sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XNMH NGM DNB VSSIO VSSIO sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNMH NGM DNB VSSIO VSSIO sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

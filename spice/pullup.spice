@@ -1,5 +1,8 @@
 .subckt pullup PG PGL PAD VDDIO
 * six segments of 36 um; gates chained by 2 kohm so they turn on in order
+* PG load: the sink's current and the PMOS threshold set the rise's delay, both slower when
+* cold, so it tracks the starved fall's delay at ss_hot and ss_cold alike
+XCPG VDDIO PG sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 XP1 PAD PG VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32
 XR1 PG G2 VDDIO sky130_fd_pr__res_high_po w=0.35 l=2
 XP2 PAD G2 VDDIO VDDIO sky130_fd_pr__pfet_g5v0d10v5 w=36 l=0.5 nf=4 ad=10.44 as=10.44 pd=74.32 ps=74.32

@@ -33,11 +33,13 @@ CLOAD1 load1 0 50p
 .tran 1n 20000n
 .control
 save @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xref.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]
 + v(event) v(load0) v(load1)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata bias_start.txt @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] v(event) v(load0) v(load1)
++ @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xref.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]
++ v(event) v(load0) v(load1)
 .endc
 .end

@@ -36,25 +36,28 @@ VD0L d0_lvl 0 PULSE(0 1 10n 0.5n 0.5n 19.5n 40n)
 VD1L d1_lvl 0 PULSE(0 1 10n 0.5n 0.5n 19.5n 40n)
 .ic v(load0)=0 v(load1)=0
 
-* the stop comes 0.6 us (trip 2.38 V) to 1.0 us (2.81 V) into the run; then at least 900 ns of data
-.tran 50p 1900n
+* the stop comes 0.6 us (trip 2.38 V) to 1.05 us (2.84 V) into the run; then at least 600 ns of data,
+* of which the pads switch for about 300 ns after the enable
+.tran 50p 1650n
 .control
 set num_threads=1
 save v(event) v(vccd) v(vddio_q) v(vssio_q) v(pd) v(rdy) v(xdut.rdyh) v(xdut.enh) v(load0) v(load1)
 + i(vi_vddio0) i(vi_vssio0) i(vi_vddio1) i(vi_vssio1) v(vdd_board)
 + @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xref.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]
 run
 * RDYH against half of VDDIO_Q, once VDDIO_Q is above 0.5 V
 let rdyh_over = v(xdut.rdyh) - v(vddio_q) / 2 - 10 * (v(vddio_q) lt 0.5)
 meas tran rdyh_rise_v find v(vdd_board) when rdyh_over=0 rise=1
-meas tran stop_v find v(vdd_board) at=1800n
+meas tran stop_v find v(vdd_board) at=1600n
 let quiet = v(vddio_q) - v(vssio_q)
-meas tran quiet_min_v min quiet from=1000n to=1900n
+meas tran quiet_min_v min quiet from=1000n to=1650n
 print rdyh_rise_v stop_v quiet_min_v
 set wr_singlescale
 set wr_vecnames
 wrdata power_events.txt v(event) v(vccd) v(vddio_q) v(pd) v(rdy) v(xdut.rdyh) v(xdut.enh) v(load0) v(load1)
 + i(vi_vddio0) i(vi_vssio0) i(vi_vddio1) i(vi_vssio1)
 + @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xref.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]
 .endc
 .end

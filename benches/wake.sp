@@ -6,17 +6,18 @@ leoquietpad wake: power-down release through wake_seq, then short power-down pul
 
 * CORE INPUTS THROUGH KIT BUFFERS
 * Data 1010 on both pads; PD released at 100 ns, then pulses of 2, 5, 10 and 30 ns and a
-* 100 ns train of 5 ns pulses, each followed by a full wake-up.
+* 100 ns train of 5 ns pulses, 600 ns apart, each followed by a full wake-up. A release that
+* has not enabled the pads within the 500 ns limit fails in the post script.
 VD0SRC d0_src 0 PULSE(0 {vccd} 10n 0.5n 0.5n 19.5n 40n)
 VD1SRC d1_src 0 PULSE(0 {vccd} 10n 0.5n 0.5n 19.5n 40n)
 VPDSRC pd_src 0 PWL(0 {vccd} 99.75n {vccd} 100.25n 0
-+ 799.75n 0 800.25n {vccd} 801.75n {vccd} 802.25n 0
-+ 1499.75n 0 1500.25n {vccd} 1504.75n {vccd} 1505.25n 0
-+ 2199.75n 0 2200.25n {vccd} 2209.75n {vccd} 2210.25n 0
-+ 2899.75n 0 2900.25n {vccd} 2929.75n {vccd} 2930.25n 0
-+ 3599.75n 0 3600.25n {vccd} 3604.75n {vccd} 3605.25n 0 3619.75n 0 3620.25n {vccd} 3624.75n {vccd} 3625.25n 0
-+ 3639.75n 0 3640.25n {vccd} 3644.75n {vccd} 3645.25n 0 3659.75n 0 3660.25n {vccd} 3664.75n {vccd} 3665.25n 0
-+ 3679.75n 0 3680.25n {vccd} 3684.75n {vccd} 3685.25n 0)
++ 699.75n 0 700.25n {vccd} 701.75n {vccd} 702.25n 0
++ 1299.75n 0 1300.25n {vccd} 1304.75n {vccd} 1305.25n 0
++ 1899.75n 0 1900.25n {vccd} 1909.75n {vccd} 1910.25n 0
++ 2499.75n 0 2500.25n {vccd} 2529.75n {vccd} 2530.25n 0
++ 3099.75n 0 3100.25n {vccd} 3104.75n {vccd} 3105.25n 0 3119.75n 0 3120.25n {vccd} 3124.75n {vccd} 3125.25n 0
++ 3139.75n 0 3140.25n {vccd} 3144.75n {vccd} 3145.25n 0 3159.75n 0 3160.25n {vccd} 3164.75n {vccd} 3165.25n 0
++ 3179.75n 0 3180.25n {vccd} 3184.75n {vccd} 3185.25n 0)
 VCLKSRC clk_src 0 PULSE(0 {vccd} 5n 0.1n 0.1n 9.9n 20n)
 XBD0 d0_src 0 0 vccd vccd d0 sky130_fd_sc_hd__buf_2
 XBD1 d1_src 0 0 vccd vccd d1 sky130_fd_sc_hd__buf_2
@@ -45,15 +46,15 @@ XDUT d0 d1 en pd rdy dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 
 * STARTED REFERENCE
 .include benches/ref_bias.spice
 
-.tran 50p 4400n
+.tran 50p 3800n 0 0.5n
 .control
 set num_threads=1
 save v(pd) v(rdy) v(en) v(xdut.enh) v(load0) v(load1) @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xref.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]
 run
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(pd) v(rdy) v(en) v(xdut.enh) v(load0) v(load1) @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
++ @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xref.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]
 .endc
 .end

@@ -7,7 +7,9 @@ cases through the design by hand and reported only faults it could show. Each fa
 is listed below with its failing case, severity, the fix or the reason for none, the test or
 run that covers it, its last figure and the run that made it. R1-R12 come from the first review
 of the plan, R13 and S2 from its second (its first and second cases), R14-R16 from the review of
-the first circuit, and R17-R19 from the review of the changed plan.
+the first circuit, R17-R19 from the review of the changed plan, R20-R26 from the review of the
+landed macro, and R27-R31 from the review of the plan changed after it. R22, R23, R29 and R30
+belong to the drawn blocks, the supply monitor and the undershoot case, which come later.
 
 "CI" below is ``make check`` on a clean clone (``signoff run`` of ``signoff/pdslice.toml`` and
 ``signoff/leoquietpad.toml``) of the commit named in the README's results. Every figure there
@@ -186,26 +188,25 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        share of the spread (unit current sigma 10.4 % on VBN, 8.9 % on VBP) is not repaired:
        three recorded attempts halved it only by slowing the bias's settling to about 300 ns
        (design notes, Bias).
-     - rows ``fall_time_mismatch_slow`` (ss_cold), ``rise_time_mismatch_fast`` (ff_cold) and the
+     - rows ``fall_margin``, ``rise_margin`` and ``fall_sigma`` at tt, ss_cold and ff_cold and the
        locked tt rows, 20 samples each; ``slice_tb`` with ``units=32`` for the slice's own
        mismatch; ``bias_lines_tb`` with 20 samples for the unit currents
-     - fall over 20 samples: tt 3.56-4.76 ns, ss_cold 4.00-5.90 ns, ff_cold 3.33-4.75 ns (an earlier CI run), with a
-       sigma of 6.2, 8.9 and 7.7 % (the target of 6 % for 3 sigma is not met: pending
-       edge_sigma); rise at ff_cold 3.53-3.72 ns; the slice's own 3 sigma 1.2-1.7 %
-     - CI; block bench
+     - with the rebuilt bias (R20), fall over 20 samples: tt 4.66-5.02 ns, ss_cold 4.82-5.44 ns,
+       ff_cold 4.09-4.72 ns; rise 3.58-4.98 ns; the slice's own 3 sigma 1.2-1.7 % (block bench)
+     - CI (4123dc2); block bench
    * - R16
      - The bias start-up overshoots to 2.0-5.5 times its final current after PD release and
        settles by a 150-250 ns decay; the hold margin at ff_cold is 14.7 ns.
      - high
-     - Release the start-up before the core reaches its final current. Not met after three
-       recorded attempts (design notes, Bias): a start-up weak enough not to overshoot leaves
-       VBN to slew on its leg's 15 uA (226-334 ns). VBP's start-up pull-down is now too weak to
-       pass VBP's own level (VBP overshoot 482 % to 0.1 % at tt, ``bias_lines_tb``).
-     - rows ``bias_overshoot``, ``bias_settle_fast``, ``hold_target``; ``bias_lines_tb`` for
-       both lines
-     - overshoot 98.5-501 % (worst ff_cold); settling at most 172.2 ns (ss_hot) against 150 ns;
-       hold margin at least 124.2 ns (the 40 ns target is met)
-     - CI
+     - Release the start-up before the core reaches its final current. Three attempts on the
+       first bias failed (design notes, Bias); the rebuilt bias (R20, R27) lands each line on a
+       replica of its level. Both lines are now judged: VBP settled 86 ns after VBN on the
+       first bias, unseen while only VBN was probed. HOLD is 14 cycles.
+     - rows ``bias_overshoot``, ``bias_settle_fast``, ``hold_target``; ``bias_start``, ``wake`` and
+       the power events read both lines; ``bias_lines_tb`` for both lines
+     - overshoot at most 9.7 % except 21.3 % at ff_cold (pending); settling at most 233.6 ns
+       (ss_cold) against 150 ns (pending); hold margin at least 98.4 ns (ss_hot)
+     - CI (4123dc2)
    * - R17
      - A down-shifter whose first stage pulls up through a g5v0d10v5 PMOS reads RDY = 1 at VCCD =
        0.9 V while RDYH = 0.
@@ -246,3 +247,98 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        2.49-2.78 V apart with both pads switching
      - CI
 
+   * - R20
+     - The shared bias's unit current has a sigma of 10.4 % (VBN) and 8.9 % (VBP), which spreads
+       the fall to 4.02-5.84 ns at ss_cold; to keep every sample under 7 ns the fall was made
+       fast, 3.60 ns at ff_cold, and the two-pad bounce rose to +258/-288 mV.
+     - high
+     - The bias rebuilt (design notes, Bias, attempts 4 and 5): a strong-inversion PMOS mirror,
+       a VBP leg through its own long NMOS mirror, line units at l=3, and a start-up that lands
+       NB, VBN and VBP on replicas of their own levels. The unit current's sigma is 3.7 % (VBN)
+       and 4.2 % (VBP), not the 2 % target (pending ``bias_unit_sigma``). The fast corner then
+       slowed and the edges centred in the slice (design notes, Damped landing and centred
+       edges).
+     - rows ``fall_fast``, ``fall_margin``, ``rise_margin``, ``fall_sigma``,
+       ``bounce_target_pos``, ``bounce_target_neg``; ``bias_lines_tb`` over 20 samples
+     - fall at ff_cold 4.28 ns; fall over 20 samples 4.66-5.02 ns (tt), 4.82-5.44 ns (ss_cold),
+       4.09-4.72 ns (ff_cold); sigma over mean of the sample means 1.07, 2.01 and 2.04 % (target
+       2 %, pending); bounce +193/-177 mV at ff_cold; unit-current sigma 3.7/4.2 % at tt
+     - CI (4123dc2); block bench, signoff sim
+   * - R21
+     - The landing is underdamped: NGM is released as the load passes about 1 V, the stack falls
+       to about 26 ohm, the current reverses to -12 mA, the negative bounce (-283 mV) sets the
+       row and the load undershoots to -0.35 V.
+     - high
+     - A narrow main device (w=60) held about 1.6 V above threshold on its plateau (XFB l=3),
+       whose triode resistance below about 1 V of pad is high, so that the current lands with
+       the load; a longer start device and a later NGM release (XFP w=32). The low level's
+       resistance rises to 20-41 ohm (was 9-17 ohm): the final resistance is not reached after
+       the landing, since held-back fingers need a discharge path from the pre-driver
+       (design notes).
+     - ``switching``: ``undershoot_v`` (row ``undershoot`` at every corner), ``didt_land``,
+       ``bounce_neg_mv``
+     - undershoot at least -0.178 V (ff_cold); negative bounce 177 mV; settling at most 4.68 ns
+     - CI (4123dc2)
+   * - R24
+     - The data-dependent jitter is 1.82 ns at ss_cold, 1.30 ns of it a fixed difference between
+       the fall's and the rise's delays.
+     - medium
+     - The fall's NG/NGM pre-charge fed faster (XKP w=2 l=0.5) and its interlock freed sooner
+       (XSLN l=2, XPLH w=8); the rise delayed by a 0.25 pF MIM from VDDIO to PG, whose delay
+       scales with |Vtp| over the unit current.
+     - ``prbs``: ``skew_ns`` at every corner; ``model``: ``ddj_ns`` (row ``ddj_slow`` at ss_hot and
+       ss_cold, and the stretch row)
+     - prbs rise-minus-fall +0.30 to +0.35 ns (ss_cold), +0.39 ns (ss_hot), -0.42 to -0.37 ns
+       (ff_cold); DDJ 0.73 ns (ss_cold), 0.82 ns (ss_hot)
+     - CI (4123dc2)
+   * - R25
+     - The datasheet copies the sign-off table's "met on the schematic" beside rows whose source
+       it gives as extracted.
+     - low
+     - The status says met, missed or not measured; the source column is read from each bench's
+       netlists in the run (``cells.spice``), extracted naming the drawn cells found there.
+     - ``tests/test_datasheet.py``
+     - every test passes (CI); ``doc/datasheet.md`` generated from the CI run of 4123dc2
+     - CI (4123dc2)
+   * - R26
+     - CI takes 2184 s on 8 cores against the plan's 30 min.
+     - medium
+     - wake's releases 600 ns apart and a 0.5 ns step limit, switching's pattern from 40 ns,
+       pe_trip_stop 600 ns past the stop, the longest benches first. The rebuilt bias made every
+       run longer, and the target is not met (pending ``ci_time``).
+     - the wall time that ``make check`` prints
+     - 2414 s (2239 s in the CI run of 2e887f5, before the longest benches were moved first)
+     - CI (4123dc2)
+   * - R27
+     - Decoupling alone cannot give kick <= 10 mV, settling <= 150 ns and idle <= 70 uA
+       together: each edge puts about 0.13 pC into a line.
+     - high
+     - The release charge is now supplied by followers that land each line on a replica of its
+       level and turn off (a start-up flag, a second flag for the lines); the kick charge is
+       not cut at the mirrors, and the l=3 units carry more of it (pending ``bias_kick``).
+     - ``bias_lines_tb`` (release and 2 ns PD pulse, both lines); rows ``bias_kick``,
+       ``bias_settle_fast``, ``bias_overshoot``, ``idle_target``; the locked 300 ns row of the drawn
+       bias comes with its layout
+     - kick 48.6-105.8 mV; settling at most 233.6 ns (both lines, bias_start); overshoot at most
+       21.3 % (ff_cold); idle 68.8 uA at tt; bias_lines_tb 182-276 ns (four corners)
+     - CI (4123dc2); block bench, signoff sim
+   * - R28
+     - Damping and a 15 mA/ns budget both allow more than 220 mV: the circuit gives 19.1 mV of
+       bounce per mA/ns of each pad's slope.
+     - high
+     - The budget in slope, measured: ``switching`` prints each pad's peak dI/dt on the ramp and
+       on the landing (a derivative smoothed over 0.2 ns, with known-answer tests).
+     - rows ``didt_ramp``, ``didt_land`` (<= 11 mA/ns at ff_cold); the model's known-answer case
+       (27 mA into 24.5 ohm descends at 12.0 mA/ns)
+     - 9.65 mA/ns on the ramp, 8.85 mA/ns on the landing (ff_cold)
+     - CI (4123dc2)
+   * - R31
+     - A model that lands on one resistance fitted on the low pad reads a damped landing about
+       34 % high.
+     - medium
+     - The model follows the single pad's V/I through the landing and takes the final resistance
+       only after its current reverses; each stack ramps as the bare run's own current.
+     - ``model``: ``bounce_error_pct`` on each sign at every corner; known-answer cases of a
+       two-stage landing and of the 12.0 mA/ns descent (``tests/test_model.py``)
+     - worst error +10.7 % (ff_cold, positive sign), at most 6.5 % elsewhere
+     - CI (4123dc2)

@@ -9,26 +9,13 @@ from leoquietpad.measure import MeasureError
 CONFIG = "signoff/leoquietpad.toml"
 COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 
-# what each bench simulates
-SOURCES = {
-    "switching": "extracted",
-    "prbs": "extracted",
-    "supply": "extracted",
-    "wake": "extracted",
-    "bias_start": "extracted",
-    "pe_vddio_up": "extracted",
-    "pe_vccd_up": "extracted",
-    "pe_vddio_dip": "extracted",
-    "pe_vccd_dip09": "extracted",
-    "pe_vccd_dip0": "extracted",
-    "pe_trip_stop": "extracted",
-    "supply_ok_tb": "schematic (block bench)",
-    "ls_3v3_1v8_tb": "schematic (block bench)",
+# command benches, whose figures come from no netlist of the run
+COMMAND_SOURCES = {
     "model": "model",
     "seq_sim": "logic (Icarus)",
     "seq_flow": "routed (OpenROAD)",
-    "slice": "extracted",
 }
+EXTRACTED_MARK = "extracted by Magic"
 
 
 # INPUTS
@@ -71,21 +58,51 @@ def read_specs(config):
     return [(spec["name"], spec["figure"], spec["about"], spec.get("stretch", False)) for spec in specs]
 
 
-def source_of(figure):
+def source_of(figure, spec_dir):
+    """Extracted where a drawn cell was in the bench's netlists of this run, else schematic."""
     bench = figure.split(".")[0]
-    if bench not in SOURCES:
-        raise MeasureError(f"no source known for bench {bench}")
-    return SOURCES[bench]
+    if bench in COMMAND_SOURCES:
+        return COMMAND_SOURCES[bench]
+    bench_dir = os.path.join(spec_dir, bench)
+    try:
+        corners = sorted(os.listdir(bench_dir))
+    except OSError as error:
+        raise MeasureError(f"no run of bench {bench} in {spec_dir}: {error}") from error
+    drawn = set()
+    read = 0
+    for corner in corners:
+        path = os.path.join(bench_dir, corner, "cells.spice")
+        if not os.path.isfile(path):
+            continue
+        read += 1
+        with open(path) as handle:
+            for line in handle:
+                if line.startswith("*") and EXTRACTED_MARK in line:
+                    drawn.add(line[1:].split(",")[0].strip())
+    if not read:
+        raise MeasureError(f"bench {bench}: no cells.spice in {bench_dir}")
+    return f"extracted ({', '.join(sorted(drawn))})" if drawn else "schematic"
 
 
-def joined(rows, specs):
-    """Each table row with its spec's name and source; every spec must have its row."""
+def status_of(text):
+    """met, missed or not measured, whatever the run says of schematic or layout."""
+    stretch = " (stretch)" if text.endswith("(stretch)") else ""
+    for word in ("not measured", "missed", "met"):
+        if text.startswith(word):
+            return word + stretch
+    raise MeasureError(f"unknown status {text!r}")
+
+
+def joined(rows, specs, spec_dir):
+    """Each table row with its spec's name, source and status; every spec must have its row."""
     by_about = {row["Row"]: row for row in rows}
     out = []
     for name, figure, about, stretch in specs:
         if about not in by_about:
             raise MeasureError(f"row {name} ({about!r}) is not in the table")
-        out.append({**by_about[about], "name": name, "source": source_of(figure), "stretch": stretch})
+        row = by_about[about]
+        out.append({**row, "name": name, "source": source_of(figure, spec_dir), "stretch": stretch,
+                    "Status": status_of(row["Status"])})
     return out
 
 
@@ -175,8 +192,9 @@ def document(rows, slice_rows, run):
             "## Performance", "",
             f"Every figure below comes from {run}, at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C),",
             "ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with mismatch rows over 20 fixed-seed",
-            "samples. In the source column, extracted means the whole macro with its drawn pull-down",
-            "slice extracted from layout and every other block as a schematic; model means the",
+            "samples. The source column is read from each bench's netlists in that run: extracted names",
+            "the drawn cells that were simulated as extracted from their layout, every other block",
+            "being a schematic, and schematic means no drawn cell was in the bench; model means the",
             "Python model of two-pad bounce and jitter; logic and routed are the sequencer's bench and",
             "its OpenROAD flow. A row marked missed or not measured is not met; its best figure and",
             "reason are in `signoff/pending`.", ""]
@@ -197,8 +215,9 @@ def main(argv):
         print("usage: python3 -m leoquietpad.datasheet SPEC_DIR SLICE_SPEC_DIR RUN", file=sys.stderr)
         return 2
     spec_dir, slice_dir, run = argv[1:]
-    rows = joined(read_table(os.path.join(spec_dir, "table.md")), read_specs(CONFIG))
-    slice_rows = joined(read_table(os.path.join(slice_dir, "table.md")), read_specs("signoff/pdslice.toml"))
+    rows = joined(read_table(os.path.join(spec_dir, "table.md")), read_specs(CONFIG), spec_dir)
+    slice_rows = joined(read_table(os.path.join(slice_dir, "table.md")), read_specs("signoff/pdslice.toml"),
+                        slice_dir)
     print(document(rows, slice_rows, run))
     return 0
 

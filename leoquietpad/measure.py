@@ -267,3 +267,63 @@ def mean(t, y, start, stop):
     if np.count_nonzero(inside) < 2 or t[inside][-1] - t[inside][0] < 0.5 * (stop - start):
         raise MeasureError(f"averaging interval {start:g}-{stop:g} s not covered by the record")
     return integrate(t[inside], np.asarray(y)[inside]) / (t[inside][-1] - t[inside][0])
+
+
+# STACK CURRENT SLOPES
+
+SLOPE_WINDOW = 0.2e-9           # s; wider than the solver's steps and spikes, short against a 3 ns ramp
+
+
+def smoothed(t, y, window=SLOPE_WINDOW):
+    """y and its time derivative, both smoothed by a triangle window wide, on a uniform grid.
+
+    The triangle is two boxcars of half the window: the derivative is the later half-window's
+    mean less the earlier one's, over half the window. A linear ramp keeps its slope exactly;
+    a raised cosine of 3 ns loses less than 0.2 % of its peak slope. Returns (grid, y, dy/dt).
+    """
+    t = check_record(t, y)
+    y = np.asarray(y, dtype=float)
+    half = 0.5 * window
+    if t[-1] - t[0] < 2 * window:
+        raise MeasureError("record shorter than the slope window")
+    grid = np.arange(t[0] + half, t[-1] - half, window / 20)
+    area = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+
+    def at(times):
+        return np.interp(times, t, area)
+
+    later = (at(grid + half) - at(grid)) / half
+    earlier = (at(grid) - at(grid - half)) / half
+    mean = (at(grid + half) - at(grid - half)) / window
+    return grid, mean, (later - earlier) / half
+
+
+def stack_slopes(t, current, start, stop, window=SLOPE_WINDOW):
+    """Peak rate of rise of a stack's current from start to its peak (the ramp), and peak rate of
+    its descent from the peak to stop (the landing), both positive, in A/s, with the peak's time.
+
+    current is the stack's pin current, positive while the stack conducts its edge's current.
+    """
+    grid, mean, slope = smoothed(t, current, window)
+    inside = (grid >= start) & (grid <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"slope interval {start:g}-{stop:g} s holds no samples")
+    grid, mean, slope = grid[inside], mean[inside], slope[inside]
+    peak = int(np.argmax(mean))
+    if mean[peak] <= 0:
+        raise MeasureError(f"the stack carries no current in {start:g}-{stop:g} s")
+    if peak == 0 or peak == len(grid) - 1:
+        raise MeasureError(f"the stack current peaks at the edge of {start:g}-{stop:g} s")
+    ramp = max(0.0, float(slope[:peak + 1].max()))
+    landing = max(0.0, float(-slope[peak:].min()))
+    return ramp, landing, float(grid[peak])
+
+
+def extreme(t, v, start, stop, highest):
+    """Highest (or lowest) value of v from start to stop."""
+    t = check_record(t, v)
+    inside = (t >= start) & (t <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"interval {start:g}-{stop:g} s holds no samples")
+    values = np.asarray(v, dtype=float)[inside]
+    return float(values.max() if highest else values.min())

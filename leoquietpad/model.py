@@ -19,6 +19,8 @@ BIT = prbs.BIT_NS * NS
 STEP_BOUNCE = 5e-12
 STEP_RECORD = 20e-12
 PRBS_PERIODS = 4
+LANDING_STEP = 0.05 * NS        # spacing of a stack's landing resistances
+SHAPE_STEP = 0.02 * NS          # spacing of a stack's ramp samples
 
 
 # DRIVER
@@ -29,8 +31,10 @@ class Stack:
     slope: float                # intrinsic dI/dt of the gate-ramped current, A/s
     peak: float                 # current it ramps to, A
     degeneration: float         # transconductance against its own stack rail, S
-    r_on: float                 # resistance once released, ohm
+    r_on: float                 # final resistance, once the current has reversed, ohm
     delay: float = 0.0          # data edge to the start of the ramp, s
+    landing: tuple = ()         # resistance from the release on, one a LANDING_STEP; none: r_on
+    shape: tuple = ()           # ramp as a fraction of the peak, one a SHAPE_STEP; none: raised cosine
 
 
 @dataclass(frozen=True)
@@ -39,16 +43,36 @@ class Driver:
     up: Stack                   # pull-up, fed through the shared supply bond
 
 
+def resistance(stack, since_release, reversed_):
+    """The released stack: its landing's resistance at that time after the release, held at the
+    last value, and its final resistance once its current has reversed."""
+    if reversed_ or not stack.landing:
+        return stack.r_on
+    return float(np.interp(since_release / LANDING_STEP, np.arange(len(stack.landing)), stack.landing))
+
+
 def ramp(stack, elapsed, start):
-    """Gate-ramped current before degeneration: a raised cosine from the current at the edge to
-    the stack's peak, whose steepest point is the stack's slope."""
+    """Gate-ramped current before degeneration, from the current at the edge to the stack's peak:
+    the single pad's own ramp where the stack has one, else a raised cosine whose steepest point
+    is the stack's slope."""
     rise = max(stack.peak - start, 0.0)
+    if stack.shape:
+        if elapsed <= 0.0:
+            return start
+        return start + rise * float(np.interp(elapsed / SHAPE_STEP, np.arange(len(stack.shape)), stack.shape))
     duration = math.pi * rise / (2 * stack.slope)
     if elapsed <= 0.0:
         return start
     if elapsed >= duration:
         return start + rise
     return start + rise * (1 - math.cos(math.pi * elapsed / duration)) / 2
+
+
+def shape_slope(stack):
+    """Steepest dI/dt of a stack's ramp from zero, A/s."""
+    if not stack.shape:
+        return stack.slope
+    return float(np.max(np.diff(stack.shape))) * stack.peak / SHAPE_STEP
 
 
 # TWO-PAD LOOP
@@ -59,9 +83,12 @@ class Loop:
     State of pad k: load voltage v[k] and bond current i[k] (positive while the pad pulls
     the load down); the die's ground and supply nodes move by g = L_GROUND d(sum of
     pull-down currents)/dt and s = L_SUPPLY d(sum of pull-up currents)/dt. A stack ramps as
-    a current, I = ramp(t) - G * (its rail's excursion), until the pad reaches the line
-    V = r_on * I, and from then on is a resistor. Integrated by backward Euler: the
-    ramping stacks are algebraic, and it stays stable for any degeneration.
+    a current, I = ramp(t) - G * (its rail's excursion), ramp(t) the bare single pad's own,
+    until the pad reaches the line V = R(0) * I, and from then on is a resistor R(t) that
+    follows the single pad's landing with the time since that release, until its current
+    reverses, and r_on after that.
+    Integrated by backward Euler: the ramping stacks are algebraic, and it stays stable for
+    any degeneration.
     """
 
     def __init__(self, drivers, vdd, levels=None, l_ground=L_GROUND, l_supply=L_SUPPLY, l_pad=L_PAD,
@@ -79,6 +106,8 @@ class Loop:
         self.mode = ["on"] * pads
         self.edge_time = [-1.0] * pads          # start of the ramp of the active stack
         self.edge_current = [0.0] * pads        # its current when it took over
+        self.release_time = [-1.0] * pads       # where the active stack became a resistor
+        self.reversed = [True] * pads           # its current has reversed since: r_on
 
     def stack(self, k):
         return self.drivers[k].up if self.level[k] else self.drivers[k].down
@@ -131,18 +160,20 @@ class Loop:
                 a[row, pads + k] = sign
                 a[row, S if self.level[k] else G] = stack.degeneration
                 b[row] = ramp(stack, t + dt - self.edge_time[k], self.edge_current[k])
-            elif sign > 0:
-                # L_PAD di/dt = v - g - r_on * i
-                a[row, pads + k] = self.l_pad / dt + stack.r_on
-                a[row, k] = -1.0
-                a[row, G] = 1.0
-                b[row] = self.l_pad / dt * self.i[k]
             else:
-                # L_PAD dj/dt = vdd - s - v - r_on * j, with j = -i
-                a[row, pads + k] = -(self.l_pad / dt + stack.r_on)
-                a[row, k] = 1.0
-                a[row, S] = 1.0
-                b[row] = self.vdd - self.l_pad / dt * self.i[k]
+                r = resistance(stack, t + dt - self.release_time[k], self.reversed[k])
+                if sign > 0:
+                    # L_PAD di/dt = v - g - R * i
+                    a[row, pads + k] = self.l_pad / dt + r
+                    a[row, k] = -1.0
+                    a[row, G] = 1.0
+                    b[row] = self.l_pad / dt * self.i[k]
+                else:
+                    # L_PAD dj/dt = vdd - s - v - R * j, with j = -i
+                    a[row, pads + k] = -(self.l_pad / dt + r)
+                    a[row, k] = 1.0
+                    a[row, S] = 1.0
+                    b[row] = self.vdd - self.l_pad / dt * self.i[k]
             row += 1
 
         x = np.linalg.solve(a, b)
@@ -152,18 +183,21 @@ class Loop:
         self.g = float(x[G])
         self.s = float(x[S])
 
-        # release: a ramping stack becomes a resistor once its pad reaches the line V = r_on * I
+        # release: a ramping stack becomes a resistor once its pad reaches the line V = R(0) * I;
+        # a released one takes its final resistance once its current reverses
         for k in range(pads):
-            if self.mode[k] != "ramp":
-                continue
             stack = self.stack(k)
+            current = -self.i[k] if self.level[k] else self.i[k]
+            if self.mode[k] != "ramp":
+                if current < 0:
+                    self.reversed[k] = True
+                continue
             pad = self.v[k] - self.l_pad * di[k]
-            if self.level[k]:
-                across, current = self.vdd - self.s - pad, -self.i[k]
-            else:
-                across, current = pad - self.g, self.i[k]
-            if across <= stack.r_on * current:
+            across = self.vdd - self.s - pad if self.level[k] else pad - self.g
+            if across <= resistance(stack, 0.0, False) * current:
                 self.mode[k] = "on"
+                self.release_time[k] = t + dt
+                self.reversed[k] = False
 
 
 def source_edges(bits, t_first=0.0):
@@ -225,9 +259,10 @@ def simulate(drivers, edges, vdd, stop, step, levels=None, **package):
 
 # SINGLE-PAD RECORDS
 
-SINGLE_COLUMNS = ["v(d)", "v(load)", "v(vss_die)", "v(vdd_die)", "i(vi_vssio)", "i(vi_vddio)"]
+SINGLE_COLUMNS = ["v(d)", "v(load)", "v(dq)", "v(vss_die)", "v(vdd_die)", "i(vi_vssio)", "i(vi_vddio)"]
 PAIR_COLUMNS = ["v(d0)", "v(d1)", "v(load0)", "v(load1)", "v(vss_die)"]
 SLOPE_SPAN = 0.05 * NS          # dI/dt of the pin current over this span, against sampling noise
+LANDING_FLOOR = 0.1             # the landing's V/I is read down to this fraction of the peak current
 
 
 def read_record(path, names):
@@ -268,13 +303,85 @@ def slope(t, current, inside):
     return float(np.max((later - earlier) / SLOPE_SPAN))
 
 
+def landing_resistance(t, across, current, start, stop):
+    """The stack's V/I from its current's peak on, and its final resistance.
+
+    across and current are the stack's voltage and pin current, both smoothed over
+    measure.SLOPE_WINDOW. The landing is V/I every LANDING_STEP from the peak until the
+    current reverses or falls below LANDING_FLOOR of its peak (or stop, for a slow landing);
+    the final resistance is the
+    median V/I over the reversed half-cycle where the current is beyond half its extreme, or the
+    landing's last value if the current does not reverse before stop.
+    """
+    grid, i_mean, _ = measure.smoothed(t, current)
+    _, v_mean, _ = measure.smoothed(t, across)
+    inside = (grid >= start) & (grid <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"landing window {start / NS:.1f}-{stop / NS:.1f} ns holds no samples")
+    grid, i_mean, v_mean = grid[inside], i_mean[inside], v_mean[inside]
+    top = int(np.argmax(i_mean))
+    peak = i_mean[top]
+    if peak <= 0:
+        raise MeasureError("landing: the stack never conducts")
+    if top == len(grid) - 1 or i_mean[-1] > (1 - LANDING_FLOOR) * peak:
+        raise MeasureError("landing: the current never falls from its peak")
+    after = np.arange(len(grid)) >= top
+    low = np.nonzero(after & (i_mean < LANDING_FLOOR * peak))[0]
+    end = grid[low[0]] if len(low) else grid[-1]
+    times = np.arange(grid[top], end, LANDING_STEP)
+    if len(times) < 2:
+        raise MeasureError("landing: the current falls within one step")
+    landing = np.interp(times, grid, v_mean) / np.interp(times, grid, i_mean)
+    reversal = np.nonzero(after & (i_mean < 0))[0]
+    final = float(landing[-1])
+    if len(reversal):
+        lobe = np.arange(len(grid)) >= reversal[0]
+        back = np.nonzero(lobe & (i_mean >= 0))[0]
+        if len(back):
+            lobe &= np.arange(len(grid)) < back[0]
+        strong = lobe & (i_mean < 0.5 * i_mean[lobe].min())
+        if np.count_nonzero(strong) >= 2:
+            final = float(np.median(v_mean[strong] / i_mean[strong]))
+    if not (np.all(np.isfinite(landing)) and np.all(landing > 0) and final > 0):
+        raise MeasureError("landing: the stack's V/I is not a positive resistance")
+    return tuple(float(r) for r in landing), final
+
+
+def ramp_shape(t, current, start, stop):
+    """The stack's ramp, a fraction of its peak every SHAPE_STEP, from where its current last
+    leaves zero to its peak; current smoothed over measure.SLOPE_WINDOW.
+
+    A kick at the start of conduction and a plateau before the peak are kept as they are. The
+    damped pull-down's steepest point is such a kick, about 0.2 ns long at ff_cold, and the body
+    of its ramp is a fifth slower: a raised cosine of the kick's slope overstates the body and
+    the degeneration fitted to it.
+    """
+    grid, mean, _ = measure.smoothed(t, current)
+    inside = (grid >= start) & (grid <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"ramp window {start / NS:.1f}-{stop / NS:.1f} ns holds no samples")
+    grid, mean = grid[inside], mean[inside]
+    top = int(np.argmax(mean))
+    if mean[top] <= 0:
+        raise MeasureError("ramp: the stack never conducts")
+    idle = np.nonzero(mean[:top] <= 0)[0]
+    if len(idle) == 0:
+        raise MeasureError("ramp: the stack conducts before its edge")
+    times = np.arange(grid[idle[-1]], grid[top], SHAPE_STEP)
+    if len(times) < 2:
+        raise MeasureError("ramp: the current rises within one step")
+    shape = np.clip(np.interp(times, grid, mean) / mean[top], 0.0, 1.0)
+    return tuple(float(x) for x in shape) + (1.0,)
+
+
 def single_pad(record, bare, vdd, vccd):
     """What the transistors show for each stack of one pad, from its last rising and falling edge.
 
     record has the pad's own 10 nH ground and supply bonds, bare next to none. For each
     stack: peak current, intrinsic peak dI/dt (bare), the bonded run's peak dI/dt (L dI/dt is
-    the rail's excursion), its landing (the excursion's other sign) and the delay from the
-    data edge to the load's mid-swing.
+    the rail's excursion), its landing (the excursion's other sign), the stack's V/I through
+    the landing and after its current reverses, and the delay from the data edge to the
+    load's mid-swing.
     """
     figures = {}
     for kind, direction in (("up", +1), ("down", -1)):
@@ -286,23 +393,31 @@ def single_pad(record, bare, vdd, vccd):
             if kind == "down":
                 current = data["i(vi_vssio)"]
                 excursion = data["v(vss_die)"]                 # ground bounce
+                across = data["v(dq)"] - data["v(vss_die)"]
             else:
                 current = data["i(vi_vddio)"]
                 excursion = vdd - data["v(vdd_die)"]           # supply droop
+                across = data["v(vdd_die)"] - data["v(dq)"]
             found[name] = {"t": t, "source": source, "inside": inside, "current": current,
-                           "excursion": excursion}
+                           "excursion": excursion, "across": across}
         bonded, bare_run = found["bonded"], found["bare"]
         t, inside = bonded["t"], bonded["inside"]
         load = measure.crossings(t[inside], record["v(load)"][inside], vdd / 2, direction)
         if len(load) == 0:
             raise MeasureError(f"single pad: the load never crosses mid-swing on the {kind} edge")
+        landing, final = landing_resistance(t, bonded["across"], bonded["current"], bonded["source"],
+                                            bonded["source"] + BIT)
         figures[kind] = {
             "peak": float(np.max(bonded["current"][inside])),
             "slope_bare": slope(bare_run["t"], bare_run["current"], bare_run["inside"]),
             "slope_bonded": float(np.max(bonded["excursion"][inside])) / (L_GROUND if kind == "down" else L_SUPPLY),
             "landing": float(-np.min(bonded["excursion"][inside])),
             "delay": float(load[0] - bonded["source"]),
+            "r_final": final,
         }
+        figures[kind + "_landing"] = landing
+        figures[kind + "_shape"] = ramp_shape(bare_run["t"], bare_run["current"], bare_run["source"],
+                                              bare_run["source"] + BIT)
         for name, value in figures[kind].items():
             if not math.isfinite(value):
                 raise MeasureError(f"single pad: {kind} {name} is not finite")
@@ -342,16 +457,15 @@ def bisect(function, low, high, target, rising, tolerance=1e-3):
     return 0.5 * (low + high)
 
 
-def fit_stack(found, kind, vdd):
-    """A stack of the model that repeats the single pad: its slope with the bond's degeneration,
-    its landing and its delay to mid-swing."""
+def fit_stack(found, landing, kind, vdd, shape=()):
+    """A stack of the model that repeats the single pad: its ramp (the bare run's) with the
+    bond's degeneration, the single pad's V/I through the landing, and its delay to mid-swing."""
     peak, intrinsic = found["peak"], found["slope_bare"]
     l_rail = L_GROUND if kind == "down" else L_SUPPLY
-    r_start = vdd / peak
 
     # degeneration: how much the 10 nH bond took off the intrinsic slope
     def bonded_peak(degeneration):
-        stack = Stack(intrinsic, peak, degeneration, r_start)
+        stack = Stack(intrinsic, peak, degeneration, found["r_final"], landing=landing, shape=shape)
         return float(np.max(single_edge(stack, kind, vdd)[2])) / l_rail
 
     if found["slope_bonded"] >= bonded_peak(0.0):
@@ -359,15 +473,11 @@ def fit_stack(found, kind, vdd):
     else:
         degeneration = bisect(bonded_peak, 0.0, 10.0, found["slope_bonded"], rising=False)
 
-    # on-resistance: the one that lands as the single pad does
-    def landing(r_on):
-        stack = Stack(intrinsic, peak, degeneration, r_on)
-        return float(-np.min(single_edge(stack, kind, vdd)[2]))
-
-    r_on = bisect(landing, 1.0, 500.0, found["landing"], rising=False)
+    # landing: the single pad's own V/I from the current's peak, the final resistance after
+    # the current reverses
+    stack = Stack(intrinsic, peak, degeneration, found["r_final"], landing=landing, shape=shape)
 
     # delay: the model's mid-swing crossing where the single pad's is
-    stack = Stack(intrinsic, peak, degeneration, r_on)
     t, load, _ = single_edge(stack, kind, vdd)
     crossing = measure.crossings(t, load, vdd / 2, +1 if kind == "up" else -1)
     if len(crossing) == 0:
@@ -376,7 +486,8 @@ def fit_stack(found, kind, vdd):
 
 
 def fit_driver(figures, vdd):
-    return Driver(down=fit_stack(figures["down"], "down", vdd), up=fit_stack(figures["up"], "up", vdd))
+    return Driver(down=fit_stack(figures["down"], figures["down_landing"], "down", vdd, figures["down_shape"]),
+                  up=fit_stack(figures["up"], figures["up_landing"], "up", vdd, figures["up_shape"]))
 
 
 # TWO PADS: MODEL AGAINST TRANSISTORS
@@ -506,9 +617,20 @@ def bench(single_path, bare_path, pair_path, vdd, vccd):
     figures, driver, pair, predicted = predict(single_path, bare_path, pair_path, vdd, vccd)
     for kind in ("down", "up"):
         stack = getattr(driver, kind)
+        landing = stack.landing
+        half = landing[min(len(landing) - 1, int(round(1 * NS / LANDING_STEP)))]
+        excursion = single_edge(stack, kind, vdd)[2]
+        modelled = float(-np.min(excursion))
+        l_rail = L_GROUND if kind == "down" else L_SUPPLY
         print(f"{kind}: peak {stack.peak / MA:.2f} mA, slope {stack.slope / (MA / NS):.2f} mA/ns bare, "
               f"{figures[kind]['slope_bonded'] / (MA / NS):.2f} mA/ns on 10 nH, degeneration "
-              f"{stack.degeneration * 1e3:.1f} mS, r_on {stack.r_on:.1f} ohm, delay {stack.delay / NS:.2f} ns")
+              f"{stack.degeneration * 1e3:.1f} mS, delay {stack.delay / NS:.2f} ns")
+        print(f"{kind}: ramp read over {len(stack.shape) * SHAPE_STEP / NS:.2f} ns of the bare run, "
+              f"{shape_slope(stack) / (MA / NS):.2f} mA/ns at its steepest; model on 10 nH "
+              f"{np.max(excursion) / l_rail / (MA / NS):.2f} mA/ns")
+        print(f"{kind}: landing V/I {landing[0]:.1f} ohm at the peak, {half:.1f} ohm 1 ns later, "
+              f"{landing[-1]:.1f} ohm after {len(landing) * LANDING_STEP / NS:.2f} ns, final {stack.r_on:.1f} ohm; "
+              f"single-pad landing {figures[kind]['landing'] * 1e3:.1f} mV, model {modelled * 1e3:.1f} mV")
 
     for time, mo_pos, mo_neg, tr_pos, tr_neg in bounce_comparison(predicted, pair, vccd):
         print(f"both falling at {time / NS:.1f} ns: model +{mo_pos * 1e3:.1f}/-{mo_neg * 1e3:.1f} mV, "
@@ -522,6 +644,6 @@ def bench(single_path, bare_path, pair_path, vdd, vccd):
 
     ddj, skew, isi = jitter(driver, vdd)
     figure("ddj_ns", ddj / NS)
-    figure("skew_ns", skew / NS)
+    figure("skew_ns", skew / NS)            # rise minus fall delay
     figure("isi_ns", isi / NS)
     return 0

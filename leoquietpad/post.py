@@ -10,6 +10,7 @@ from leoquietpad.measure import MeasureError
 
 NS = 1e-9
 UA = 1e-6
+MA = 1e-3
 BIT = 20 * NS                   # 50 Mb/s
 EDGE_MIN, EDGE_MAX = 3 * NS, 7 * NS
 SETTLE_HOLD = 1 * NS            # least time inside the band before the next edge
@@ -66,6 +67,7 @@ def switching(run_dir, vdd, vccd):
 
     first_data = None
     all_sources = []
+    falls = []
     for n in (0, 1):
         sources = source_edges(t, data[f"v(d{n})"], vccd)
         all_sources += sources
@@ -80,6 +82,8 @@ def switching(run_dir, vdd, vccd):
         matched = [matching_edge(found, t_source, kind) for t_source, kind in sources]
         for index, ((t_source, kind), edge) in enumerate(zip(sources, matched)):
             figure("fall_ns" if kind == "fall" else "rise_ns", edge["duration"] / NS)
+            if kind == "fall":
+                falls.append(edge["duration"])
             # the final level of an unloaded CMOS pad is its rail; the interval ends where
             # the next edge leaves the band
             final, leave = (vdd, -1) if kind == "rise" else (0.0, +1)
@@ -90,10 +94,27 @@ def switching(run_dir, vdd, vccd):
                 stop = departures[-1] if len(departures) else matched[index + 1]["t50"]
             settle = measure.settle_to(t, pad, edge["t50"], final, 0.1 * vdd, hold=SETTLE_HOLD, stop=stop)
             figure("settle_ns", settle / NS)
+            # the load's extreme from its source edge to the next one (R21)
+            following = sources[index + 1][0] if index + 1 < len(sources) else t[-1]
+            if kind == "fall":
+                figure("undershoot_v", measure.extreme(t, pad, t_source, following, highest=False))
+                # the stack's own pin current: its ramp up to the peak, its landing from there to
+                # the next source edge. The load enters the 10 % band before the current descends
+                # fastest, so the settling time would cut the landing short (R28).
+                ramp, landing, _ = measure.stack_slopes(t, data[f"i(vi_vssio{n})"], t_source, following)
+                figure("didt_ramp", ramp / (MA / NS))
+                figure("didt_land", landing / (MA / NS))
+            else:
+                figure("overshoot_v", measure.extreme(t, pad, t_source, following, highest=True))
             interval = [max(t[0], t_source - 2 * NS), min(t[-1], t_source + BIT - 2 * NS)]
             charge = measure.crowbar_charges(t, data[f"i(vi_vddio{n})"], data[f"i(vi_vssio{n})"],
                                              window, interval)[0]
             figure("crowbar_pc", charge / 1e-12)
+
+    # one value a run, for statistics over mismatch samples: the mean of every fall of both pads
+    if not falls:
+        raise MeasureError("no falling edge in the record")
+    figure("fall_mean_ns", np.mean(falls) / NS)
 
     active = t >= first_data - 2 * NS
     positive, negative, peak = measure.bounce(t[active], data["v(vss_die)"][active], np.zeros(np.count_nonzero(active)))
@@ -151,7 +172,25 @@ def supply(run_dir, vdd, vccd):
 
 # WAKE
 
-BIAS_PROBE = "@m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]"
+BIAS_PROBE = "@m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]"        # VBN's diode
+BIAS_PROBES = [BIAS_PROBE, "@m.xdut.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]"]  # and VBP's
+
+
+def reference_of(probe):
+    return probe.replace("xdut.xbias", "xref")
+
+
+BIAS_COLUMNS = BIAS_PROBES + [reference_of(probe) for probe in BIAS_PROBES]
+
+
+def bias_lines(data, t, reference_span):
+    """(current, started reference) of each bias line's diode, the reference averaged over the
+    last reference_span of the record."""
+    lines = []
+    for probe in BIAS_PROBES:
+        reference = measure.mean(t, np.abs(data[reference_of(probe)]), t[-1] - reference_span, t[-1])
+        lines.append((np.abs(data[probe]), reference))
+    return lines
 
 
 def release_intervals(t, pd, vccd):
@@ -200,6 +239,7 @@ def overshoot_pct(t, current, start, stop, reference):
 
 
 RDY_WINDOW = 100 * NS          # a release shorter than this does not judge RDY's delay
+WAKE_LIMIT = 500 * NS          # the specification's wake-up: a longer release must enable
 
 
 def rdy_delay(t, rdy, vccd, release, stop):
@@ -221,14 +261,12 @@ def rdy_delay(t, rdy, vccd, release, stop):
 
 
 def wake(run_dir, vdd, vccd):
-    reference_probe = BIAS_PROBE.replace("xdut.xbias", "xref")
-    data = load(run_dir, "wake.txt", ["v(pd)", "v(rdy)", "v(xdut.enh)", "v(load0)", "v(load1)", BIAS_PROBE,
-                                      reference_probe])
+    data = load(run_dir, "wake.txt", ["v(pd)", "v(rdy)", "v(xdut.enh)", "v(load0)", "v(load1)"]
+                + BIAS_COLUMNS)
     t = data["time"]
-    current = np.abs(data[BIAS_PROBE])
     # the pads' edges pull the running bias by a few per cent: settling is judged against a
     # started copy on a quiet load, and only until the pads are enabled
-    reference = measure.mean(t, np.abs(data[reference_probe]), t[-1] - 50 * NS, t[-1])
+    lines = bias_lines(data, t, 50 * NS)
     found = [measure.edges(t, data[f"v(load{n})"], 0.0, vdd) for n in (0, 1)]
     for release, stop in release_intervals(t, data["v(pd)"], vccd):
         # PD low for less than RDY_WINDOW (the short pulses of R8) leaves RDY no time to rise
@@ -242,13 +280,16 @@ def wake(run_dir, vdd, vccd):
         enables = measure.rising_starts(t, data["v(xdut.enh)"], 0.1 * vdd, 0.5 * vdd)
         enables = enables[(enables > release) & (enables < stop)]
         if len(enables) == 0:
-            if stop < t[-1]:
+            if stop < t[-1] and stop - release < WAKE_LIMIT:
                 # power-down again before the count ran out: the pads rightly stayed off
                 continue
             raise MeasureError(f"pads not enabled after the release at {release / NS:.1f} ns")
-        settled = bias_settled(t, current, release, enables[0], reference, late_until=stop)
+        # the later of the two lines sets the margin
+        settled = max(bias_settled(t, current, release, enables[0], reference, late_until=stop)
+                      for current, reference in lines)
         figure("hold_margin_ns", measure.hold_margin(enables[0], settled) / NS)
-        figure("overshoot_pct", overshoot_pct(t, current, release, enables[0], reference))
+        for current, reference in lines:
+            figure("overshoot_pct", overshoot_pct(t, current, release, enables[0], reference))
         for edges_of_pad in found:
             first = measure.first_good_edge([edge for edge in edges_of_pad if edge["t50"] < stop],
                                             release, EDGE_MIN, EDGE_MAX)
@@ -261,29 +302,29 @@ EVENTS = ("power_up_fast", "pd_release", "power_up_slow", "core_up")
 
 
 def bias_start(run_dir, vdd, vccd):
-    reference_probe = BIAS_PROBE.replace("xdut.xbias", "xref")
-    data = load(run_dir, "bias_start.txt", [BIAS_PROBE, reference_probe, "v(event)"])
+    data = load(run_dir, "bias_start.txt", BIAS_COLUMNS + ["v(event)"])
     t = data["time"]
-    current = np.abs(data[BIAS_PROBE])
-    reference = measure.mean(t, np.abs(data[reference_probe]), t[-1] - 100 * NS, t[-1])
-    figure("i_ref_ua", reference / UA)
+    lines = bias_lines(data, t, 100 * NS)
+    for _, reference in lines:
+        figure("i_ref_ua", reference / UA)
     # v(event) is high from each event's start (a supply ramp's end or the PD release) to the next change
     starts = [float(time) for time in measure.crossings(t, data["v(event)"], 0.5, +1)]
     ends = [float(time) for time in measure.crossings(t, data["v(event)"], 0.5, -1)] + [float(t[-1])]
     if len(starts) != len(EVENTS) or len(ends) < len(EVENTS):
         raise MeasureError(f"{len(starts)} event windows in the record, {len(EVENTS)} expected")
     for name, start, stop in zip(EVENTS, starts, ends):
-        final = measure.mean(t, current, stop - 100 * NS, stop)
-        print(f"event {name}: final current {final / UA:.4g} uA against {reference / UA:.4g} uA started")
-        figure("final_error_pct", 100 * (final - reference) / reference)
-        figure("overshoot_pct", overshoot_pct(t, current, start, stop, reference))
-        try:
-            settle = bias_settled(t, current, start, stop, reference) - start
-        except MeasureError:
-            # never within 2 % of the started current: the whole window is unsettled
-            print(f"event {name}: not within 2 % of the started current by the end of its window")
-            settle = stop - start
-        figure("settle_ns", settle / NS)
+        for line, (current, reference) in zip(("VBN", "VBP"), lines):
+            final = measure.mean(t, current, stop - 100 * NS, stop)
+            print(f"event {name}, {line}: final current {final / UA:.4g} uA against {reference / UA:.4g} uA started")
+            figure("final_error_pct", 100 * (final - reference) / reference)
+            figure("overshoot_pct", overshoot_pct(t, current, start, stop, reference))
+            try:
+                settle = bias_settled(t, current, start, stop, reference) - start
+            except MeasureError:
+                # never within 2 % of the started current: the whole window is unsettled
+                print(f"event {name}, {line}: not within 2 % of the started current by the end of its window")
+                settle = stop - start
+            figure("settle_ns", settle / NS)
 
 
 # POWER EVENTS
@@ -314,14 +355,12 @@ def rdy_stuck(t, rdyh, rdy, vccd_t, vdd, inside):
 
 
 def power_events(run_dir, vdd, vccd):
-    reference_probe = BIAS_PROBE.replace("xdut.xbias", "xref")
     pins = [f"i(vi_vddio{n})" for n in (0, 1)] + [f"i(vi_vssio{n})" for n in (0, 1)]
     data = load(run_dir, "power_events.txt", ["v(event)", "v(vccd)", "v(vddio_q)", "v(pd)", "v(rdy)",
                                               "v(xdut.rdyh)", "v(xdut.enh)", "v(load0)", "v(load1)"]
-                + pins + [BIAS_PROBE, reference_probe])
+                + pins + BIAS_COLUMNS)
     t = data["time"]
-    current = np.abs(data[BIAS_PROBE])
-    reference = measure.mean(t, np.abs(data[reference_probe]), t[-1] - 50 * NS, t[-1])
+    lines = bias_lines(data, t, 50 * NS)
     starts = [float(time) for time in measure.crossings(t, data["v(event)"], 0.5, +1)]
     if not starts:
         raise MeasureError("no event window in the record")
@@ -333,14 +372,16 @@ def power_events(run_dir, vdd, vccd):
         # pads enabled only once the bias has settled
         enabled = enables[(enables > start) & (enables < stop)]
         if len(enabled):
-            settled = bias_settled(t, current, start, enabled[0], reference, late_until=stop)
+            settled = max(bias_settled(t, current, start, enabled[0], reference, late_until=stop)
+                          for current, reference in lines)
             figure("hold_margin_ns", measure.hold_margin(enabled[0], settled) / NS)
         elif np.all(data["v(xdut.enh)"][inside] > 0.5 * vdd):
             print(f"event {number}: pads stayed enabled")
         else:
             print(f"event {number}: pads stayed in high impedance")
-        final = measure.mean(t, current, stop - 50 * NS, stop)
-        figure("final_error_pct", 100 * (final - reference) / reference)
+        for current, reference in lines:
+            final = measure.mean(t, current, stop - 50 * NS, stop)
+            figure("final_error_pct", 100 * (final - reference) / reference)
 
         # once the pads are enabled, RDY must hold (R19: the quiet rails' ring under the edges)
         if len(enabled):

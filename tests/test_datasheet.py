@@ -4,6 +4,7 @@ from leoquietpad import datasheet
 from leoquietpad.measure import MeasureError
 
 TABLE = "tests/cases/spec_table.md"
+RUN = "tests/cases/datasheet_run"
 
 
 def test_table_rows_and_cells():
@@ -13,23 +14,41 @@ def test_table_rows_and_cells():
     assert rows[1]["Worst"] == "" and rows[1]["Status"] == "not measured"
 
 
-def test_join_marks_source_and_keeps_spec_order():
+def test_join_marks_source_status_and_keeps_spec_order():
     specs = [("model_bounce", "model.bounce_error_pct", "Model error", False),
              ("fall_time", "switching.fall_ns", "Falling edge", False)]
-    rows = datasheet.joined(datasheet.read_table(TABLE), specs)
-    assert [(row["name"], row["source"]) for row in rows] == [("model_bounce", "model"),
-                                                               ("fall_time", "extracted")]
+    rows = datasheet.joined(datasheet.read_table(TABLE), specs, RUN)
+    assert [(row["name"], row["source"], row["Status"]) for row in rows] == [
+        ("model_bounce", "model", "not measured"), ("fall_time", "extracted (pdslice)", "met")]
+
+
+def test_source_from_the_run_netlists():
+    assert datasheet.source_of("switching.fall_ns", RUN) == "extracted (pdslice)"
+    assert datasheet.source_of("supply_ok_tb.trip_rise_v", RUN) == "schematic"
+    assert datasheet.source_of("seq_flow.violations", RUN) == "routed (OpenROAD)"
+
+
+def test_status_never_copies_schematic():
+    assert datasheet.status_of("met on the schematic") == "met"
+    assert datasheet.status_of("missed on the schematic") == "missed"
+    assert datasheet.status_of("missed on the schematic (stretch)") == "missed (stretch)"
+    assert datasheet.status_of("not measured") == "not measured"
+    with pytest.raises(MeasureError):
+        datasheet.status_of("passed")
 
 
 def test_missing_row_fails():
     specs = [("rise_time", "switching.rise_ns", "Rising edge", False)]
     with pytest.raises(MeasureError):
-        datasheet.joined(datasheet.read_table(TABLE), specs)
+        datasheet.joined(datasheet.read_table(TABLE), specs, RUN)
 
 
-def test_unknown_bench_fails():
+def test_bench_without_netlists_fails(tmp_path):
     with pytest.raises(MeasureError):
-        datasheet.source_of("nobench.figure")
+        datasheet.source_of("nobench.figure", RUN)
+    (tmp_path / "wake" / "tt").mkdir(parents=True)
+    with pytest.raises(MeasureError):
+        datasheet.source_of("wake.wake_ns", str(tmp_path))
 
 
 def test_garbled_table_fails(tmp_path):

@@ -325,3 +325,103 @@ def test_mean_outside_record_fails():
         measure.mean(t, np.zeros_like(t), 150 * NS, 200 * NS)
     with pytest.raises(MeasureError):
         measure.mean(t, np.zeros_like(t), 50 * NS, 40 * NS)
+
+
+# STACK CURRENT SLOPES (R28)
+
+MA = 1e-3
+
+
+@pytest.mark.parametrize("up, down", [(3 * NS, 1.5 * NS), (1.5 * NS, 3 * NS)])
+def test_stack_slopes_triangle(up, down):
+    # 30 mA up over one time and down over the other: 10 and 20 mA/ns, in either order
+    t, i = ramp_record([(0, 0), (10 * NS, 0), (10 * NS + up, 30 * MA), (10 * NS + up + down, 0)], 30 * NS)
+    ramp, landing, peak = measure.stack_slopes(t, i, 5 * NS, 25 * NS)
+    assert ramp == pytest.approx(30 * MA / up, rel=0.01)
+    assert landing == pytest.approx(30 * MA / down, rel=0.01)
+    assert peak == pytest.approx(10 * NS + up, abs=0.1 * NS)
+
+
+def raised_cosine(t, start, peak, up, down):
+    """A current rising as a raised cosine over up from start, and falling back over down."""
+    rising = np.clip((t - start) / up, 0, 1)
+    falling = np.clip((t - start - up) / down, 0, 1)
+    return np.where(t < start + up, peak * (1 - np.cos(np.pi * rising)) / 2, peak * (1 + np.cos(np.pi * falling)) / 2)
+
+
+def test_stack_slopes_raised_cosine_on_solver_steps():
+    # 27 mA over 3.7 ns up (11.5 mA/ns) and 2 ns down (21.2 mA/ns), sampled on uneven steps of
+    # 2-40 ps with 0.2 mA of alternating step noise: the 0.2 ns window reads through it
+    rng = np.random.default_rng(1)
+    t = np.cumsum(rng.uniform(2e-12, 40e-12, 3000))
+    i = raised_cosine(t, 20 * NS, 27 * MA, 3.7 * NS, 2 * NS) + 0.2 * MA * (-1) ** np.arange(len(t))
+    ramp, landing, _ = measure.stack_slopes(t, i, 10 * NS, t[-1])
+    assert ramp / (MA / NS) == pytest.approx(np.pi * 27 / (2 * 3.7), rel=0.03)
+    assert landing / (MA / NS) == pytest.approx(np.pi * 27 / (2 * 2), rel=0.03)
+    # a bare difference of the samples reads the noise instead
+    assert np.max(np.diff(i) / np.diff(t)) > 5 * ramp
+
+
+def test_stack_slopes_take_only_the_interval():
+    # a second, steeper pulse after stop is not this edge's
+    t = np.arange(0, 60 * NS, 0.01 * NS)
+    i = raised_cosine(t, 10 * NS, 27 * MA, 3.7 * NS, 3.7 * NS) + raised_cosine(t, 40 * NS, 27 * MA, 1 * NS, 1 * NS)
+    ramp, landing, _ = measure.stack_slopes(t, i, 5 * NS, 35 * NS)
+    assert ramp == pytest.approx(landing, rel=0.01)
+    assert ramp / (MA / NS) == pytest.approx(np.pi * 27 / (2 * 3.7), rel=0.01)
+
+
+def test_stack_slopes_without_current_fail():
+    t = np.arange(0, 30 * NS, 0.01 * NS)
+    with pytest.raises(MeasureError):
+        measure.stack_slopes(t, np.zeros_like(t), 5 * NS, 25 * NS)
+    with pytest.raises(MeasureError):
+        measure.stack_slopes(t, -raised_cosine(t, 10 * NS, 27 * MA, 3 * NS, 3 * NS), 5 * NS, 25 * NS)
+
+
+def test_stack_slopes_peak_at_the_window_edge_fails():
+    # a current still rising at stop has no landing to judge
+    t = np.arange(0, 30 * NS, 0.01 * NS)
+    with pytest.raises(MeasureError):
+        measure.stack_slopes(t, raised_cosine(t, 10 * NS, 27 * MA, 10 * NS, 3 * NS), 5 * NS, 15 * NS)
+
+
+def test_stack_slopes_outside_the_record_fail():
+    t = np.arange(0, 30 * NS, 0.01 * NS)
+    with pytest.raises(MeasureError):
+        measure.stack_slopes(t, raised_cosine(t, 10 * NS, 27 * MA, 3 * NS, 3 * NS), 40 * NS, 50 * NS)
+    with pytest.raises(MeasureError):
+        measure.stack_slopes(t[:10], np.ones(10), 0, 1 * NS)
+
+
+# LOAD EXTREMES (R21)
+
+def damped_ring(t, start, amplitude, alpha, omega):
+    return np.where(t > start, -amplitude * np.exp(-alpha * (t - start)) * np.sin(omega * (t - start)), 0.0)
+
+
+def test_undershoot_of_a_damped_ring():
+    # -a exp(-alpha t) sin(omega t) is lowest where tan(omega t) = omega / alpha
+    t = np.arange(0, 40 * NS, 0.005 * NS)
+    alpha, omega = 0.4 / NS, 0.7 / NS
+    v = damped_ring(t, 10 * NS, 0.5, alpha, omega)
+    at = np.arctan(omega / alpha) / omega
+    expected = -0.5 * np.exp(-alpha * at) * np.sin(omega * at)
+    assert measure.extreme(t, v, 10 * NS, 40 * NS, highest=False) == pytest.approx(expected, abs=1e-4)
+    assert measure.extreme(t, 3.3 - v, 10 * NS, 40 * NS, highest=True) == pytest.approx(3.3 - expected, abs=1e-4)
+
+
+def test_extreme_only_inside_the_interval():
+    t = np.arange(0, 40 * NS, 0.005 * NS)
+    alpha, omega = 0.4 / NS, 0.7 / NS
+    v = damped_ring(t, 10 * NS, 0.2, alpha, omega) + damped_ring(t, 30 * NS, 0.6, alpha, omega)
+    at = np.arctan(omega / alpha) / omega
+    depth = np.exp(-alpha * at) * np.sin(omega * at)
+    assert measure.extreme(t, v, 10 * NS, 29 * NS, highest=False) == pytest.approx(-0.2 * depth, abs=1e-3)
+    assert measure.extreme(t, v, 29 * NS, 40 * NS, highest=False) == pytest.approx(-0.6 * depth, abs=1e-3)
+
+
+def test_extreme_outside_the_record_fails():
+    t = np.arange(0, 40 * NS, 0.005 * NS)
+    with pytest.raises(MeasureError):
+        measure.extreme(t, np.zeros_like(t), 50 * NS, 60 * NS, highest=False)

@@ -4,7 +4,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from leoquietpad import model, model_bench
+from leoquietpad import measure, model, model_bench
 from leoquietpad.measure import MeasureError
 
 NS = 1e-9
@@ -99,10 +99,11 @@ def test_landing_known_answer(r_on):
     assert np.max(np.array(ground)[later]) == pytest.approx(np.max(expected_ground[later]), rel=0.02)
 
 
-def test_landing_follows_the_ramp():
-    # a full fall: the ramp brings the current to its peak, the pad meets the line V = r_on * I,
-    # and from the state at release on the loop rings as the series RLC of the closed form
-    driver = model.Driver(DOWN, UP)
+RING_STEPS = 3000
+
+
+def pair_at_release(driver):
+    """Both pads falling together from 0 s, stepped until pad 0 is released: loop, v, i, t."""
     loop = model.Loop([driver, driver], VDD, levels=[1, 1])
     loop.start_edge(0, 0, 0.0)
     loop.start_edge(1, 0, 0.0)
@@ -111,21 +112,36 @@ def test_landing_follows_the_ramp():
         loop.step(n * STEP, STEP)
         n += 1
         assert n < 20000, "never released"
-    v1, i1, t1 = loop.v[0], loop.i[0], n * STEP
-    assert i1 == pytest.approx(DOWN.peak, rel=0.02)
+    return loop, loop.v[0], loop.i[0], n * STEP
+
+
+def ground_after(loop, start):
     ground = []
-    for m in range(3000):
-        loop.step(t1 + m * STEP, STEP)
+    for m in range(RING_STEPS):
+        loop.step(start + m * STEP, STEP)
         ground.append(loop.g)
+    return np.array(ground)
+
+
+def ring_slope(v1, i1, resistance, t):
+    """dI/dt of the series RLC (one pad's loop, the shared bond's share included) from i1 and v1:
+    L di/dt(0) = v1 - R i1."""
     inductance = model.L_PAD + 2 * model.L_GROUND
-    alpha = DOWN.r_on / (2 * inductance)
+    alpha = resistance / (2 * inductance)
     omega = math.sqrt(1 / (inductance * model.C_LOAD) - alpha ** 2)
-    t = (np.arange(3000) + 1) * STEP
-    # i(t) from i1 and v1: L di/dt(0) = v1 - r_on i1 (the shared bond's share included in L)
-    slope0 = (v1 - DOWN.r_on * i1) / inductance
-    slope = np.exp(-alpha * t) * (slope0 * np.cos(omega * t)
-                                  - (alpha * slope0 + (alpha ** 2 + omega ** 2) * i1) / omega * np.sin(omega * t))
-    expected = 2 * model.L_GROUND * slope
+    slope0 = (v1 - resistance * i1) / inductance
+    return np.exp(-alpha * t) * (slope0 * np.cos(omega * t)
+                                 - (alpha * slope0 + (alpha ** 2 + omega ** 2) * i1) / omega * np.sin(omega * t))
+
+
+def test_landing_follows_the_ramp():
+    # a full fall: the ramp brings the current to its peak, the pad meets the line V = r_on * I,
+    # and from the state at release on the loop rings as the series RLC of the closed form
+    loop, v1, i1, t1 = pair_at_release(model.Driver(DOWN, UP))
+    assert i1 == pytest.approx(DOWN.peak, rel=0.02)
+    ground = ground_after(loop, t1)
+    t = (np.arange(RING_STEPS) + 1) * STEP
+    expected = 2 * model.L_GROUND * ring_slope(v1, i1, DOWN.r_on, t)
     later = t > 0.1 * NS
     assert np.min(np.array(ground)[later]) == pytest.approx(np.min(expected[later]), rel=0.03)
 
@@ -139,7 +155,9 @@ def model_single_record(driver, l_stack):
     t = record.time
     pulling_down = record.levels[0] == 0
     d = np.interp(t, [0, 20 * NS, 20.1 * NS, 40 * NS, 40.1 * NS, 60 * NS], [0, 0, 1.8, 1.8, 0, 0])
-    return {"time": t, "v(d)": d, "v(load)": record.loads[0],
+    # the die pad behind the pad bond: L_PAD di/dt above the load, as the loop integrates it
+    slope = np.concatenate(([0.0], np.diff(record.currents[0]) / STEP))
+    return {"time": t, "v(d)": d, "v(load)": record.loads[0], "v(dq)": record.loads[0] - model.L_PAD * slope,
             "v(vss_die)": record.ground, "v(vdd_die)": VDD - record.supply,
             "i(vi_vssio)": np.where(pulling_down, record.currents[0], 0.0),
             "i(vi_vddio)": np.where(pulling_down, 0.0, -record.currents[0])}
@@ -177,7 +195,14 @@ def test_fit_recovers_the_stacks(round_trip, known_driver):
         assert found.peak == pytest.approx(known.peak, rel=0.01)
         assert found.slope == pytest.approx(known.slope, rel=0.02)
         assert found.r_on == pytest.approx(known.r_on, rel=0.05)
-        assert found.delay == pytest.approx(known.delay, abs=0.05 * NS)
+        # the ramp read from the bare run starts up to half the smoothing window early, and the
+        # delay takes that up: the fitted edge reaches mid-swing when the known one does
+        assert found.delay == pytest.approx(known.delay, abs=model.measure.SLOPE_WINDOW)
+        crossings = []
+        for stack in (known, found):
+            t, load, _ = model.single_edge(stack, kind, VDD)
+            crossings.append(model.measure.crossings(t, load, VDD / 2, +1 if kind == "up" else -1)[0])
+        assert crossings[1] == pytest.approx(crossings[0], abs=0.05 * NS)
     assert fitted.down.degeneration == pytest.approx(0.03, rel=0.25)
     assert fitted.up.degeneration < 0.003
 
@@ -262,6 +287,15 @@ def test_missing_column_fails(tmp_path):
         model.read_record(str(path), model.PAIR_COLUMNS)
 
 
+def test_single_run_without_the_die_pad_fails(tmp_path):
+    # the landing's V/I needs the die pad: a record without it fails, not a default resistance
+    path = tmp_path / "single.txt"
+    header = ["time", "v(d)", "v(load)", "v(vss_die)", "v(vdd_die)", "i(vi_vssio)", "i(vi_vddio)"]
+    write_record(path, header, [[n * 1e-9, 0, 0, 0, 3.3, 1e-3, 0] for n in range(5)])
+    with pytest.raises(MeasureError):
+        model.read_record(str(path), model.SINGLE_COLUMNS)
+
+
 def test_garbled_run_fails(tmp_path):
     path = tmp_path / "pair.txt"
     rows = [[n, 0, 0, 0, 0, 0] for n in range(5)]
@@ -273,8 +307,8 @@ def test_garbled_run_fails(tmp_path):
 
 def test_branch_names_accepted(tmp_path):
     path = tmp_path / "single.txt"
-    header = ["time", "v(d)", "v(load)", "v(vss_die)", "v(vdd_die)", "vi_vssio#branch", "vi_vddio#branch"]
-    write_record(path, header, [[n * 1e-9, 0, 0, 0, 3.3, 1e-3, 0] for n in range(5)])
+    header = ["time", "v(d)", "v(load)", "v(dq)", "v(vss_die)", "v(vdd_die)", "vi_vssio#branch", "vi_vddio#branch"]
+    write_record(path, header, [[n * 1e-9, 0, 0, 0, 0, 3.3, 1e-3, 0] for n in range(5)])
     data = model.read_record(str(path), model.SINGLE_COLUMNS)
     assert data["i(vi_vssio)"][0] == pytest.approx(1e-3)
 
@@ -349,3 +383,195 @@ def test_bounce_comparison_known_answer(order):
     assert (tr_pos, tr_neg) == pytest.approx((0.2, 0.1) if order > 0 else (0.1, 0.2), rel=0.01)
     assert model.error_pct(mo_pos, tr_pos) == pytest.approx(-10.0, abs=0.2)
     assert model.error_pct(mo_neg, tr_neg) == pytest.approx(-10.0, abs=0.2)
+
+
+# LANDING ON THE SINGLE PAD'S V/I (R31)
+
+def released_pair(stack, steps=4000):
+    """Both pads released together at the stack's peak, 1 V above the line; the ground bounce."""
+    loop = model.Loop([model.Driver(stack, UP)] * 2, VDD, levels=[0, 0])
+    ground = []
+    for n in range(steps):
+        loop.step(n * STEP, STEP)
+        ground.append(loop.g)
+    return np.array(ground)
+
+
+def test_landing_known_answer_27ma_into_24_5_ohm():
+    # both pads released at 27 mA on the line (no dI/dt yet): each sees 10 nH of its own and
+    # 2 x 10 nH of the shared bond, 30 nH with 50 pF. At damping 0.5 the current
+    # I0 e^(-at) (cos wt + a/w sin wt) descends fastest at wt = atan(w/a) = 60 degrees, at
+    # I0 w0 e^(-a t) = 27 mA x 0.8165 /ns x 0.546 = 12.0 mA/ns, and the shared bond carries
+    # twice that: 241 mV.
+    peak, r_on = 27 * MA, 24.5
+    stack = model.Stack(slope=10 * MA / NS, peak=peak, degeneration=0.0, r_on=r_on)
+    loop = model.Loop([model.Driver(stack, UP)] * 2, VDD, levels=[0, 0])
+    loop.v = [r_on * peak] * 2
+    loop.i = [peak] * 2
+    current = []
+    for n in range(3000):
+        loop.step(n * STEP, STEP)
+        current.append(loop.i[0])
+    descent = -np.min(np.diff([peak] + current)) / STEP
+    inductance = model.L_PAD + 2 * model.L_GROUND
+    w0 = 1 / math.sqrt(inductance * model.C_LOAD)
+    alpha = r_on / (2 * inductance)
+    wd = math.sqrt(w0 ** 2 - alpha ** 2)
+    expected = peak * w0 * math.exp(-alpha * math.atan(wd / alpha) / wd)
+    assert expected / (MA / NS) == pytest.approx(12.0, abs=0.05)
+    assert descent / (MA / NS) == pytest.approx(12.0, rel=0.01)
+    # the same figure as the switching bench reads it
+    _, _, slope = measure.smoothed(np.arange(len(current)) * STEP, np.array(current))
+    assert -slope.min() / (MA / NS) == pytest.approx(12.0, rel=0.01)
+
+
+TWO_STAGE = replace(DOWN, peak=27 * MA, degeneration=0.03, delay=2.5 * NS, r_on=12.0, landing=(30.0,))
+
+
+@pytest.fixture(scope="module")
+def two_stage_fit():
+    # transistors whose stack stays at 30 ohm through the landing and reaches 12 ohm only once
+    # the current has reversed
+    known = model.Driver(down=TWO_STAGE, up=replace(UP, delay=1.5 * NS))
+    figures = model.single_pad(model_single_record(known, 10e-9), model_single_record(known, 0.1e-9), VDD, 1.8)
+    return known, figures, model.fit_driver(figures, VDD)
+
+
+def test_two_stage_landing_read_from_the_single_pad(two_stage_fit):
+    _, figures, fitted = two_stage_fit
+    # the smoothing window blurs the peak's own samples toward the ramp's higher V/I
+    assert np.allclose(fitted.down.landing[4:], 30.0, rtol=0.01)
+    assert np.all(np.array(fitted.down.landing[:4]) < 1.1 * 30.0)
+    assert fitted.down.r_on == pytest.approx(12.0, rel=0.03)
+    # the landing is read until the current falls to a tenth of its peak, well before the ring
+    assert 0.5 * NS < len(fitted.down.landing) * model.LANDING_STEP < 5 * NS
+
+
+def both_falling_landing(stack):
+    record = both_falling(model.Driver(stack, UP), stop=20 * NS)
+    return -record.ground.min(), record.ground.max()
+
+
+def test_two_stage_landing_follows_the_higher_resistance(two_stage_fit):
+    known, _, fitted = two_stage_fit
+    truth, truth_ramp = both_falling_landing(replace(known.down, delay=0.0))
+    predicted, predicted_ramp = both_falling_landing(replace(fitted.down, delay=0.0))
+    final_only, _ = both_falling_landing(replace(known.down, delay=0.0, landing=()))
+    # the landing follows 30 ohm: the final 12 ohm alone would land far deeper
+    assert predicted == pytest.approx(truth, rel=0.03)
+    assert final_only > 1.3 * truth
+    assert predicted_ramp == pytest.approx(truth_ramp, rel=0.03)
+
+
+def test_two_stage_landing_closed_form():
+    # from its release the pair rings as the series RLC of 30 ohm, not of the final 12 ohm,
+    # until the current reverses; the landing's peak comes before that
+    stack = replace(TWO_STAGE, degeneration=0.0, delay=0.0)
+    loop, v1, i1, t1 = pair_at_release(model.Driver(stack, UP))
+    ground = ground_after(loop, t1)
+    t = (np.arange(RING_STEPS) + 1) * STEP
+    expected = {r: -np.min(2 * model.L_GROUND * ring_slope(v1, i1, r, t)) for r in (30.0, 12.0)}
+    assert -np.min(ground) == pytest.approx(expected[30.0], rel=0.03)
+    assert expected[12.0] > 1.3 * expected[30.0]
+
+
+def test_resistance_through_the_landing():
+    stack = replace(DOWN, r_on=12.0, landing=(60.0, 40.0, 20.0))
+    assert model.resistance(stack, 0.0, False) == pytest.approx(60.0)
+    assert model.resistance(stack, 0.5 * model.LANDING_STEP, False) == pytest.approx(50.0)
+    assert model.resistance(stack, 10 * NS, False) == pytest.approx(20.0)
+    assert model.resistance(stack, 0.5 * model.LANDING_STEP, True) == pytest.approx(12.0)
+    assert model.resistance(DOWN, 1 * NS, False) == pytest.approx(DOWN.r_on)
+
+
+def landing_record(ring):
+    """Stack voltage and current of a landing from 27 mA at 1 ns: 40 ohm, 12 ohm once reversed."""
+    t = np.arange(0, 30 * NS, 0.01 * NS)
+    current = np.where(t < 1 * NS, 27 * MA * t / NS, 27 * MA * np.exp(-(t - NS) / (4 * NS)) * np.cos(ring * (t - NS)))
+    across = np.where(current >= 0, 40.0, 12.0) * current
+    return t, across, current
+
+
+def test_landing_resistance_known_answer():
+    landing, final = model.landing_resistance(*landing_record(0.5 / NS), 0.0, 30 * NS)
+    # the smoothing window blurs the first and last samples a little
+    assert np.allclose(landing[3:-3], 40.0, rtol=0.01)
+    assert final == pytest.approx(12.0, rel=0.01)
+
+
+def test_landing_without_reversal_keeps_its_last_resistance():
+    landing, final = model.landing_resistance(*landing_record(0.0), 0.0, 30 * NS)
+    assert final == pytest.approx(landing[-1])
+    assert final == pytest.approx(40.0, rel=0.01)
+
+
+def test_slow_landing_read_to_the_window_end():
+    # an overdamped landing still above a tenth of its peak at stop: V/I up to stop
+    t, across, current = landing_record(0.0)
+    landing, final = model.landing_resistance(t, across, current, 0.0, 8 * NS)
+    assert len(landing) * model.LANDING_STEP == pytest.approx(7 * NS, abs=0.3 * NS)
+    assert final == pytest.approx(40.0, rel=0.01)
+
+
+def test_landing_that_never_falls_fails():
+    t = np.arange(0, 30 * NS, 0.01 * NS)
+    current = np.clip(t / (5 * NS), 0, 1) * 27 * MA
+    with pytest.raises(MeasureError):
+        model.landing_resistance(t, 40.0 * current, current, 0.0, 30 * NS)
+    with pytest.raises(MeasureError):
+        model.landing_resistance(t, np.zeros_like(t), np.zeros_like(t), 0.0, 30 * NS)
+
+
+# RAMP READ FROM THE BARE RUN: a kick, then a slower body, then a plateau
+
+KICK, BODY = 20 * MA / NS, 5 * MA / NS
+
+
+def kicked_current(t, start=2 * NS):
+    """0 until start, 20 mA/ns for 0.2 ns (4 mA), 5 mA/ns to 24 mA, then flat."""
+    elapsed = np.clip(t - start, 0.0, None)
+    kick = np.minimum(elapsed, 0.2 * NS) * KICK
+    body = np.clip(elapsed - 0.2 * NS, 0.0, 4 * NS) * BODY
+    return kick + body
+
+
+def test_ramp_shape_known_answer():
+    t = np.arange(0, 20 * NS, 10e-12)
+    shape = np.array(model.ramp_shape(t, kicked_current(t), 0.0, 20 * NS))
+    assert shape[0] == 0.0 and shape[-1] == 1.0
+    assert np.all((shape >= 0) & (shape <= 1))
+    slope = np.diff(shape) / model.SHAPE_STEP * 24 * MA
+    # starts half the smoothing window before the current and is full half a window after it,
+    # the body at 5 mA/ns, the kick steeper
+    full = np.nonzero(shape >= 0.999)[0][0] * model.SHAPE_STEP
+    assert full == pytest.approx(4.2 * NS + model.measure.SLOPE_WINDOW, abs=0.05 * NS)
+    rise = slope[:int(round(full / model.SHAPE_STEP))]
+    assert np.median(rise[len(rise) // 4:3 * len(rise) // 4]) == pytest.approx(BODY, rel=0.02)
+    assert slope.max() > 2.5 * BODY
+
+
+def test_ramp_shape_of_a_stack_that_never_conducts_fails():
+    t = np.arange(0, 20 * NS, 10e-12)
+    with pytest.raises(MeasureError):
+        model.ramp_shape(t, -kicked_current(t), 0.0, 20 * NS)
+    with pytest.raises(MeasureError):
+        model.ramp_shape(t, kicked_current(t, start=-1 * NS), 0.0, 20 * NS)
+
+
+def test_two_pad_bounce_follows_the_shape_not_the_slope():
+    # the shape's body is 5 mA/ns; the stack's slope (20 mA/ns, the kick's) is not used. Two pads
+    # into 10 nH: 100 mV on the body, 400 mV for a 0.2 ns kick if it were undamped (smoothed here)
+    t = np.arange(0, 20 * NS, 10e-12)
+    shape = model.ramp_shape(t, kicked_current(t), 0.0, 20 * NS)
+    stack = replace(DOWN, slope=KICK, peak=24 * MA, r_on=0.01, shape=shape)
+    record = both_falling(model.Driver(down=stack, up=UP), stop=5 * NS)
+    body = (record.time > 1.5 * NS) & (record.time < 3.5 * NS)
+    assert np.median(record.ground[body]) == pytest.approx(2 * model.L_GROUND * BODY, rel=0.03)
+    assert record.currents[0, -1] == pytest.approx(24 * MA, rel=0.01)
+
+
+def test_shape_slope_known_answer():
+    # 0 to 1 in 0.5 ns, of 20 mA: 40 mA/ns; without a shape, the stack's slope
+    stack = replace(DOWN, peak=20 * MA, shape=tuple(np.linspace(0, 1, 26)))
+    assert model.shape_slope(stack) == pytest.approx(40 * MA / NS, rel=1e-6)
+    assert model.shape_slope(DOWN) == DOWN.slope

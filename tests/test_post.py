@@ -55,6 +55,14 @@ def switching_record(fall_edge, rise_edge):
     pg0 = np.where((t > 44 * NS) & (t < 84 * NS), 0.0, VDD)
     ng0 = np.where((t < 44 * NS) | (t > 83 * NS), VDD, 0.0)
     through = np.where((t > 83 * NS) & (t < 84 * NS), 2e-3, 0.0)      # 1 ns of 2 mA: 2 pC
+    # pull-down pin currents: pad 0 a triangle of 30 mA, up at 10 mA/ns from 82.8 ns and down at
+    # 20 mA/ns; pad 1 a raised cosine of 24 mA over 3 ns from 161 ns and down over 2 ns
+    stack0 = np.interp(t, [0, 82.8 * NS, 85.8 * NS, 87.3 * NS, 200 * NS], [0, 0, 30e-3, 0, 0])
+    rising = np.clip((t - 161 * NS) / (3 * NS), 0, 1)
+    falling = np.clip((t - 164 * NS) / (2 * NS), 0, 1)
+    stack1 = 12e-3 * (1 - np.cos(np.pi * rising)) * (t < 164 * NS) + 12e-3 * (1 + np.cos(np.pi * falling)) * (t >= 164 * NS)
+    # a ring on each load after its edge: pad 0 overshoots by 0.15 V and undershoots by 0.25 V
+    load0 = load0 + 0.15 * np.exp(-((t - 60 * NS) / NS) ** 2) - 0.25 * np.exp(-((t - 100 * NS) / NS) ** 2)
     bump = 0.25 * np.exp(-((t - 87 * NS) / (1 * NS)) ** 2) - 0.1 * np.exp(-((t - 92 * NS) / (1 * NS)) ** 2)
     columns = {
         "time": t, "v(d0)": d0, "v(d1)": steps(t, [120 * NS, 160 * NS], 0.0, VCCD, 0.2 * NS),
@@ -64,8 +72,8 @@ def switching_record(fall_edge, rise_edge):
         "v(xdut.xdq0.xpd.ngm)": ng0,
         "v(xdut.xdq1.pg)": high, "v(xdut.xdq1.pgl)": high, "v(xdut.xdq1.xpd.ng)": low,
         "v(xdut.xdq1.xpd.ngm)": low,
-        "vi_vddio0#branch": through, "vi_vssio0#branch": through + 1e-3 * ((t > 85 * NS) & (t < 95 * NS)),
-        "vi_vddio1#branch": low, "vi_vssio1#branch": low,
+        "vi_vddio0#branch": through, "vi_vssio0#branch": stack0,
+        "vi_vddio1#branch": low, "vi_vssio1#branch": stack1,
         "v(vss_die)": bump, "v(vdd_die)": high, "v(vddio_q)": high + 0.02, "v(vssio_q)": low - 0.03,
         # VBN kicked 4 mV against VSSIO_Q; VBP follows VDDIO_Q, so it is not kicked
         "v(xdut.vbn)": np.full_like(t, 1.0) - 0.03 + 0.004 * (t > 86 * NS), "v(xdut.vbp)": np.full_like(t, 2.32),
@@ -81,6 +89,8 @@ def test_switching_figures(tmp_path, capsys, fall_edge, rise_edge):
     assert found["fall_ns"][0] == pytest.approx(fall_edge / NS, rel=0.02)
     assert found["rise_ns"][0] == pytest.approx(rise_edge / NS, rel=0.02)
     assert len(found["fall_ns"]) == 2 and len(found["rise_ns"]) == 2
+    # one mean a run over both pads' falls: pad 0's and pad 1's 5 ns
+    assert found["fall_mean_ns"] == [pytest.approx((fall_edge / NS + 5) / 2, rel=0.02)]
     # linear edges reach the 10 % band 40 % of a full swing after their 50 % point
     assert found["settle_ns"][0] == pytest.approx(0.4 * rise_edge / 0.6 / NS, rel=0.02)
     assert found["settle_ns"][1] == pytest.approx(0.4 * fall_edge / 0.6 / NS, rel=0.02)
@@ -93,6 +103,44 @@ def test_switching_figures(tmp_path, capsys, fall_edge, rise_edge):
     assert found["bounce_rise_mv"] == [pytest.approx(0, abs=1)]
     assert found["quiet_mv"] == [pytest.approx(20, rel=0.02), pytest.approx(30, rel=0.02)]
     assert found["kick_mv"] == [pytest.approx(4, rel=0.02), pytest.approx(0, abs=1e-6)]
+    # pad 0's fall, then pad 1's; a factor of 2 or a swapped ramp and landing fails
+    assert found["didt_ramp"] == [pytest.approx(10, rel=0.02), pytest.approx(4 * np.pi, rel=0.02)]
+    assert found["didt_land"] == [pytest.approx(20, rel=0.02), pytest.approx(6 * np.pi, rel=0.02)]
+    assert found["undershoot_v"] == [pytest.approx(-0.25, abs=0.005), pytest.approx(0.0, abs=0.005)]
+    assert found["overshoot_v"] == [pytest.approx(VDD + 0.15, abs=0.005), pytest.approx(VDD, abs=0.005)]
+
+
+@pytest.mark.parametrize("ring", [(-0.25, -0.4), (-0.4, -0.25)])
+def test_switching_undershoot_of_each_edge(tmp_path, capsys, ring):
+    # each pad's lowest load after its own fall, whichever pad rings deeper
+    columns = switching_record(4 * NS, 4 * NS)
+    t = columns["time"]
+    columns["v(load0)"] = np.where(t > 90 * NS, 0.0, columns["v(load0)"]) + ring[0] * np.exp(-((t - 100 * NS) / NS) ** 2)
+    columns["v(load1)"] = columns["v(load1)"] + ring[1] * np.exp(-((t - 180 * NS) / NS) ** 2)
+    write_wrdata(tmp_path / "switching.txt", columns)
+    post.switching(str(tmp_path), VDD, VCCD)
+    found = figures(capsys)
+    assert found["undershoot_v"] == [pytest.approx(ring[0], abs=0.005), pytest.approx(ring[1], abs=0.005)]
+    assert min(found["undershoot_v"]) == pytest.approx(-0.4, abs=0.005)
+
+
+def test_switching_undershoot_ends_at_the_next_edge(tmp_path, capsys):
+    # pad 1's dip before its own rise belongs to no falling edge of pad 1 and pad 0 never sees it
+    columns = switching_record(4 * NS, 4 * NS)
+    t = columns["time"]
+    columns["v(load1)"] = columns["v(load1)"] - 0.3 * np.exp(-((t - 110 * NS) / NS) ** 2)
+    write_wrdata(tmp_path / "switching.txt", columns)
+    post.switching(str(tmp_path), VDD, VCCD)
+    assert figures(capsys)["undershoot_v"] == [pytest.approx(-0.25, abs=0.005), pytest.approx(0.0, abs=0.005)]
+
+
+def test_switching_dead_stack_fails(tmp_path):
+    # a pad that falls with no current at its own VSSIO pin reads the wrong pin: no zero slope
+    columns = switching_record(4 * NS, 4 * NS)
+    columns["vi_vssio1#branch"] = np.zeros_like(columns["time"])
+    write_wrdata(tmp_path / "switching.txt", columns)
+    with pytest.raises(MeasureError):
+        post.switching(str(tmp_path), VDD, VCCD)
 
 
 def test_switching_missing_edge_fails(tmp_path):
@@ -103,10 +151,20 @@ def test_switching_missing_edge_fails(tmp_path):
         post.switching(str(tmp_path), VDD, VCCD)
 
 
-def test_switching_missing_column_fails(tmp_path):
+@pytest.mark.parametrize("column", ["v(xdut.xdq1.xpd.ngm)", "vi_vssio1#branch", "v(load0)"])
+def test_switching_missing_column_fails(tmp_path, column):
     columns = switching_record(4 * NS, 4 * NS)
-    del columns["v(xdut.xdq1.xpd.ngm)"]
+    del columns[column]
     write_wrdata(tmp_path / "switching.txt", columns)
+    with pytest.raises(MeasureError):
+        post.switching(str(tmp_path), VDD, VCCD)
+
+
+def test_switching_garbled_file_fails(tmp_path):
+    write_wrdata(tmp_path / "switching.txt", switching_record(4 * NS, 4 * NS))
+    lines = (tmp_path / "switching.txt").read_text().splitlines()
+    lines[4000] = lines[4000].replace("e", "x", 3)
+    (tmp_path / "switching.txt").write_text("\n".join(lines[:6000]) + "\n")
     with pytest.raises(MeasureError):
         post.switching(str(tmp_path), VDD, VCCD)
 
@@ -172,18 +230,36 @@ def bias_record(stuck_event=None, bumps=()):
         current = np.where(t >= start, rise * level, current)
     for k, delay, height in bumps:
         current = current + running * height * np.exp(-((t - starts[k] - delay) / (10 * NS)) ** 2)
-    probe = post.BIAS_PROBE
-    return {"time": t, probe: current, probe.replace("xdut.xbias", "xref"): np.full_like(t, running),
-            "v(event)": event}
+    columns = {"time": t, "v(event)": event}
+    for probe in post.BIAS_PROBES:
+        columns[probe] = current
+        columns[post.reference_of(probe)] = np.full_like(t, running)
+    return columns
 
 
 def test_bias_start_settles(tmp_path, capsys):
     write_wrdata(tmp_path / "bias_start.txt", bias_record())
     post.bias_start(str(tmp_path), VDD, VCCD)
     found = figures(capsys)
-    # within 2 % after 50 ns x ln(50)
-    assert found["settle_ns"] == [pytest.approx(50 * np.log(50), rel=0.03)] * 4
-    assert found["i_ref_ua"] == [pytest.approx(10, rel=0.01)]
+    # within 2 % after 50 ns x ln(50), each event on VBN and on VBP
+    assert found["settle_ns"] == [pytest.approx(50 * np.log(50), rel=0.03)] * 8
+    assert found["i_ref_ua"] == [pytest.approx(10, rel=0.01)] * 2
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_bias_start_judges_each_line(tmp_path, capsys, slow):
+    # one line (VBN, then VBP) settles with a 100 ns time constant on event 1, the other with 50 ns
+    columns = bias_record()
+    t = columns["time"]
+    start = 3000 * NS
+    window = (t >= start) & (t < 4900 * NS)
+    columns[post.BIAS_PROBES[slow]] = np.where(window, 10e-6 * (1 - np.exp(-(t - start) / (100 * NS))),
+                                               columns[post.BIAS_PROBES[slow]])
+    write_wrdata(tmp_path / "bias_start.txt", columns)
+    post.bias_start(str(tmp_path), VDD, VCCD)
+    settle = figures(capsys)["settle_ns"]
+    assert settle[2 + slow] == pytest.approx(100 * np.log(50), rel=0.03)
+    assert settle[3 - slow] == pytest.approx(50 * np.log(50), rel=0.03)
 
 
 def test_bias_start_never_started_fails_the_row(tmp_path, capsys):
@@ -192,9 +268,9 @@ def test_bias_start_never_started_fails_the_row(tmp_path, capsys):
     write_wrdata(tmp_path / "bias_start.txt", bias_record(stuck_event=2))
     post.bias_start(str(tmp_path), VDD, VCCD)
     found = figures(capsys)
-    assert found["settle_ns"][2] == pytest.approx(1900, rel=0.01)
-    assert found["final_error_pct"][2] == pytest.approx(-100, rel=0.01)
-    assert found["settle_ns"][3] < 500
+    assert found["settle_ns"][4:6] == [pytest.approx(1900, rel=0.01)] * 2
+    assert found["final_error_pct"][4:6] == [pytest.approx(-100, rel=0.01)] * 2
+    assert found["settle_ns"][6] < 500
 
 
 @pytest.mark.parametrize("first, second", [(0.3, 0.5), (0.5, 0.3)])
@@ -203,11 +279,11 @@ def test_bias_start_overshoot_takes_the_peak(tmp_path, capsys, first, second):
     write_wrdata(tmp_path / "bias_start.txt", bias_record(bumps=[(1, 300 * NS, first), (1, 500 * NS, second)]))
     post.bias_start(str(tmp_path), VDD, VCCD)
     found = figures(capsys)
-    assert found["overshoot_pct"][1] == pytest.approx(50, abs=0.5)
+    assert found["overshoot_pct"][2:4] == [pytest.approx(50, abs=0.5)] * 2
     # a plain rise to the started current has none
     assert found["overshoot_pct"][0] == pytest.approx(0, abs=0.01)
     # the peak at 500 ns leaves the band: settled only after it
-    assert found["settle_ns"][1] > 500
+    assert found["settle_ns"][2] > 500
 
 
 def test_bias_settled_late_and_missing():
@@ -251,7 +327,24 @@ def wake_record(enable_late):
         rdy = np.where((t < stop) & (t >= release), VCCD * np.clip((t - release - 14 * NS) / (2 * NS), 0, 1), rdy)
     columns = {"time": t, "v(pd)": pd, "v(rdy)": rdy, "v(xdut.enh)": enh, "v(load0)": loads[0], "v(load1)": loads[1],
                post.BIAS_PROBE: current, post.BIAS_PROBE.replace("xdut.xbias", "xref"): np.full_like(t, 10e-6)}
+    columns[post.BIAS_PROBES[1]] = current
+    columns[post.reference_of(post.BIAS_PROBES[1])] = np.full_like(t, 10e-6)
     return columns
+
+
+@pytest.mark.parametrize("slow", [0, 1])
+def test_wake_margin_follows_the_later_line(tmp_path, capsys, slow):
+    # one line (VBN, then VBP) is 100 ns late on the first release: the margin follows it
+    columns = wake_record(enable_late=0)
+    t = columns["time"]
+    late = (t >= 100 * NS) & (t < 1000 * NS)
+    columns[post.BIAS_PROBES[slow]] = np.where(late, 10e-6 * (1 - np.exp(-np.maximum(t - 200 * NS, 0) / (40 * NS))),
+                                               columns[post.BIAS_PROBES[slow]])
+    write_wrdata(tmp_path / "wake.txt", columns)
+    post.wake(str(tmp_path), VDD, VCCD)
+    found = figures(capsys)
+    settled = 40 * np.log(50)
+    assert found["hold_margin_ns"] == [pytest.approx(200 - settled, rel=0.03), pytest.approx(300 - settled, rel=0.02)]
 
 
 def test_wake_figures(tmp_path, capsys):
@@ -260,6 +353,7 @@ def test_wake_figures(tmp_path, capsys):
     found = figures(capsys)
     settled = 40 * np.log(50)
     assert found["hold_margin_ns"] == [pytest.approx(300 - settled, rel=0.02)] * 2
+    assert len(found["overshoot_pct"]) == 4
     # first edge at 410 ns + half the 8.3 ns ramp, after the release at 100 ns
     assert found["wake_ns"][:2] == [pytest.approx(410 + 5 / 0.6 / 2 - 100, rel=0.01)] * 2
     assert found["rdy_ns"] == [pytest.approx(15, abs=0.1)] * 2
@@ -283,6 +377,23 @@ def test_wake_short_release_does_not_judge_rdy(tmp_path, capsys):
     write_wrdata(tmp_path / "wake.txt", columns)
     with pytest.raises(MeasureError):
         post.wake(str(tmp_path), VDD, VCCD)
+
+
+def test_wake_release_longer_than_the_limit_must_enable(tmp_path, capsys):
+    # the release at 1010 ns never enables: PD back high 390 ns later is a rightly short window,
+    # 590 ns later a wake-up over the limit, which must fail rather than be passed over
+    columns = wake_record(enable_late=0)
+    t = columns["time"]
+    columns["v(xdut.enh)"] = np.where(t > 1000 * NS, 0.0, columns["v(xdut.enh)"])
+    for again, fails in ((1400 * NS, False), (1600 * NS, True)):
+        columns["v(pd)"] = np.where(t > again, VCCD, wake_record(enable_late=0)["v(pd)"])
+        write_wrdata(tmp_path / "wake.txt", columns)
+        if fails:
+            with pytest.raises(MeasureError):
+                post.wake(str(tmp_path), VDD, VCCD)
+        else:
+            post.wake(str(tmp_path), VDD, VCCD)
+            assert len(figures(capsys)["hold_margin_ns"]) == 1
 
 
 def test_wake_without_rdy_fails(tmp_path):
@@ -311,7 +422,7 @@ def test_wake_enabled_before_bias_settles_is_negative(tmp_path, capsys):
     # enabled 50 ns after the release, 106.5 ns before the bias reaches 2 %
     assert margins == [pytest.approx(300 - 40 * np.log(50), rel=0.02), pytest.approx(50 - 40 * np.log(50), rel=0.02)]
     # a rise from below never overshoots
-    assert found["overshoot_pct"] == [0, 0]
+    assert found["overshoot_pct"] == [0, 0, 0, 0]
 
 
 # POWER EVENTS
@@ -341,6 +452,8 @@ def events_record(rdy_late=0.0, pin_currents=(1e-6, 3e-6)):
                "vi_vddio0#branch": pin_currents[0] * absent, "vi_vssio0#branch": pin_currents[1] * absent,
                "vi_vddio1#branch": np.zeros_like(t), "vi_vssio1#branch": np.zeros_like(t),
                post.BIAS_PROBE: current, post.BIAS_PROBE.replace("xdut.xbias", "xref"): np.full_like(t, 10e-6)}
+    columns[post.BIAS_PROBES[1]] = current
+    columns[post.reference_of(post.BIAS_PROBES[1])] = np.full_like(t, 10e-6)
     return columns
 
 
@@ -350,7 +463,7 @@ def test_power_events_figures(tmp_path, capsys):
     found = figures(capsys)
     # enabled 180 ns after the bias settled, after both events
     assert found["hold_margin_ns"] == [pytest.approx(180, abs=0.2)] * 2
-    assert found["final_error_pct"] == [pytest.approx(0, abs=1e-6)] * 2
+    assert found["final_error_pct"] == [pytest.approx(0, abs=1e-6)] * 4
     assert found["rdy_stuck_ns"] == [0, 0]
     assert found["absent_pad_ua"] == [pytest.approx(3, rel=0.01), 0]
     assert found["absent_enh_v"] == [0]
@@ -381,11 +494,13 @@ def test_power_events_rdy_high_while_rdyh_low(tmp_path, capsys):
     assert figures(capsys)["rdy_stuck_ns"] == [0, pytest.approx(25, abs=0.2)]
 
 
-def test_power_events_enabled_before_the_bias_is_negative(tmp_path, capsys):
+@pytest.mark.parametrize("slow", [0, 1])
+def test_power_events_enabled_before_the_bias_is_negative(tmp_path, capsys, slow):
     columns = events_record()
     t = columns["time"]
-    # the second start-up takes 400 ns: enabled 220 ns too early
-    columns[post.BIAS_PROBE] = np.where((t >= 1300 * NS) & (t < 1740 * NS), 0.0, columns[post.BIAS_PROBE])
+    # the second start-up of one line (VBN, then VBP) takes 400 ns: enabled 220 ns too early
+    probe = post.BIAS_PROBES[slow]
+    columns[probe] = np.where((t >= 1300 * NS) & (t < 1740 * NS), 0.0, columns[probe])
     write_wrdata(tmp_path / "power_events.txt", columns)
     post.power_events(str(tmp_path), VDD, VCCD)
     assert figures(capsys)["hold_margin_ns"][1] == pytest.approx(-220, abs=0.2)

@@ -1,0 +1,4 @@
+* The cells of bench switching
+* bias
+.subckt bias PD PDB
+.ends

@@ -30,7 +30,7 @@ with PD low also restarts the count.
 ```
 
 predrv and pulldown together form `pdslice`, the drawn core of each pad (layout/pdslice.tcl,
-114.5 x 102.6 um); every other block is a schematic.
+138.5 x 102.6 um); every other block is a schematic.
 
 | cell | ports |
 |---|---|
@@ -51,107 +51,133 @@ predrv and pulldown together form `pdslice`, the drawn core of each pad (layout/
 
 ## Results
 
-The figures come from the CI run of commit 14a1ab7 (`make check` on a clean clone, 2026-12-22,
-2072 s on 8 cores). Every figure of the whole macro is simulated with the drawn pull-down
+The figures come from the CI run of commit 4123dc2 (`make check` on a clean clone, 2026-12-23,
+2414 s on 8 cores). Every figure of the whole macro is simulated with the drawn pull-down
 slice extracted from its layout (`pdslice`, capacitance only) and every other block as a
 schematic; `supply_ok` and `ls_3v3_1v8` are also judged on their own block benches (schematic).
-The schematic-slice column repeats the fall and bounce with `--schematic` (on commit f58c2c0,
-whose slice and pull-up are those of this run; outside CI).
 The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold
 (3.6 V, -40 C), with the resistor and capacitor corners of the process corner; mismatch is 20
-fixed-seed samples.
+fixed-seed samples. The last column gives the same row in the CI run of commit 14a1ab7, before
+the bias was rebuilt, the landing damped and the edges centred; a row that did not exist then
+names the run that gave its previous figure.
 
-| row | limit | worst | where | at tt | schematic slice, worst |
+| row | limit (target) | worst | where | at tt | previous (14a1ab7), worst |
 |---|---|---|---|---|---|
-| fall time, 20-80 % at the load | 3-7 ns | 3.60 ns | ff_cold | 3.83-4.01 ns | 3.57 ns (ff_cold) |
-| rise time, 20-80 % at the load | 3-7 ns | 3.54 ns | ff_cold | 4.56-4.58 ns | - |
-| shared-ground bounce, two pads | <= 450 mV (stretch 300 mV) | 283 mV | ff_cold | - | 293 mV (ff_cold) |
-| crowbar charge per edge | <= 8 pC | 0.019 pC | ff_cold | 0.005 pC | - |
-| settling to 10 % of VDDIO | <= 10 ns | 5.25 ns | ff_cold | 3.51 ns | - |
-| power-down VDDIO leakage | <= 1 uA | 0.037 uA | ff_cold, 85 C | - | - |
-| enabled idle VDDIO current | <= 100 uA | 57.8 uA | tt | 57.8 uA | - |
-| wake-up, PD release to first good edge | <= 500 ns | 360 ns | ss_cold | 320 ns | - |
-| hold margin, bias settled before enable | >= 0 ns (target 40 ns) | 124.2 ns | ss_hot | 141.6 ns | - |
-| PD release to RDY | <= 30 ns | 45.7 ns (missed, after a 2 ns PD pulse; 30.4 ns after the last release) | ss_cold | 16.9 ns | - |
-| bias settling after each start-up event | <= 500 ns (target 150 ns) | 172 ns | ss_hot | 134 ns | - |
-| bias final current against a started copy | +-2 % | -0.0025 % | tt | -0.0025 % | - |
-| PRBS7 bit errors, both pads | 0 | 0 | every corner | 0 | - |
-| fall time over mismatch | 3-7 ns | 3.58-4.73 ns | tt | - | - |
-| rise time over mismatch | 3-7 ns | 4.51-4.63 ns | tt | - | - |
-| fall time over mismatch at ss_cold | 3-7 ns | 4.02-5.84 ns | ss_cold | - | - |
-| rise time over mismatch at ff_cold | 3-7 ns | 3.50-3.70 ns | ff_cold | - | - |
-| quiet-rail excursion | <= 100 mV | 72.7 mV | ff_cold | 44.0 mV | - |
-| bias-line kick | <= 10 mV | 79.7 mV (missed) | ff_cold | 76.6 mV | - |
-| bias overshoot before enable | <= 20 % | 502 % (missed) | ff_cold | 218-229 % | - |
-| power events: hold margin after each event | >= 0 ns | 108.8 ns (VDDIO ramp) | ss_hot | 111.6 ns | - |
-| power events: bias final current | +-2 % | 1.40 % (VDDIO stopped at the trip) | ss_cold | 0.73 % | - |
-| power events: RDY high while RDYH low | 0 ns | 0 ns | every corner | 0 ns | - |
-| power events: RDY falls after the enable, ramp stopped 10 mV above the trip | 0 | 0 | every corner | 0 | - |
-| supply_ok: rising / falling trip | <= 2.9 V / >= 2.0 V | 2.84 V / 2.04 V | ss_cold / ss_hot | 2.45 / 2.17 V | - |
-| supply_ok: hysteresis, deglitch | >= 200 mV, 30-50 ns | 244 mV, 35.4-46.8 ns | ff_cold; ff_cold-ss_cold | 286 mV, 38.9 ns | - |
-| supply_ok: first high on a ramp from 0 V | >= 2.0 V | 2.48 V | ss_hot | 2.53 V | - |
-| supply_ok: current in power-down / enabled | <= 10 nA / <= 5 uA | 0.15 nA / 8.18 uA (missed) | ss_hot / ff_cold | 0.09 nA / 4.78 uA | - |
-| ls_3v3_1v8: RDY falling at VCCD 0.9 V | <= 15 ns | 3.36 ns | ss_hot | 2.69 ns | - |
-| ls_3v3_1v8: RDY under VCCD/2 with A low (ramps; core returns in 20 ns-10 us) | >= 0 V | 0.248 V; 0.239 V | tt; ss_cold | 0.248; 0.248 V | - |
-| model bounce error against the two-pad run | <= 15 % | 9.2 % (model low) | ss_cold | 7.6 % | - |
-| data-dependent jitter, PRBS7 (model, stretch) | <= 1 ns | 1.82 ns (missed) | ss_cold | - | - |
-| sequencer bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | logic (Icarus) | - | - |
-| sequencer flow: violations, setup, hold slack | 0, >= 0, >= 0 | 0, 1.61 ns, 0.19 ns | ss -40 C 1.60 V; ff -40 C 1.95 V | - | - |
+| fall time, 20-80 % at the load | 3-7 ns | 5.96 ns | ss_hot | 4.76-4.94 ns | 3.60 ns (ff_cold) |
+| fall time at the fast corner | (>= 4.0 ns) | 4.28 ns | ff_cold | - | 3.60 ns |
+| rise time, 20-80 % at the load | 3-7 ns | 3.64 ns | ff_cold | 4.63-4.64 ns | 3.54 ns (ff_cold) |
+| shared-ground bounce, two pads, above / below ground | <= 450 mV (stretch 300 mV; 220 mV each) | +193 / -177 mV | ff_cold | +158 / -114 mV | +253 / -283 mV |
+| peak dI/dt of each pad's stack current, ramp / landing | (<= 11 mA/ns at ff_cold) | 9.65 / 8.85 mA/ns | ff_cold | 7.87 / 5.68 mA/ns | 12.7 / 14.4 mA/ns (signoff sim of 14a1ab7's circuit) |
+| load undershoot after a fall | (>= -0.2 V) | -0.178 V | ff_cold | -0.069 V | -0.384 V (signoff sim of 14a1ab7's circuit) |
+| crowbar charge per edge | <= 8 pC | 0.036 pC | tt | 0.036 pC | 0.019 pC |
+| settling to 10 % of VDDIO | <= 10 ns | 4.68 ns | ss_hot | 3.53 ns | 5.25 ns |
+| power-down VDDIO leakage | <= 1 uA | 0.036 uA | ff_cold, 85 C | - | 0.037 uA |
+| enabled idle VDDIO current | <= 100 uA (70 uA) | 68.8 uA | tt | 68.8 uA | 57.8 uA |
+| wake-up, PD release to first good edge | <= 500 ns | 380 ns | ss_hot | 329-360 ns | 360 ns (ss_cold) |
+| hold margin, bias settled before enable | >= 0 ns (40 ns) | 98.4 ns | ss_hot | 179 ns | 124.2 ns |
+| PD release to RDY | <= 30 ns | 30.5 ns (missed) | ss_cold | 17.0 ns | 45.7 ns (missed) |
+| bias settling after each start-up event, both lines | <= 500 ns (150 ns) | 233.6 ns (target missed) | ss_cold | 157 ns | 172 ns (VBN alone) |
+| bias final current against a started copy | +-2 % | -0.0027 % | ff_cold | -0.0019 % | -0.0025 % |
+| bias overshoot before enable | (<= 20 %) | 21.3 % (missed) | ff_cold | 9.6 % | 502 % (missed) |
+| bias-line kick | (<= 10 mV) | 105.8 mV (missed) | tt | 105.8 mV | 79.7 mV (missed) |
+| quiet-rail excursion | (<= 100 mV) | 72.7 mV | ff_cold | 49.5 mV | 72.7 mV |
+| PRBS7 bit errors, both pads | 0 | 0 | every corner | 0 | 0 |
+| fall over mismatch at tt | 3-7 ns (3.3-6.3 ns) | 4.66-5.02 ns | tt | - | 3.58-4.73 ns |
+| fall over mismatch at ss_cold | (3.3-6.3 ns) | 4.82-5.44 ns | ss_cold | - | 4.02-5.84 ns |
+| fall over mismatch at ff_cold | (3.3-6.3 ns) | 4.09-4.72 ns | ff_cold | - | 3.33-4.75 ns (an earlier CI run) |
+| rise over mismatch at tt, ss_cold, ff_cold | 3-7 ns (3.3-6.3 ns) | 4.57-4.68, 4.84-4.98, 3.58-3.72 ns | - | - | 4.51-4.63 ns (tt), 3.50-3.70 ns (ff_cold) |
+| fall's sigma over mean, each sample's mean fall | (<= 2 %) | 2.04 % (missed) | ff_cold | 1.07 % | 6.2 % (tt), 8.9 % (ss_cold), 7.7 % (ff_cold), sigma of every fall |
+| bias unit-current sigma, 20 samples at tt (`bias_lines_tb`, block bench) | (<= 2 %) | 3.7 % VBN, 4.2 % VBP (missed) | tt | - | 10.4 % VBN, 8.9 % VBP |
+| power events: hold margin after each event | >= 0 ns | 81.0 ns (VDDIO ramp) | ss_hot | - | 108.8 ns |
+| power events: bias final current | +-2 % | 1.56 % (VDDIO stopped at the trip) | ss_cold | - | 1.40 % |
+| power events: RDY high while RDYH low | 0 ns | 0 ns | every corner | 0 ns | 0 ns |
+| power events: RDY falls after the enable, ramp stopped 10 mV above the trip | 0 | 0 | every corner | 0 | 0 |
+| supply_ok: rising / falling trip | <= 2.9 V / >= 2.0 V | 2.84 V / 2.04 V | ss_cold / ss_hot | - | 2.84 V / 2.04 V |
+| supply_ok: hysteresis, deglitch | >= 200 mV, 30-50 ns | 244 mV, 35.4-46.8 ns | ff_cold; ff_cold-ss_cold | - | 244 mV, 35.4-46.8 ns |
+| supply_ok: first high on a ramp from 0 V | >= 2.0 V | 2.48 V | ss_hot | - | 2.48 V |
+| supply_ok: current in power-down / enabled | <= 10 nA / <= 5 uA | 0.15 nA / 8.18 uA (missed) | ss_hot / ff_cold | - | 0.15 nA / 8.18 uA (missed) |
+| ls_3v3_1v8: RDY falling at VCCD 0.9 V | <= 15 ns | 3.36 ns | ss_hot | - | 3.36 ns |
+| ls_3v3_1v8: RDY under VCCD/2 with A low (ramps; core returns in 20 ns-10 us) | >= 0 V | 0.248 V; 0.238 V | tt; ss_cold | - | 0.248 V; 0.239 V |
+| model bounce error against the two-pad run | <= 15 % | 10.7 % (model high) | ff_cold | 6.5 % (model low) | 9.2 % (model low, ss_cold) |
+| data-dependent jitter, PRBS7 (model; stretch, and 1 ns at the slow corners) | <= 1 ns | 0.82 ns | ss_hot | 0.40 ns | 1.82 ns (missed, ss_cold) |
+| sequencer bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | logic (Icarus) | - | 0, 0 |
+| sequencer flow: violations, setup, hold slack | 0, >= 0, >= 0 | 0, 1.57 ns, 0.11 ns | ss -40 C 1.60 V; ff -40 C 1.95 V | - | 0, 1.61 ns, 0.19 ns |
 
-The slice's own layout check (`signoff/pdslice.toml`) passes in the same run: zero DRC errors in
-KLayout's and Magic's decks, LVS match, and the slice bench's fall over the four corners. The
-open items, with their best figures and attempts, are listed in `signoff/pending`; the
-crossings of the specification's ranges are in `doc/crossings.md`, and the datasheet generated
-from this run is `doc/datasheet.md`.
+The bias unit-current sigma comes from `signoff sim benches/blocks/blocks.toml bias_lines_tb
+--corner tt --samples 20` on this bias (schematic pre-drivers), not from CI, and the previous
+run's from the same bench on the old bias. The previous dI/dt and undershoot figures come from
+`signoff sim` of `switching` at ff_cold on 14a1ab7's circuit with this revision's post script.
+The slice's own layout check (`signoff/pdslice.toml`) passes in the same CI run: zero DRC
+errors in KLayout's and Magic's decks, LVS match, and the slice bench's fall over the four
+corners. The open items, with their best figures and attempts, are listed in
+`signoff/pending`; the crossings of the specification's ranges are in `doc/crossings.md` (not
+rerun on this revision), and the datasheet generated from this run is `doc/datasheet.md`.
 
-The plot below comes from `make demo` on commit f58c2c0 (prbs at tt, pull-down slice extracted).
+The plot below comes from `make demo` on commit f58c2c0 (prbs at tt, pull-down slice
+extracted), before this revision's slice and bias.
 
 ![PRBS7 at tt](doc/prbs_tt.png)
 
 ### Bounce and jitter model
 
-The two model rows above come from the CI run. The table below comes from
-`signoff sim signoff/leoquietpad.toml model --corner X --samples 0` at each of the four
-corners, run once each on the branch that added the model (pull-down slice extracted); its
-worst errors match the CI run's within 0.1 %.
+The two model rows above come from the CI run, on this revision's rebuilt bias. There the
+model's worst edge reads -6.5 / -1.3 % at tt, -3.7 / -1.2 % at ss_hot, -4.1 / -2.7 % at ss_cold
+and +10.7 / -4.2 % at ff_cold (above / below ground), with a DDJ of 0.40, 0.82, 0.73 and 0.39 ns
+and a rise-minus-fall delay of +0.15, +0.56, +0.45 and -0.28 ns. With this bias the model reads
+high on the positive sign at ff_cold (215 mV against 194-196 mV); the cause has not been looked
+into yet. The table below comes from
+`signoff sim signoff/leoquietpad.toml model --corner X --samples 0 --out build/m2/...` at each
+of the four corners, run once each on the branch that reads each stack's ramp from the bare
+single-pad run (damped pull-down slice, extracted; the circuit as it was after the damped slice
+was merged, with the previous bias). The columns "before" are the same runs with the raised-cosine ramp.
 The model (`leoquietpad/model.py`) takes each stack of one pad from two single-pad runs. Each run
 has the real bias, 10 nH to its 50 pF load, and its own ground and supply bonds of 10 nH or
-0.1 nH. From these runs the model takes the peak current, the peak dI/dt with and without
-the bond, the landing and the delay to mid-swing. It then integrates both pads on the shared
-bonds. Each stack is a raised-cosine, gate-ramped current degenerated by its shared bond until
-its pad reaches the line V = r_on I, and a resistor after that. The degeneration, r_on and the
-delay are fitted so that the model repeats the single pad. The bench then runs both pads as
-transistors, falling together twice, and compares the two bounce peaks of each sign with the
-model's.
+0.1 nH. From these runs the model takes the peak current, the bare run's current from where it
+leaves zero to its peak (smoothed over 0.2 ns, every 0.02 ns), the peak dI/dt with the bond, the
+stack's V/I through the landing and after its current reverses, and the delay to mid-swing. It
+then integrates both pads on the shared bonds. Each stack ramps as the bare run's current,
+degenerated by its shared bond, until its pad reaches the line V = R(0) I. From there it is a
+resistor that follows the single pad's V/I (every 0.05 ns from the current's peak, by the time
+since that release), and the final resistance once its current has reversed. The degeneration
+and the delay are fitted so that the model repeats the single pad; the ramp and the landing need
+no fit. The bench then runs both pads as transistors, falling together twice, and compares the
+two bounce peaks of each sign with the model's.
 
-| corner | bounce, transistors (+/-) | bounce, model (+/-) | worst error | DDJ (model) | rise minus fall delay |
-|---|---|---|---|---|---|
-| tt | 215 / 223 mV | 203 / 206 mV | -7.6 % | 0.75 ns | -0.36 ns |
-| ss_hot | 167 / 164 mV | 154 / 151 mV | -8.0 % | 0.68 ns | +0.17 ns |
-| ss_cold | 152 / 190 mV | 138 / 175 mV | -9.2 % | 1.82 ns | -1.30 ns |
-| ff_cold | 258 / 288 mV | 243 / 264 mV | -8.0 % | 1.28 ns | -0.90 ns |
+| corner | bounce, transistors (+/-) | bounce, model (+/-) | error (+/-), worst edge | error before (+/-) | DDJ (model), before | rise minus fall delay (model), before |
+|---|---|---|---|---|---|---|
+| tt | 156 / 116 mV | 144 / 112 mV | -8.0 / -3.0 % | -7.4 / -3.0 % | 0.29 ns, 0.39 ns | +0.02 ns, +0.05 ns |
+| ss_hot | 120 / 64 mV | 112 / 63 mV | -6.5 / -0.9 % | -6.2 / -0.9 % | 0.48 ns, 0.65 ns | +0.30 ns, +0.35 ns |
+| ss_cold | 108 / 112 mV | 99 / 108 mV | -7.9 / -3.5 % | -7.4 / -3.6 % | 0.49 ns, 0.64 ns | +0.26 ns, +0.30 ns |
+| ff_cold | 200 / 173 mV | 187 / 167 mV | -6.4 / -3.7 % | -21.5 / -6.4 % | 0.44 ns, 1.16 ns | -0.30 ns, -0.47 ns |
 
-The model reads low at every corner on both signs. On the current's rise most of the error is
-the degeneration itself. The single pad's pull-down loses 3-4 % of its peak dI/dt to its own
-10 nH ground bond (bare against bonded runs). The model doubles that degeneration on the shared
-bond, so each pad of the pair ends 6-8 % below the single pad. In the two-pad transistor run
-each pad's peak dI/dt stays within 1.5 % of the single pad's. Both pads also kick the shared VBP line (VDDIO_Q - VBP rises by 86 mV with both
-pads against 56 mV with one, at tt), which raises the starved gate drive and the pair's peak
-current by 2 %. The model has no such coupling.
+The damped pull-down's current does not rise as a raised cosine. At ff_cold it starts with a
+kick of about 0.2 ns at 12-13 mA/ns (bare run), then ramps at 8-9 mA/ns, sits on a plateau and
+lands. The raised cosine took the kick's slope for the whole ramp, and the degeneration fitted
+to the bonded run's 10.3 mA/ns (84 mS) then acted on the whole ramp, twice over on the shared
+bond: each pad of the pair ramped at 7.8 mA/ns against the transistors' 8.3-9.8 mA/ns, and the
+positive bounce read 21 % low. On the bare run's own current, the fitted degeneration is 6 mS
+(it only has to take the kick down) and the model's ramp peaks within 0.1 ns of the
+transistors'. At the other corners the kick is small, the degeneration of the pull-down comes
+out at zero, and the errors stay as they were.
+The model still reads low at every corner, 5-8 % on the positive side. The transistors' die
+ground rings at about 2.5-3 GHz over the ramp (the bond against the die's capacitance, about
++-10 mV with one pad and +-20 mV with two at ff_cold), and the bounce is the ring's peak; the
+model has no die capacitance. Its single pad on 10 nH ramps at 7.17 mA/ns at tt where the
+transistors' ground reads 7.45 mA/ns. Both pads also kick the shared bias lines, which raises the
+pair's ramp a little; the model has no such coupling.
 The data-dependent jitter is the peak-to-peak delay of every edge of both pads over four
-PRBS7 periods, DQ1 three bits behind DQ0. Most of it is the difference between the rise and
-fall delays. As a cross-check, the transistor `prbs` bench at tt (one period, `signoff sim` on
-the same branch), measured the same way, gives 0.84 ns with a rise-minus-fall difference of
--0.63 ns. The model gives 0.75 ns and -0.36 ns. The jitter row holds only at ss_hot and
-ss_cold, and it is a stretch goal that gates nothing.
+PRBS7 periods, DQ1 three bits behind DQ0. As a cross-check, the transistor `prbs` bench at
+ss_hot (one period, `signoff sim ... prbs --corner ss_hot --samples 0`, on this branch), measured
+the same way from the source edges, gives 0.39 ns with a rise-minus-fall difference of +0.09 ns;
+its rising edges spread by 0.20 ns and its falling edges by 0.36 ns. The model gives 0.48 ns
+there (0.65 ns with the raised cosine).
 
 ![Bounce, transistors and model, ff_cold](doc/bounce_model_ff_cold.png)
 
-The plot comes from `make model-plot` (the model bench at ff_cold, pull-down slice extracted).
-The model's ramp peaks about 0.7 ns after the transistors' ramp, because its delay is fitted to
-the load's mid-swing. After the landing the transistors ring back by about 150 mV and the model
-by about 40 mV, because one fitted resistance stands for a gate that is still rising at the
-landing and fully on after it.
+The plot comes from `python3 -m leoquietpad.plot_model` on the ff_cold run of the table (the
+same figures as `make model-plot`). The model's ramp follows the transistors' body and peaks
+within 0.1 ns of it; the transistors' ground rings over it. After the landing both ring back by
+about 40 mV.
 
 ## Tools and commands
 

@@ -63,6 +63,44 @@ of the named bench and corner.
   VDDIO_Q ramps still started the core, because its PMOS gate node begins at 0 V. The PD-release
   event is the one that catches it, and every event's final current is compared with a started
   copy (row `bias_final`).
+- **Attempt 4 at matching, settling and overshoot together: strong-inversion copies and a
+  replica pre-charge (trial, not adopted).** The beta multiplier kept its weak-inversion pair
+  (K=4, MN1 w=40 l=1) at 5 uA a branch, with PMOS mirror cells of w=2 l=6 (Vov about 1 V), a
+  VBP leg through a long internal NMOS mirror (l=12, 1:3) so that VBP no longer inherits VBN's
+  diode, and the pre-drivers' line units at l=3 (sigma in strong inversion falls with L, not
+  W). A flag kicked high by PDB drove each large node (NA, NB, VBN, the VBP mirror's gate, VBP)
+  by a follower towards a replica of its own level and fell when a copy of MN1 saw the core's
+  current. Unit-current sigma over 20 samples at tt fell to 2.35 % (VBN) and 2.62 % (VBP), and
+  over 20 samples of `switching` the fall spread only 4.06-4.50 ns at ss_cold, but VBN settled
+  in 237-410 ns and VBP in 250-628 ns (`bias_start`, `bias_lines_tb`), overshoot reached 48 % at
+  ff_cold, the kick rose to 103 mV (more channel charge in the l=3 units) and the idle current
+  to 69.1 uA. With HOLD at 16 the wake bench's hold margin was still -6.5 ns at ss_cold, since
+  the matched core converges over its last 100 ns. Failures met on the way: 1 um2 PMOS mirror
+  cells gave the core alone 14 % sigma; injecting into NA only drove NB to 4.0 V through MN2's
+  gate capacitance; a PMOS follower cannot pull NB below about 1.1-1.4 V, where NB settles at
+  0.9-1.1 V at ss; replicas on fixed currents overshot 75-130 % at ff_cold; a flag on a long
+  PMOS pull-up never fully fell near the final current.
+- **Attempt 5, adopted: a lighter core with a second flag for the lines.** MN1/MN2
+  at w=20/80 and core cells of w=1 l=3, NB pulled to a replica fed from a copy of MN1 at 0.7 of
+  its current, VBP's replica fed from NA so that it starts with VBN, and a second flag that
+  holds the line followers and a triple VBP diode for 80-90 ns after the core runs. Settling
+  came to 182-276 ns on the two lines (`bias_lines_tb`, four corners, release and 2 ns pulse)
+  and the idle current to 68.8 uA, but sigma rose to 3.7 % (VBN) and 4.2 % (VBP), VBP's worst
+  sample settled in 308 ns, the 100 ns VDDIO ramp overshot 31 % at ff_cold, the kick stayed at
+  60-107 mV, and several stacked start-up nodes (GN1, GP1, GB2, BS1, BP1) float in power-down.
+  It is the bias of this revision, since it halves the old bias's spread with the same settling:
+  in the whole macro the fall spreads 4.82-5.44 ns over 20 samples at ss_cold (sigma 2.7 %,
+  against 4.78-7.10 ns with the old bias on the same slice), both lines settle within 234 ns
+  (`bias_start`, ss_cold, CI run of 2e887f5), and the power-down leakage is 0.036 uA at ff,
+  85 C. The trials of the core
+  size show the trade directly: MN1/MN2 at w=10/40 gave 4.7/5.2 % (fastest), w=20/80 3.7/4.2 %,
+  w=40/160 3.0/3.8 % at about 100 ns more, and w=20/80 with w=2 l=6 cells 3.3/3.5 % at about
+  120 ns more. Matching needs gate area on NA and NB, and with a start-up that lands the lines on
+  replicas the core's own convergence still sets the settling. Failures met: scratch decks run
+  outside ngspice's hsa compatibility mode, which `signoff sim` uses, read this bias 9 % high;
+  nfet_g5v0d10v5 at l=3 split into fingers of 2-3 um stopped on "Pclm is not positive" (model
+  bin 24); a fast pull-up of the NB follower's gate kicked NB by 115 mV; switched extra VBN
+  diode units landed a few per cent off and VBN re-settled slowly after they opened.
 
 ## Output slice
 
@@ -148,6 +186,44 @@ of the named bench and corner.
   PG 30 fF and PAD 33 fF, against the 200/200/200/1000 fF that the schematic assumed; edges are
   faster and bounce higher on the drawn slice (switching, tt: fall 3.79-4.12 ns extracted against
   4.48-4.86 ns schematic, bounce 234 against 206 mV).
+
+## Damped landing and centred edges
+
+Figures are from `switching` and `prbs` with the pull-down slice extracted (`signoff sim`,
+nominal runs) unless another bench is named.
+
+- **The landing stayed steep with NGM frozen at its plateau.** A trial that held NGM at its
+  plateau through the landing still descended at 12.1 mA/ns with -0.31 V of load undershoot
+  (`slice_pair_tb`, ff_cold). The stiff part was the stack itself: the wide main device at low
+  overdrive is a current source down to a small Vdsat and then a low resistance, and the fully-on
+  start device lies beside it. The main device is now narrow (w=60) and runs its plateau current
+  about 1.6 V above threshold (XFB l=3, a mirror ratio of about 180), so that its triode
+  resistance below about 1 V of pad is high and the current lands with the load: at ff_cold the
+  landing descends at 8.0-8.6 mA/ns per pad and the load undershoots to -0.17 V (was 14.4 mA/ns
+  and -0.38 V). The cost is the low level's resistance, 20-41 ohm over the corners against
+  9-17 ohm (DC, schematic pull-down with its gates at the rail), which the final resistance
+  reached after the landing would have kept.
+- **Held-back main fingers gated by FBX stayed on into the rise.** Extra fingers that turned on
+  only once the feedback node released landed well, but FBX has no discharge path at turn-off,
+  so they conducted into the next rise and bounced VSSIO by 1.35 V. Not kept; a discharge
+  needs a node from the pre-driver.
+- **A narrower start device steepened the ramp's start.** At w=20 NG slewed faster on the same
+  starving current. The start device is now w=40 at l=1, whose gate load slows that start.
+- **The NG/NGM pre-charge was slow at ss_cold.** Its clamp node reached the clamp about 1.3 ns
+  after DNB fell through a w=1 l=2 PMOS, so NG climbed on the starved current. XKP is now w=2
+  l=0.5 (`slice_tb`, ss_cold: fall delay 9.39 to 8.68 ns).
+- **Delaying the rise by a weaker NGM hold scaled with mobility.** XNMH at l=1.4-2 added 1.1 ns
+  to the rise's delay at ss_cold but 1.9 ns at ss_hot, so the two slow corners' skews diverged;
+  a strong hold (w=4 l=0.5) dumped NGM's charge in a few hundred ps and rang VSSIO by 100 mV.
+  The rise is now delayed by a 0.25 pF MIM from VDDIO to PG in the pull-up, whose delay scales
+  with |Vtp| over the unit current, and XNMH is w=2 l=0.5: the rise-minus-fall delay is
+  +0.06 to +0.13 ns at ss_cold (was -1.45 to -1.38 ns) and +0.13 to +0.15 ns at ss_hot.
+- **Block benches hide the corner spread of the edges.** The stand-in bias of `slice_tb` gives
+  the same current at every corner, so its ss_cold fall equals its ff_cold fall. The edges are
+  centred on the whole macro.
+- **With the bias's 9-10 % sigma the slow corner's fall leaves the margin.** Over 20 samples at
+  ss_cold the fall spreads 4.78-7.10 ns (nominal 5.19-5.44 ns), and at ff_cold 4.25-6.12 ns,
+  against the 3.3-6.3 ns target.
 
 ## Layout
 
@@ -366,6 +442,27 @@ of the named bench and corner.
   in high impedance, and the solver left the 50 pF loads near 2.6 V at ff_cold. The wake and
   supply benches now start the loads at 0 V.
 
+- **The start-up was judged on VBN alone.** bias_start, wake and the power events probed only
+  VBN's diode. Probed as well, VBP settles 258 ns after PD release at ss_hot (VBN 172 ns) and
+  261 ns after the fast VDDIO ramp (`bias_start`, landed bias). Each bench now reads both diodes
+  against the started copy, and the later line sets the settling and the hold margin.
+- **A release longer than the wake-up limit could pass without an enable.** The wake post script
+  passed over any release that ended before the pads were enabled, as it must for the 15 ns
+  gaps of the PD train. A release of 500 ns or more (the specification's wake-up) now fails
+  when it enables nothing, so that the shorter release spacing below cannot hide a slow wake.
+- **CI time.** The wake bench took about 880 s a corner. A 0.5 ns step limit brought it to
+  690 s at tt with every figure within 0.1 ns of the CI run (same 4.4 us record), and its releases
+  are now 600 ns apart instead of 700 ns. A step limit alone does little there, since the clock and data edges keep the
+  step near 35 ps; on `switching` a 0.1 ns limit ran three times faster but read the quiet
+  rails' ring at 51 mV against 73 mV (20 ps) and 67 mV (10 ps), so `switching` keeps its 20 ps
+  step and only starts its pattern at 40 ns instead of 120 ns (its operating point is static
+  until the first edge). `pe_trip_stop` runs 600 ns past the stop instead of 900 ns.
+
+- **A statistic over mismatch samples needs one value a sample.** The row on the fall's sigma
+  over its mean, written on `fall_ns` (eight falls a run), gave no value in the CI run of
+  2e887f5. `switching` now also prints `fall_mean_ns`, the mean of every fall of both pads,
+  once a run, and the row judges that.
+
 ## Sequencer bench and flow
 
 - **Magic's full DRC deck failed the routed sequencer on licon.8a.** The stock flow's hold
@@ -412,3 +509,11 @@ another run is named.
   reads 4-9 % low on both signs at every corner. Both pads kick the shared VBP line (86 mV
   with two pads, 56 mV with one, at tt), which raises each pad's peak current by 2 %. This is
   the same kick as the open `bias_kick` row.
+- **The landing's slope was cut short at the settling time.** The load enters the 10 % band
+  about 1 ns before the stack current descends fastest (tt), so the landing's interval now runs
+  to the pad's next source edge.
+- **One on-resistance cannot stand for a landing whose resistance changes.** The model now reads
+  the stack's V/I from the single-pad run from the current's peak until it falls under 10 % of
+  it, follows that profile in time once its pad reaches V = R(0) I, and takes the final
+  resistance (the median V/I over the reversed half-cycle) only after its own current reverses.
+  The fit of r_on is gone; the model's single pad lands within 2 % of the transistors'.

@@ -33,15 +33,18 @@ build/rtl/wake_seq_worst: rtl/wake_seq.sv benches/wake_seq_worst.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -s wake_seq_worst -o $@ $^
 
-# DRAWN PULL-DOWN SLICE
+# DRAWN CELLS: one Magic script a cell, each writing build/layout/CELL.gds and printing "CELL: W x H um"
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-# always redrawn (a second): the GDS is never committed and follows the script
+LAYOUT_CELLS := pdslice
+# always redrawn (seconds): the GDS is never committed and follows the script
 layout:
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pdslice.tcl > build/layout/magic.log 2>&1 || { cat build/layout/magic.log; exit 1; }
-	@test -s build/layout/pdslice.gds || { cat build/layout/magic.log; exit 1; }
-	@grep '^pdslice:' build/layout/magic.log
+	@for cell in $(LAYOUT_CELLS); do \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl > build/layout/$$cell.log 2>&1 || { cat build/layout/$$cell.log; exit 1; }; \
+	  test -s build/layout/$$cell.gds || { cat build/layout/$$cell.log; exit 1; }; \
+	  grep "^$$cell:" build/layout/$$cell.log || exit 1; \
+	done
 
 # GENERATED STIMULI
 stimuli:

@@ -119,51 +119,8 @@ set pitch 0.7      ;# tracks and trunks
 set margin 0.9     ;# device ring to first or last track
 set ext 0.55       ;# single-finger strip pad moved out to its stub
 
-# DRAWING HELPERS
-proc q {v} {return [expr {round($v * 200.0) / 200.0}]}
-proc rect {layer x1 y1 x2 y2} {
-    box values [q [expr {min($x1,$x2)}]]um [q [expr {min($y1,$y2)}]]um \
-        [q [expr {max($x1,$x2)}]]um [q [expr {max($y1,$y2)}]]um
-    paint $layer
-}
-proc hw {layer y x1 x2 w} {rect $layer $x1 [expr {$y - $w/2}] $x2 [expr {$y + $w/2}]}
-proc vw {layer x y1 y2 w} {rect $layer [expr {$x - $w/2}] $y1 [expr {$x + $w/2}] $y2}
-proc cbox {layer x y dx dy} {rect $layer [expr {$x - $dx/2}] [expr {$y - $dy/2}] [expr {$x + $dx/2}] [expr {$y + $dy/2}]}
-# contacts as Magic's wiring rules size them; a longer one (h) is an array of cuts
-proc via1 {x y {h 0.26}} {cbox m1 $x $y 0.32 $h; cbox m2 $x $y 0.32 $h; cbox via1 $x $y 0.26 $h}
-proc via2 {x y {w 0.28}} {cbox m2 $x $y [expr {$w + 0.09}] $w; cbox m3 $x $y [expr {$w + 0.05}] [expr {$w + 0.05}]; cbox via2 $x $y $w $w}
-proc via3 {x y} {cbox m3 $x $y 0.38 0.32; cbox m4 $x $y 0.33 0.33; cbox via3 $x $y 0.32 0.32}
-# m1 to m3 or m4 where no m3 wire meets it: m3 pad of the minimum area
-proc stack {x y top} {
-    via1 $x $y; via2 $x $y; cbox m3 $x $y 0.5 0.5
-    if {$top eq "m4"} {via3 $x $y}
-}
-proc portlabel {name layer x y} {
-    box values [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
-    label $name c $layer
-    port make
-}
-
-proc netlabel {name layer x y} {
-    box values [q [expr {$x - 0.1}]]um [q [expr {$y - 0.1}]]um [q [expr {$x + 0.1}]]um [q [expr {$y + 0.1}]]um
-    label $name c $layer
-}
-
-# GENERATED DEVICES
-# one cell a device, named after it (the generator's own names can collide)
-proc gen {device name args} {
-    set parameters [magic::gencell_defaults $device sky130 [dict create {*}$args]]
-    suspendall
-    cellname create $name
-    pushstack $name
-    sky130::${device}_draw $parameters
-    property library sky130
-    property gencell $device
-    property parameters $parameters
-    popstack
-    resumeall
-    return $name
-}
+# DRAWING HELPERS: layout/draw.tcl
+source layout/draw.tcl
 snap internal
 drc off
 set gtp(n) 0.275 ;# gate contact centre above the diffusion
@@ -185,11 +142,6 @@ set rcell(all) [gen sky130_fd_pr__res_high_po_0p35 sky130_fd_pr__res_high_po_0p3
     w [lindex $resistors 1] l $rl nx $nbar m 1 hv_guard 1 guard 1 viagl 100 viagb 0]
 foreach {name w l top bot} $capacitors {
     set ccell($name) [gen sky130_fd_pr__cap_mim_m3_1 sky130_fd_pr__cap_mim_m3_1_$name w $w l $l nx 1 ny 1]
-}
-proc bbox {cell} {
-    load $cell
-    set b [property FIXED_BBOX]
-    return [lmap v $b {expr {$v * 0.005}}]
 }
 foreach name [array names dev] {set bb($name) [bbox [lindex $dev($name) 8]]}
 set bb(res) [bbox $rcell(all)]

@@ -1,4 +1,10 @@
+# Pictures of the drawn cells for the docs: doc/CELL_layout.png from build/layout/CELL.gds.
+#   $PYTHON_EXE layout/png.py [CELL ...]      (default: every drawn cell)
+import sys
+
 import pya
+
+cells = sys.argv[1:] or ["pdslice", "bias", "pullup"]
 
 # LAYERS
 # gds layer: fill colour, stipple (0 solid, 1 hatched, 5 light)
@@ -17,23 +23,29 @@ look = {
     (81, 53): (0x909090, 5),   # substrate isolation
 }
 
-view = pya.LayoutView()
-view.load_layout("build/layout/pdslice.gds", True)
-view.max_hier()
-it = view.begin_layers()
-while not it.at_end():
-    props = it.current()
-    key = (props.source_layer, props.source_datatype)
-    props.visible = key in look
-    if key in look:
-        props.fill_color, props.dither_pattern = look[key]
-        props.frame_color = look[key][0]
-    view.set_layer_properties(it, props)
-    it.next()
-view.set_config("background-color", "#ffffff")
-view.set_config("grid-visible", "false")
-view.zoom_fit()
-# image of the drawing's own proportions, 1000 pixels along its longer side
-box = view.active_cellview().layout().top_cell().dbbox()
-scale = 1000 / max(box.width(), box.height())
-view.save_image("doc/pdslice_layout.png", round(box.width() * scale), round(box.height() * scale))
+
+def picture(cell):
+    view = pya.LayoutView()
+    view.load_layout(f"build/layout/{cell}.gds", True)
+    view.max_hier()
+    it = view.begin_layers()
+    while not it.at_end():
+        props = it.current()
+        key = (props.source_layer, props.source_datatype)
+        props.visible = key in look
+        if key in look:
+            props.fill_color, props.dither_pattern = look[key]
+            props.frame_color = look[key][0]
+        view.set_layer_properties(it, props)
+        it.next()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.zoom_fit()
+    # image of the drawing's own proportions, 1000 pixels along its longer side
+    box = view.active_cellview().layout().top_cell().dbbox()
+    scale = 1000 / max(box.width(), box.height())
+    view.save_image(f"doc/{cell}_layout.png", round(box.width() * scale), round(box.height() * scale))
+
+
+for cell in cells:
+    picture(cell)

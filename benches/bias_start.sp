@@ -22,6 +22,7 @@ XBD1 0 0 0 vccd vccd d1 sky130_fd_sc_hd__buf_2
 
 * MACRO, every 3.3 V rail on the ramped supply, pads into their loads
 XDUT d0 d1 en pd rdy dq0 dq1 vccd 0 vio 0 vio 0 vio 0 leoquietpad
+XPRD xdut.vbn xdut.vbp vio 0 line_probe $ reads the macro's bias lines (benches/line_probe.spice)
 LDQ0 dq0 load0 10n
 LDQ1 dq1 load1 10n
 CLOAD0 load0 0 50p
@@ -32,14 +33,14 @@ CLOAD1 load1 0 50p
 
 .tran 1n 20000n
 .control
-save @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xref.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]
+save i(v.xprd.vpn) i(v.xprr.vpn)
++ i(v.xprd.vpp) i(v.xprr.vpp)
 + v(event) v(load0) v(load1)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata bias_start.txt @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xref.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]
+wrdata bias_start.txt i(v.xprd.vpn)
++ i(v.xprr.vpn) i(v.xprd.vpp) i(v.xprr.vpp)
 + v(event) v(load0) v(load1)
 .endc
 .end

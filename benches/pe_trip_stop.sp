@@ -43,8 +43,8 @@ VD1L d1_lvl 0 PULSE(0 1 10n 0.5n 0.5n 19.5n 40n)
 set num_threads=1
 save v(event) v(vccd) v(vddio_q) v(vssio_q) v(pd) v(rdy) v(xdut.rdyh) v(xdut.enh) v(load0) v(load1)
 + i(vi_vddio0) i(vi_vssio0) i(vi_vddio1) i(vi_vssio1) v(vdd_board)
-+ @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xref.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]
++ i(v.xprd.vpn) i(v.xprr.vpn)
++ i(v.xprd.vpp) i(v.xprr.vpp)
 run
 * RDYH against half of VDDIO_Q, once VDDIO_Q is above 0.5 V
 let rdyh_over = v(xdut.rdyh) - v(vddio_q) / 2 - 10 * (v(vddio_q) lt 0.5)
@@ -57,7 +57,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata power_events.txt v(event) v(vccd) v(vddio_q) v(pd) v(rdy) v(xdut.rdyh) v(xdut.enh) v(load0) v(load1)
 + i(vi_vddio0) i(vi_vssio0) i(vi_vddio1) i(vi_vssio1)
-+ @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xref.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]
++ i(v.xprd.vpn) i(v.xprr.vpn)
++ i(v.xprd.vpp) i(v.xprr.vpp)
 .endc
 .end

@@ -21,14 +21,14 @@ VD1L d1_lvl 0 0
 set num_threads=1
 save v(event) v(vccd) v(vddio_q) v(pd) v(rdy) v(xdut.rdyh) v(xdut.enh) v(load0) v(load1)
 + i(vi_vddio0) i(vi_vssio0) i(vi_vddio1) i(vi_vssio1)
-+ @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xref.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]
++ i(v.xprd.vpn) i(v.xprr.vpn)
++ i(v.xprd.vpp) i(v.xprr.vpp)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata power_events.txt v(event) v(vccd) v(vddio_q) v(pd) v(rdy) v(xdut.rdyh) v(xdut.enh) v(load0) v(load1)
 + i(vi_vddio0) i(vi_vssio0) i(vi_vddio1) i(vi_vssio1)
-+ @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xref.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]
++ i(v.xprd.vpn) i(v.xprr.vpn)
++ i(v.xprd.vpp) i(v.xprr.vpp)
 .endc
 .end

@@ -57,3 +57,4 @@ XBEN en_lvl 0 0 vccd vccd en sky130_fd_sc_hd__buf_2
 
 * MACRO
 XDUT d0 d1 en pd rdy dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 leoquietpad
+XPRD xdut.vbn xdut.vbp vddio_q vssio_q line_probe $ reads the macro's bias lines (benches/line_probe.spice)

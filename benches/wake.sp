@@ -42,6 +42,7 @@ XBEN en_seq 0 0 vccd vccd en sky130_fd_sc_hd__buf_2
 
 * MACRO
 XDUT d0 d1 en pd rdy dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 leoquietpad
+XPRD xdut.vbn xdut.vbp vddio_q vssio_q line_probe $ reads the macro's bias lines (benches/line_probe.spice)
 
 * STARTED REFERENCE
 .include benches/ref_bias.spice
@@ -49,12 +50,12 @@ XDUT d0 d1 en pd rdy dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 
 .tran 50p 3800n 0 0.5n
 .control
 set num_threads=1
-save v(pd) v(rdy) v(en) v(xdut.enh) v(load0) v(load1) @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xref.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]
+save v(pd) v(rdy) v(en) v(xdut.enh) v(load0) v(load1) i(v.xprd.vpn)
++ i(v.xprr.vpn) i(v.xprd.vpp) i(v.xprr.vpp)
 run
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(pd) v(rdy) v(en) v(xdut.enh) v(load0) v(load1) @m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]
-+ @m.xref.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id] @m.xdut.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xref.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]
+wrdata wake.txt v(pd) v(rdy) v(en) v(xdut.enh) v(load0) v(load1) i(v.xprd.vpn)
++ i(v.xprr.vpn) i(v.xprd.vpp) i(v.xprr.vpp)
 .endc
 .end

@@ -108,6 +108,17 @@ set jogs {
 set spines {PAD PG PGL UPON DNB NG NGM}
 # the pad current's path: bars, stubs, tracks and trunk this wide, a stub on every strip
 set widths {PAD 1.0}
+# STRAPS (R22): the pad's whole current, sized by the kit's electromigration figures (the techlef at
+# Tj = 90 C: met1/met2 2.8 mA/um average, 6.1 mA/um RMS; met3/met4 6.8 and 14.9 mA/um) for 31 mA peak,
+# 9.5 mA RMS and 4.7 mA average (0101 at 50 Mb/s, ff_cold); the peak alone is held to the RMS figure:
+# met2 5.2 um, met3 2.2 um, and the VSSIO rail 5.2 um of met1
+set trackw {c1,PAD 5.2}   ;# a channel's track wider than its net's stubs
+set spinew {PAD 2.2}      ;# a trunk wider than its net's stubs
+set railw 5.2             ;# the pull-down's VSSIO rail under row r1
+# strips of the pull-down's devices carry a second metal along their length (m2 over the
+# generator's 0.23 um met1, a via1 column between): 0.77 um of metal a strip
+set strapped {XMM XMS}
+set strapw 0.45
 # ports labelled on a channel track's left end
 set trackports {IN c4 EN c4 VBN c2 VBP c3}
 # quiet-rail tracks that run right to their bus
@@ -179,6 +190,8 @@ proc wideon {name} {
     foreach net [lrange $::dev($name) 5 6] {if {[wide $net]} {return 1}}
     return 0
 }
+proc trackw {c net} {return [expr {[dict exists $::trackw $c,$net] ? [dict get $::trackw $c,$net] : [width $net]}]}
+proc spinew {net} {return [expr {[dict exists $::spinew $net] ? [dict get $::spinew $net] : [width $net]}]}
 proc barh {net} {return [expr {[wide $net] ? [width $net] - 0.15 : 0.26}]}
 proc ybar {name net} {
     lassign $::dev($name) kind wf l nf gate even odd body
@@ -239,7 +252,7 @@ foreach n [lindex $rows [expr {[lsearch $rows r4] + 2}]] p [lindex $rows [expr {
 # channel heights from their track counts
 proc chanh {c} {
     set h [expr {2 * $::margin - $::pitch}]
-    foreach net [dict get $::channels $c] {set h [expr {$h + $::pitch + [width $net] - 0.3}]}
+    foreach net [dict get $::channels $c] {set h [expr {$h + $::pitch + [trackw $c $net] - 0.3}]}
     return $h
 }
 set y 3.0
@@ -299,6 +312,26 @@ foreach name [array names dev] {
         hw m2 $yb [gx $name [strip $name [lindex $js 0]]] [gx $name [strip $name [lindex $js end]]] [barh $net]
     }
 }
+# straps along the pull-down's strips (row r1, not flipped): PAD's from its bar down, VSSIO's from
+# the rail up to under PAD's bar; a via1 column over the diffusion, and VSSIO's cuts over the rail
+foreach name $strapped {
+    lassign $dev($name) kind wf l nf gate even odd body
+    set ypad [ybar $name $even]
+    set ystop [expr {$ypad - [barh $even] / 2 - 0.2}]
+    set ylow [expr {[gy $name [dbot $name]] + 0.1}]
+    foreach j [strips $name $even] {
+        set xs [gx $name [strip $name $j]]
+        vw m2 $xs $ylow $ypad $strapw
+        via1 $xs [expr {($ylow + $ystop) / 2}] [expr {$ystop - $ylow}]
+    }
+    set yr1 [expr {[lindex $rowinfo(r1) 0] + 0.115 - $railw / 2}]
+    foreach j [strips $name $odd] {
+        set xs [gx $name [strip $name $j]]
+        vw m2 $xs [expr {$yr1 - ($railw - 0.8) / 2}] $ystop $strapw
+        via1 $xs [expr {($ylow + $ystop) / 2}] [expr {$ystop - $ylow}]
+        via1 $xs $yr1 [expr {$railw - 0.8}]
+    }
+}
 # jogs between neighbours of a row: m2 along the bars, down or up in the gap
 foreach {net a b} $jogs {
     set ya [ybar $a $net]; set yb [ybar $b $net]
@@ -321,8 +354,8 @@ proc spinex {net} {
     set x [expr {$::spinex0 + $::pitch}]
     set wprev 0.3
     foreach n [lreverse $::spines] {
-        set x [expr {$x - $::pitch - ([width $n] - 0.3) / 2 - ($wprev - 0.3) / 2}]
-        set wprev [width $n]
+        set x [expr {$x - $::pitch - ([spinew $n] - 0.3) / 2 - ($wprev - 0.3) / 2}]
+        set wprev [spinew $n]
         if {$n eq $net} {return $x}
     }
 }
@@ -338,8 +371,8 @@ foreach {c nets} $channels {
     set yt [expr {$chan($c) - $pitch}]
     set wprev 0.3
     foreach net $nets {
-        set yt [expr {$yt + $pitch + ([width $net] + $wprev) / 2 - 0.3}]
-        set wprev [width $net]
+        set yt [expr {$yt + $pitch + ([trackw $c $net] + $wprev) / 2 - 0.3}]
+        set wprev [trackw $c $net]
         set track($c,$net) $yt
         set xs {}
         foreach row [facing $c] {
@@ -369,18 +402,21 @@ foreach {c nets} $channels {
         }
         if {[lsearch $spines $net] >= 0} {
             lappend xs [spinex $net]
-            via2 [spinex $net] $yt [expr {max(0.28, [width $net] - 0.05)}]
+            via2 [spinex $net] $yt [expr {max(0.28, min([spinew $net], [trackw $c $net]) - 0.05)}]
             lappend spiney($net) $yt
         }
         set ends($c,$net) [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-        set he [expr {max(0.185, [width $net] / 2)}]
-        hw m2 $yt [expr {[lindex $ends($c,$net) 0] - $he}] [expr {[lindex $ends($c,$net) 1] + $he}] [width $net]
+        set he [expr {max(0.185, [spinew $net] / 2 + 0.05)}]
+        hw m2 $yt [expr {[lindex $ends($c,$net) 0] - $he}] [expr {[lindex $ends($c,$net) 1] + $he}] [trackw $c $net]
     }
 }
 foreach net $spines {
     set ys $spiney($net)
-    set he [expr {[width $net] / 2}]
-    vw m3 [spinex $net] [expr {[tcl::mathfunc::min {*}$ys] - $he}] [expr {[tcl::mathfunc::max {*}$ys] + $he}] [width $net]
+    set he [expr {[spinew $net] / 2}]
+    foreach {c n} [concat {*}[lmap k [dict keys $trackw] {split $k ,}]] {
+        if {$n eq $net} {set he [expr {max($he, [trackw $c $n] / 2)}]}
+    }
+    vw m3 [spinex $net] [expr {[tcl::mathfunc::min {*}$ys] - $he}] [expr {[tcl::mathfunc::max {*}$ys] + $he}] [spinew $net]
 }
 
 # RAILS
@@ -403,8 +439,8 @@ foreach {row fl names} $rows {
 # pull-down stack rails: wide m1 under row r1
 foreach piece $railpieces(r1) {
     lassign $piece net x1 x2
-    rect m1 [expr {$x1 - 0.3}] [expr {$rowy(r1) - 2.0}] [expr {$x2 + 0.3}] [expr {$rowy(r1) + 0.115}]
-    portlabel $net m1 [expr {($x1 + $x2) / 2}] [expr {$rowy(r1) - 1.0}]
+    rect m1 [expr {$x1 - 0.3}] [expr {$rowy(r1) + 0.115 - $railw}] [expr {$x2 + 0.3}] [expr {$rowy(r1) + 0.115}]
+    portlabel $net m1 [expr {($x1 + $x2) / 2}] [expr {$rowy(r1) + 0.115 - $railw / 2}]
 }
 # quiet rails run right to two m3 buses
 set xrows 0

@@ -172,19 +172,20 @@ def supply(run_dir, vdd, vccd):
 
 # WAKE
 
-BIAS_PROBE = "@m.xdut.xbias.xmn3.msky130_fd_pr__nfet_g5v0d10v5[id]"        # VBN's diode
-BIAS_PROBES = [BIAS_PROBE, "@m.xdut.xbias.xmp4.msky130_fd_pr__pfet_g5v0d10v5[id]"]  # and VBP's
+# the unit currents that the macro's lines set (benches/line_probe.spice: XPRD), and the reference's (XPRR)
+BIAS_PROBE = "i(v.xprd.vpn)"                    # VBN's unit sink
+BIAS_PROBES = [BIAS_PROBE, "i(v.xprd.vpp)"]     # and VBP's unit source
 
 
 def reference_of(probe):
-    return probe.replace("xdut.xbias", "xref")
+    return probe.replace("xprd", "xprr")
 
 
 BIAS_COLUMNS = BIAS_PROBES + [reference_of(probe) for probe in BIAS_PROBES]
 
 
 def bias_lines(data, t, reference_span):
-    """(current, started reference) of each bias line's diode, the reference averaged over the
+    """(current, started reference) that each bias line sets in a unit, the reference averaged over the
     last reference_span of the record."""
     lines = []
     for probe in BIAS_PROBES:

@@ -326,7 +326,7 @@ def wake_record(enable_late):
         stop = 1003 * NS if release < 1000 * NS else t[-1] + 1
         rdy = np.where((t < stop) & (t >= release), VCCD * np.clip((t - release - 14 * NS) / (2 * NS), 0, 1), rdy)
     columns = {"time": t, "v(pd)": pd, "v(rdy)": rdy, "v(xdut.enh)": enh, "v(load0)": loads[0], "v(load1)": loads[1],
-               post.BIAS_PROBE: current, post.BIAS_PROBE.replace("xdut.xbias", "xref"): np.full_like(t, 10e-6)}
+               post.BIAS_PROBE: current, post.reference_of(post.BIAS_PROBE): np.full_like(t, 10e-6)}
     columns[post.BIAS_PROBES[1]] = current
     columns[post.reference_of(post.BIAS_PROBES[1])] = np.full_like(t, 10e-6)
     return columns
@@ -451,7 +451,7 @@ def events_record(rdy_late=0.0, pin_currents=(1e-6, 3e-6)):
                "v(load0)": np.full_like(t, VDD), "v(load1)": np.zeros_like(t),
                "vi_vddio0#branch": pin_currents[0] * absent, "vi_vssio0#branch": pin_currents[1] * absent,
                "vi_vddio1#branch": np.zeros_like(t), "vi_vssio1#branch": np.zeros_like(t),
-               post.BIAS_PROBE: current, post.BIAS_PROBE.replace("xdut.xbias", "xref"): np.full_like(t, 10e-6)}
+               post.BIAS_PROBE: current, post.reference_of(post.BIAS_PROBE): np.full_like(t, 10e-6)}
     columns[post.BIAS_PROBES[1]] = current
     columns[post.reference_of(post.BIAS_PROBES[1])] = np.full_like(t, 10e-6)
     return columns

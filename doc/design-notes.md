@@ -239,6 +239,57 @@ nominal runs) unless another bench is named.
 - **The pad current ran through one 0.3 um bar.** The pad net is drawn as 1 um metal 2 and 3
   with a stub on every drain strip of the start and main devices.
 
+### The pad's current path (R22)
+
+- **Sized by no rule.** PAD ran on 1.0 um of met2 and met3 and VSSIO on a 2.1 um met1 rail, and
+  each source strip reached that rail through 0.23 um of met1; the extraction is capacitance only,
+  so nothing saw their resistance or their current density.
+- **The current.** `slice` at ff_cold (`signoff sim benches/blocks/drawn.toml slice`, 0101 at
+  50 Mb/s, the pattern with the most edges): 184-189 pC and 3.6e-12 A^2 s an edge, so on VSSIO (falls
+  only) 4.7 mA average and 9.5 mA RMS, on a pad that carries both edges 9.3 mA and 13.4 mA; peak
+  23.5-25.9 mA in that bench and 31 mA in the macro's `switching`, the figure used.
+- **The rule.** The kit's techlef (`sky130_fd_sc_hd__nom.tlef`, Tj = 90 C): met1 and met2 2.8 mA/um
+  average, 6.1 mA/um RMS; met3 and met4 6.8 and 14.9 mA/um; per cut 0.36 mA (mcon), 0.29 mA (via),
+  0.48 mA (via2, via3). It gives no peak figure, so a strap that carries a pad's whole current is
+  sized for its peak against the RMS figure: width >= max(Iavg/Javg, Irms/Jrms, Ipeak/Jrms), which
+  is 5.1 um of met1 or met2 and 2.1 um of met3.
+- **Drawn (layout/pdslice.tcl).** PAD's channel track 5.2 um of met2 (22.4 um long), its trunk 2.2 um
+  of met3 with a 2.15 um via2 array where the track meets it; seven 1.0 um met3 stubs, one a drain
+  strip, each with 2 x 2 via2 cuts at both ends (28 cuts a level against the 20 that 9.3 mA needs);
+  the VSSIO rail 5.2 um of met1 (20.4 um long). Every strip of the start and main devices carries
+  0.45 um of met2 over the generator's 0.23 um met1, joined by a via1 column along the strip (about
+  26 cuts a strip), and VSSIO's straps drop onto the rail through a 4.4 um via1 column each. A
+  two-finger strip carries a third of the current at most: 3.2 mA RMS and 1.6 mA average against
+  the 4.7 mA and 2.2 mA that its 0.77 um of metal holds; its share of the peak (10 mA) is over the
+  RMS figure, which the project holds only for the whole-current straps.
+- **Resistance** (techlef sheet and cut figures: met1 and met2 0.125 ohm/sq, met3 0.047 ohm/sq, via
+  4.5 ohm, via2 3.41 ohm, mcon 9.3 ohm a cut), end to end:
+
+  | Piece | Geometry | Resistance |
+  |---|---|---|
+  | PAD track, met2 | 5.2 x 22.4 um, 4.3 sq | 0.54 ohm |
+  | via2 at the track and at the bars | 28 cuts each | 0.12 ohm each |
+  | PAD stubs, met3 | seven of 1.0 x 5.4 um | 0.036 ohm |
+  | strips (met1 + met2, mcon, via1) | seven PAD, five VSSIO strips | 0.15 ohm on PAD, 0.20 ohm on VSSIO |
+  | VSSIO straps to the rail, met2 and via1 | five of 0.45 x 2 um, 13 cuts each | 0.18 ohm |
+  | VSSIO rail, met1 | 5.2 x 20.4 um, 3.9 sq | 0.49 ohm |
+  | **PAD, end to end** | | **0.96 ohm** (about 0.7 ohm where the current leaves the track along its length) |
+  | **VSSIO, end to end** | | **0.87 ohm** |
+
+- **The run with that resistance** (`signoff sim benches/blocks/drawn.toml slice_straps` and `slice`,
+  each corner once, outside CI): `benches/blocks/slice_straps.sp`, a copy of `benches/slice.sp` with
+  1.0 ohm in series with the slice's PAD and 0.9 ohm with its VSSIO:
+
+  | Corner | Fall, plain | Fall, straps | Peak fall current, plain | Peak, straps |
+  |---|---|---|---|---|
+  | tt | 5.30 ns | 5.37 ns | 19.7 mA | 19.5 mA |
+  | ss_hot | 6.20 ns | 6.28 ns | 15.4 mA | 15.2 mA |
+  | ss_cold | 5.04 ns | 5.11 ns | 18.5 mA | 18.3 mA |
+  | ff_cold | 4.85 ns | 4.92 ns | 23.5 mA | 23.1 mA |
+
+  The straps add 1.3-1.5 % to the fall and take 1-2 % off its peak current, against a final
+  on-resistance of 20-41 ohm; the macro's rows are judged without it.
+
 ## Shifters
 
 - **The safe shifter's falling-VCCD trip cannot reach 1 V without static current.** A detector

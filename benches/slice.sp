@@ -32,7 +32,7 @@ RIN ins in 100
 REN vddq en 100
 
 X1 in en vbn vbp pg pgl pad vddq vssq vddio vssio pdslice
-X2 pg pgl pad vddio pullup
+X2 pg pgl pad vddio vssio pullup
 
 .ic v(load)=0
 .tran 10p 90n

@@ -1,5 +1,7 @@
-.subckt pullup PG PGL PAD VDDIO
+.subckt pullup PG PGL PAD VDDIO VSSIO
+* VSSIO: the pad's stack ground, on the P+ ring outside the well (latch-up)
 * six segments of 36 um; gates chained by 2 kohm so they turn on in order
+* the gate resistors lie in the segments' n-well: their body is VDDIO
 * PG load: the sink's current and the PMOS threshold set the rise's delay, both slower when
 * cold, so it tracks the starved fall's delay at ss_hot and ss_cold alike
 XCPG VDDIO PG sky130_fd_pr__cap_mim_m3_1 w=11 l=11

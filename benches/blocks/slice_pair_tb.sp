@@ -38,9 +38,9 @@ RIN1 ins in1 100
 REN vddq en 100
 
 X0 in0 en vbn vbp pg0 pgl0 pad0 vddq vssq vddio vssio pdslice
-XU0 pg0 pgl0 pad0 vddio pullup
+XU0 pg0 pgl0 pad0 vddio vssio pullup
 X1 in1 en vbn vbp pg1 pgl1 pad1 vddq vssq vddio vssio pdslice
-XU1 pg1 pgl1 pad1 vddio pullup
+XU1 pg1 pgl1 pad1 vddio vssio pullup
 
 .ic v(load0)=0 v(load1)=0
 .tran 10p 100n

@@ -38,7 +38,7 @@ RIN ins in 100
 REN vddq en 100
 
 X1 in en vbn vbp pg pgl pad vddq vssq vddio vssio pdslice
-X2 pg pgl pad vddio pullup
+X2 pg pgl pad vddio vssio pullup
 
 * crowbar integrand: both stacks conducting, min of the two stack pin currents
 BCB cbx 0 V = u(v(vddio)-min(v(pg),v(pgl))-0.4) * u(max(v(x1.ng),v(x1.ngm))-v(vssio)-0.4) * max(0, min(i(VAVD), i(VAVS)))

@@ -38,7 +38,7 @@ predrv and pulldown together form `pdslice`, the drawn core of each pad (layout/
 | `dqslice` | D EN VBN VBP DQ VCCD VSSD VDDIO_Q VSSIO_Q VDDIO VSSIO |
 | `pdslice` (drawn) | IN EN VBN VBP PG PGL PAD VDDIO_Q VSSIO_Q VDDIO VSSIO |
 | `predrv` | IN EN VBN VBP PG PGL NG NGM VDDIO_Q VSSIO_Q VDDIO VSSIO |
-| `pullup` | PG PGL PAD VDDIO |
+| `pullup` (drawn) | PG PGL PAD VDDIO VSSIO |
 | `pulldown` | NG NGM PAD VSSIO VSSIO_Q |
 | `bias` | PD PDB VBN VBP VDDIO_Q VSSIO_Q |
 | `decap_q` | VDDIO_Q VSSIO_Q |

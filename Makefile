@@ -54,7 +54,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: rtl layout
-	signoff run signoff/pdslice.toml
+	for cell in $(LAYOUT_CELLS); do signoff run signoff/$$cell.toml || exit 1; done
 	signoff run $(CONFIG)
 
 check: setup
@@ -62,8 +62,10 @@ check: setup
 	$(MAKE) --no-print-directory rtl || status=1; \
 	$(MAKE) --no-print-directory layout || status=1; \
 	$(MAKE) --no-print-directory test || status=1; \
-	mkdir -p build; signoff run signoff/pdslice.toml | tee build/signoff_pdslice.log; \
-	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	mkdir -p build; for cell in $(LAYOUT_CELLS); do \
+	  signoff run signoff/$$cell.toml | tee build/signoff_$$cell.log; \
+	  [ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
+	done; \
 	signoff run $(CONFIG) | tee build/signoff.log; \
 	[ $${PIPESTATUS[0]} -eq 0 ] || status=1; \
 	echo; echo "== spec table"; cat $(REPORT)/spec/table.md 2>/dev/null || { echo "no spec table"; status=1; }; \

@@ -36,7 +36,7 @@ REN vddq en 100
 X1 in en vbn vbp pg pgl pads vddq vssq vddio vssios pdslice
 RPADS pads pad 1.0
 RVSSS vssios vssio 0.9
-X2 pg pgl pad vddio pullup
+X2 pg pgl pad vddio vssio pullup
 
 .ic v(load)=0
 .tran 10p 90n

@@ -36,7 +36,7 @@ build/rtl/wake_seq_worst: rtl/wake_seq.sv benches/wake_seq_worst.sv
 # DRAWN CELLS: one Magic script a cell, each writing build/layout/CELL.gds and printing "CELL: W x H um"
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUT_CELLS := pdslice
+LAYOUT_CELLS := pdslice bias
 # always redrawn (seconds): the GDS is never committed and follows the script
 layout:
 	mkdir -p build/layout

@@ -3,13 +3,16 @@
 #   island  the devices that set the current: the VBP leg's 1:3 NMOS mirror, the core pair in common
 #           centroid and the core resistor, wired on m1 and m2 only so that the four MIM capacitors
 #           sit over them
-#   r1      the PMOS core cells, interdigitated between dummies         } channel c1
-#   r2      NMOS, flipped: VBN leg and boost, copies of MN1, power-down  }
-#   r3      NMOS: start-up flags, pre-charge replicas, line flag         } channel c2
-#   r4      PMOS, flipped: the same blocks' PMOS                         }
-#   r5      PMOS: the two followers in their own wells, VBP leg, boost, power-down; channel c3
-# Channels are m2 tracks with m3 stubs, as in layout/pdslice.tcl; a net that leaves its channel runs
-# on an m3 spine left of the rows; rails are m1 along the rings, to two m3 buses on the right.
+#   r1      the PMOS core cells between dummies, the core start's followers } channel c1
+#   r2      NMOS, flipped: VBN leg and boost, copies of MN1, power-down      }
+#   r3      NMOS: pre-charge replicas, line flag, start-up flag, core start  } channel c2, XCZ and
+#   r4      PMOS, flipped: the same blocks' PMOS                             } XCL at its right end
+#   r5      PMOS: VBP leg, boost, power-down; channel c3
+# Channels are m2 tracks with m3 stubs, as in layout/pdslice.tcl. A net in two channels crosses the
+# rows between them on an m3 riser beside its own pins; the island's nets and VBN run on m3 spines
+# left of the rows. Rails are m1 along the rings, to two m3 buses on the right. The start-up nodes
+# (Z, ZB, ZZ, GB, RB, L) settle the start time with a few fF: their devices sit together, their
+# capacitors beside them.
 # The whole bias sits on VSSIO_Q (one ground, no isolated substrate).
 
 # ISLAND
@@ -45,7 +48,8 @@ set mirror {
 # XR (w=1 l=33): three bars of 11 um in series, between two dummy bars with both ends on VSSIO_Q
 set rbar 11
 set rsegs 3
-# MIM capacitors over the island, left to right (the top plate is the first terminal)
+# MIM capacitors (the top plate is the first terminal): the line decouplers over the island, left to
+# right; the start-up flag's and the line flag's beside channel c2, on their nets' tracks
 #   name   w   l   top      bottom
 set capacitors {
     XCVBP  22  22  VDDIO_Q  VBP
@@ -53,10 +57,11 @@ set capacitors {
     XCZ    8   8   PDB      Z
     XCL    10  10  L        VSSIO_Q
 }
+set islandcaps {XCVBP XCVBN}
 
 # ROWS ABOVE THE ISLAND
-# Sizes of spice/bias.spice: w total, l, nf fingers (w/nf a finger). XMRF is folded in two fingers
-# of 5 um (its row stays 6 um high); XMSS, XMRA and XMRQ keep MN1's finger width, as its copies.
+# Sizes of spice/bias.spice: w total, l, nf fingers (w/nf a finger). XMRF, XMSS, XMRA and XMRQ are
+# folded in fingers of 5 um or less, so that rows r2 and r3 stay low and the risers across them short.
 # even, odd: nets of the even (0, 2, ...) and odd source/drain strips, counted from the left;
 # a strip on the body net is tied to the device's guard ring, which is the row's rail.
 #   name   kind w    l    nf gate     even     odd      body
@@ -79,9 +84,9 @@ set devices {
     XMD7   n    1    0.5  1  PD       ND       VSSIO_Q  VSSIO_Q
     XMD1   n    1    0.5  1  PD       NA       VSSIO_Q  VSSIO_Q
     XMS1   n    1    1    1  Z        NA       VDDIO_Q  VSSIO_Q
-    XMSS   n    20   1    2  NA       VSSIO_Q  Z        VSSIO_Q
-    XMRA   n    14   1    2  NA       VSSIO_Q  GB2      VSSIO_Q
-    XMRQ   n    8.4  1    1  NA       GP1      VSSIO_Q  VSSIO_Q
+    XMSS   n    20   1    4  NA       VSSIO_Q  Z        VSSIO_Q
+    XMRA   n    14   1    4  NA       VSSIO_Q  GB2      VSSIO_Q
+    XMRQ   n    8.4  1    2  NA       GP1      VSSIO_Q  VSSIO_Q
     XMD6   n    1    0.5  1  PD       NR       VSSIO_Q  VSSIO_Q
 
     XMI1   n    0.42 1    1  Z        ZB       VSSIO_Q  VSSIO_Q
@@ -93,7 +98,7 @@ set devices {
     XMRD   n    1    0.5  1  Y2B      GN       VSSIO_Q  VSSIO_Q
     XMPF   n    4    0.5  1  GN       VDDIO_Q  VBN      VSSIO_Q
     XMRW   n    1    0.5  1  Y2       GP1      GP       VSSIO_Q
-    XMLD   n    0.42 20   1  ZB       L        VSSIO_Q  VSSIO_Q
+    XMLD   n    0.42 20   1  ZB       VSSIO_Q  L        VSSIO_Q
     XML1   n    1    0.5  1  L        Y2B      VSSIO_Q  VSSIO_Q
     XML3   n    1    0.5  1  Y2B      Y2       VSSIO_Q  VSSIO_Q
     XMDL   n    1    0.5  1  PD       L        VSSIO_Q  VSSIO_Q
@@ -121,16 +126,19 @@ set devices {
     XMD3   p    2    0.5  1  PDB      NB       VDDIO_Q  VDDIO_Q
     XMD4   p    20   0.5  4  PDB      VDDIO_Q  VBP      VDDIO_Q
 }
-# Rows: flipped (gates down) or not, ring-to-ring gap, devices from the left; a number is extra space.
-# r1: XMP3 at the middle and both ends of the active cells,
-# XMP1 and XMP2 either side of the middle, XMP5 and XMRB at the ends, a dummy beyond each.
-# r5: XMRH and XMBF each in its own well (bodies RB and NB), apart from the VDDIO_Q well.
+# Rows: flipped (gates down) or not, ring-to-ring gap, devices from the left; a number is extra space,
+# =NAME moves on to the left edge of NAME in a row below.
+# r1: XMRH and XMBF each in its own well (bodies RB and NB), XMRH beside XMRB so that RB stays short;
+# then the core cells: XMP3 at the middle and both ends of the active cells, XMP1 and XMP2 either
+# side of the middle, XMRB and XMP5 at the ends, a dummy beyond each.
+# r3, r4: the start-up flag and the core start on the left (XCZ beyond the spines), the two long
+# devices on ZB one over the other, the line flag, then the pre-charge replicas (XCL beyond them).
 set rows {
-    r1 0 1.0 {DP1 XMP5 XMP3a XMP1 XMP3b XMP2 XMP3c XMRB DP2}
-    r2 1 1.0 {XMN3 XMD2 XMBN XMBS XMNP XMD7 XMD1 XMS1 XMSS XMRA XMRQ XMD6}
-    r3 0 1.0 {XMI1 XMI3 XMD8 XMRS XMRF XMRN XMRD XMPF XMRW XMLD XML1 XML3 XMDL}
-    r4 1 1.0 {XMSP XMI2 XMI4 XMRV XMDG XMRT XMRG XMRU XMQF XMLC XML2 XML4}
-    r5 0 1.0 {XMRH 2.5 XMBF 2.5 XMRP XMRR XMP4 XMBD XMBP XMD3 XMD4}
+    r1 0 1.0 {XMBF 2.5 XMRH 2.5 DP1 XMRB XMP3c XMP2 XMP3b XMP1 XMP3a XMP5 DP2 XMD3 XMRP}
+    r2 1 1.0 {XMSS XMS1 XMRA XMD1 XMRQ XMD6 XMD7 XMNP XMN3 XMD2 XMBN XMBS}
+    r3 0 1.0 {XMD8 XMI1 XMI3 XMRS XMLD XMDL XML1 XML3 XMRF XMRN XMRD XMPF XMRW}
+    r4 1 1.0 {XMI2 XMI4 XMRV XMDG =XMLD XMSP XMLC XML2 XML4 XMRT XMRG XMRU XMQF}
+    r5 0 1.0 {XMRR XMP4 XMBD XMBP XMD4}
 }
 # bottom up: the island, gaps (um), rows and channels; a channel serves the row below it unless that
 # row is flipped, and the row above it if that one is flipped
@@ -140,6 +148,8 @@ set jogs {
     BS1  XMBN  XMBS
     BP1  XMBD  XMBP
 }
+# nets on spines: the island's, and VBN (to its capacitor's top plate)
+set spinenets {NA NB NR ND VBP VBN}
 set ports {PD PDB VBN VBP}
 
 # SPACING
@@ -156,12 +166,15 @@ drc off
 
 # GENERATED DEVICES: one cell a size, shared by every device of that size
 set genopts {m 1 guard 1 topc 1 botc 0 viagb 100 viagt 0 viagl 0 viagr 0 viasrc 100 viadrn 100 viagate 100}
+# a long gate's contact covers about 1.2 um of it, not its whole length (less wire on the start-up
+# flags' gates)
 proc mos {name kind w l nf gate even odd body} {
     set wf [expr {double($w) / $nf}]
     set cell [string map {. p} "${kind}_w${wf}_l${l}_nf$nf"]
     if {![info exists ::made($cell)]} {
         set gen [expr {$kind eq "n" ? "sky130_fd_pr__nfet_g5v0d10v5" : "sky130_fd_pr__pfet_g5v0d10v5"}]
-        gen $gen $cell w $wf l $l nf $nf {*}$::genopts
+        set pc [expr {$l > 2 ? int(100 * 1.2 / $l) : 100}]
+        gen $gen $cell w $wf l $l nf $nf {*}$::genopts polycov $pc
         set ::made($cell) 1
     }
     set ::dev($name) [list $kind $wf $l $nf $gate $even $odd $body $cell]
@@ -240,6 +253,7 @@ foreach {row fl gap names} $rows {
     set members {}
     foreach n $names {
         if {[string is double $n]} {set x [expr {$x + $n}]; continue}
+        if {[string index $n 0] eq "="} {set x [expr {max($x, [left [string range $n 1 end]])}]; continue}
         setx $n $x
         lappend members $n
         set x [expr {$x + [wd $n] + $gap}]
@@ -316,7 +330,7 @@ for {set i 0} {$i < [llength $stackup]} {incr i} {
 }
 # track order of channel c, or "" when the stubs cross in a loop
 proc trackorder {c} {
-    set stubs {}
+    set stubs $::extra($c)
     foreach {row dir} $::facing($c) {
         foreach p $::pinlist($row) {
             lassign $p name role net xc yl
@@ -325,9 +339,13 @@ proc trackorder {c} {
     }
     set nets [lsort -unique [lmap s $stubs {lindex $s 0}]]
     foreach n $nets {set key($n) 0; set indeg($n) 0; set succ($n) {}}
+    # nets of the row below low, of the row above high; a riser near the channel's side it leaves
+    set k 0
     foreach s $stubs {
         lassign $s n x dir
-        set key($n) [expr {$key($n) + ($dir eq "up" ? -1 : 1)}]
+        set wt [expr {$k < [llength $::extra($c)] ? 3 : 1}]
+        set key($n) [expr {$key($n) + ($dir eq "up" ? -$wt : $wt)}]
+        incr k
     }
     foreach s1 $stubs {
         lassign $s1 n1 x1 d1
@@ -354,6 +372,7 @@ proc trackorder {c} {
     return $order
 }
 # a flipped row slides right in 50 nm steps until its channel orders
+foreach c $chans {set extra($c) {}}
 foreach c $chans {
     set shift 0
     set order [trackorder $c]
@@ -365,8 +384,62 @@ foreach c $chans {
     }
     unset -nocomplain moved
     if {$order eq ""} {error "$c: stubs cross in a loop"}
-    set tracks($c) $order
-    puts [format "%s: shift %.2f, %d tracks: %s" $c $shift [llength $order] $order]
+    puts [format "%s: shift %.2f" $c $shift]
+}
+
+# RISERS
+# A net in two channels (not on a spine) crosses the rows between them on m3, at the x nearest its
+# pins' middle that keeps minsep from those rows' stubs and from other risers, and that keeps both
+# channels' track order free of loops; it enters the lower channel from above, the upper from below.
+proc chanpins {c} {
+    set out $::extra($c)
+    foreach {row dir} $::facing($c) {
+        foreach p $::pinlist($row) {lappend out [list [lindex $p 2] [gx [lindex $p 0] [lindex $p 3]] $dir]}
+    }
+    return $out
+}
+foreach c $chans {foreach s [chanpins $c] {lappend netchans([lindex $s 0]) $c}}
+set risers {}
+foreach n [lsort [array names netchans]] {
+    if {$n in $spinenets || $n in $rails} continue
+    set cs [lsort -unique $netchans($n)]
+    foreach ca [lrange $cs 0 end-1] cb [lrange $cs 1 end] {
+        set ia [lsearch $stackup $ca]; set ib [lsearch $stackup $cb]
+        # everything the riser passes: rows' pins, channels' stubs, other risers' spans
+        set block {}
+        foreach s [lrange $stackup [expr {$ia + 1}] [expr {$ib - 1}]] {
+            if {[info exists rowfl($s)]} {
+                foreach p $pinlist($s) {lappend block [gx [lindex $p 0] [lindex $p 3]]}
+            } elseif {[string match c* $s]} {
+                foreach q [chanpins $s] {lappend block [lindex $q 1]}
+            }
+        }
+        foreach r $risers {
+            lassign $r rn rca rcb rx
+            if {[lsearch $stackup $rca] < $ib && [lsearch $stackup $rcb] > $ia} {lappend block $rx}
+        }
+        set xs0 [lmap q [concat [chanpins $ca] [chanpins $cb]] {if {[lindex $q 0] ne $n} continue; lindex $q 1}]
+        set xm [expr {([tcl::mathfunc::min {*}$xs0] + [tcl::mathfunc::max {*}$xs0]) / 2}]
+        set found 0
+        for {set k 0} {$k < 1600 && !$found} {incr k} {
+            set xr [q [expr {$xm + ($k % 2 ? 1 : -1) * ($k / 2) * 0.05}]]
+            if {$xr < 0.5} continue
+            set clear 1
+            foreach b $block {if {abs($b - $xr) < $minsep} {set clear 0; break}}
+            if {!$clear} continue
+            lappend extra($ca) [list $n $xr down]
+            lappend extra($cb) [list $n $xr up]
+            if {[trackorder $ca] ne "" && [trackorder $cb] ne ""} {set found 1; break}
+            set extra($ca) [lrange $extra($ca) 0 end-1]
+            set extra($cb) [lrange $extra($cb) 0 end-1]
+        }
+        if {!$found} {error "$n: no riser from $ca to $cb"}
+        lappend risers [list $n $ca $cb $xr]
+    }
+}
+foreach c $chans {
+    set tracks($c) [trackorder $c]
+    puts [format "%s: %d tracks: %s" $c [llength $tracks($c)] $tracks($c)]
 }
 proc chanh {c} {return [expr {2 * $::margin + ([llength $::tracks($c)] - 1) * $::pitch}]}
 
@@ -450,9 +523,15 @@ foreach {net a b} $jogs {
     hw m2 $yb [expr {$xm - 0.13}] $xb 0.26
 }
 
-# STUBS AND TRACKS
+# STUBS, RISERS AND TRACKS
+foreach c $chans {foreach n $tracks($c) {set xs($c,$n) {}}}
+foreach r $risers {
+    lassign $r n ca cb xr
+    vw m3 $xr $track($ca,$n) $track($cb,$n) 0.3
+    lappend xs($ca,$n) $xr
+    lappend xs($cb,$n) $xr
+}
 foreach c $chans {
-    foreach n $tracks($c) {set xs($c,$n) {}}
     foreach {row dir} $facing($c) {
         foreach p $pinlist($row) {
             lassign $p name role net xc yl
@@ -563,33 +642,69 @@ hw m2 $islandy(NR) $islandend(NR) [expr {[barx 1] + 0.15}] 0.3
 vw m2 [barx 1] $yrb $islandy(NR) 0.3
 via1 [barx 1] $yrb
 
-# CAPACITORS over the island, bottom plates from y = -0.5
+# SPINE POSITIONS, from x = -2 leftwards
+set spines [lmap n $spinenets {if {![info exists netchans($n)] && $n ni {NA NB NR ND VBP}} continue; set n}]
+set i 0
+foreach n $spines {set spx($n) [expr {-2.0 - $i * $pitch}]; incr i}
+set xleft [expr {-2.0 - ($i - 1) * $pitch}]
+
+# CAPACITORS
 # plate (m3) of the generator: from llx to -llx; capm inside it 0.2, with the bottom plate's strip on
-# its right (m4 at urx + 1.2)
-set xc 0.5
-foreach {name w l top bot} $capacitors {
-    lassign $bb($name) cllx clly curx cury
-    set cx [q [expr {$xc - $cllx}]]
-    set cy [q [expr {-0.5 - $clly}]]
+# its right (m4 at urx + 1.2); a via2 to the plate sits in that strip, clear of the capm (capm.8)
+proc putcap {name xl yb} {
+    lassign $::bb($name) cllx clly curx cury
+    set cx [q [expr {$xl - $cllx}]]
+    set cy [q [expr {$yb - $clly}]]
     box values ${cx}um ${cy}um ${cx}um ${cy}um
     getcell cap_$name 0 child 0 0 parent ${cx}um ${cy}um
     identify $name
-    set capo($name) [list $cx $cy]
-    set capm($name) [list [expr {$cx + $cllx + 0.2}] [expr {$cy + $clly + 0.2}] [expr {$cx + $curx - 0.2}] [expr {$cy + $cury - 0.2}]]
-    set xc [expr {$cx - $cllx + 1.4}]
+    set ::capm($name) [list [expr {$cx + $cllx + 0.2}] [expr {$cy + $clly + 0.2}] [expr {$cx + $curx - 0.2}] [expr {$cy + $cury - 0.2}]]
+    set ::plate($name) [list [expr {$cx + $cllx}] [expr {$cy + $clly}] [expr {$cx - $cllx}] [expr {$cy + $cury}]]
 }
-set xcaps [expr {$xc - 1.4}]
-# bottom plates: via2 beside the capm (capm.8), onto the VBP bus or down to the mirror's rail
-foreach {name w l top bot} $capacitors {
-    set xv [expr {[lindex $capm($name) 2] + 0.4}]
-    if {$bot eq "VBP"} {
-        via2 $xv $islandy(VBP)
-        via2 [expr {$xv + 0.5}] $islandy(VBP)
-        hw m2 $islandy(VBP) $islandend(VBP) [expr {$xv + 0.7}] 0.3
-    } elseif {$bot eq "VSSIO_Q"} {
-        foreach dxv {0 0.5} {via1 [expr {$xv + $dxv}] 0; via2 [expr {$xv + $dxv}] 0}
-        hw m2 0 [expr {$xv - 0.185}] [expr {$xv + 0.685}] 0.28
-    }
+proc capmid {name} {
+    lassign $::capm($name) x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+}
+# over the island, bottom plates from y = -0.5: XCVBP's plate via2 onto the VBP bus, XCVBN's down
+# to the mirror's rail
+set xc 0.5
+foreach name $islandcaps {
+    putcap $name $xc -0.5
+    set xc [expr {[lindex $plate($name) 2] + 1.4}]
+}
+set xv [expr {[lindex $capm(XCVBP) 2] + 0.4}]
+foreach dxv {0 0.5} {via2 [expr {$xv + $dxv}] $islandy(VBP)}
+hw m2 $islandy(VBP) $islandend(VBP) [expr {$xv + 0.7}] 0.3
+set xv [expr {[lindex $capm(XCVBN) 2] + 0.4}]
+foreach dxv {0 0.5} {via1 [expr {$xv + $dxv}] 0; via2 [expr {$xv + $dxv}] 0}
+hw m2 0 [expr {$xv - 0.185}] [expr {$xv + 0.685}] 0.28
+# beside channel c2, clear of other m3: XCZ left of the spines, by the start-up flag; XCL right of
+# the rows, by the line flag. Each bottom plate's via2 sits in its strip, on the net's track (Z) or
+# on a strap to the VSSIO_Q bus (XCL); each top plate takes m4 from a stack on its net's track.
+set xm3 0
+foreach {row fl gap names} $rows {foreach n $rowdevs($row) {set xm3 [expr {max($xm3, [right $n])}]}}
+foreach r $risers {set xm3 [expr {max($xm3, [lindex $r 3])}]}
+set xstack(XCZ) [expr {$xleft - 1.0}]
+set xstack(XCL) [expr {$xm3 + 1.2}]
+lassign $bb(XCZ) cllx
+putcap XCZ [expr {$xstack(XCZ) - 2.4 + 2 * $cllx}] [expr {$track(c2,Z) - 2.0}]
+putcap XCL [expr {$xstack(XCL) + 2.4}] [expr {$track(c2,L) - 5.2}]
+set xcaps [lindex $plate(XCL) 2]
+set xv [expr {[lindex $capm(XCZ) 2] + 0.4}]
+hw m2 $track(c2,Z) [expr {$xv - 0.185}] [tcl::mathfunc::min {*}$xs(c2,Z)] 0.3
+via2 $xv $track(c2,Z)
+foreach {name net} {XCZ PDB XCL L} {
+    set xt $xstack($name)
+    set yt $track(c2,$net)
+    set xa [tcl::mathfunc::min {*}$xs(c2,$net)]; set xb [tcl::mathfunc::max {*}$xs(c2,$net)]
+    hw m2 $yt [expr {min($xa, $xt) - 0.185}] [expr {max($xb, $xt) + 0.185}] 0.3
+    via2 $xt $yt; via3 $xt $yt; cbox m3 $xt $yt 0.5 0.5
+    # into the top plate from above: the bottom plate's own m4 strip runs down the right side
+    lassign [capmid $name] xmid ymid
+    set yo [expr {[lindex $plate($name) 3] + 0.8}]
+    vw m4 $xt $yt $yo 0.6
+    hw m4 $yo $xt $xmid 0.6
+    vw m4 $xmid $ymid $yo 0.6
 }
 
 # RAILS
@@ -613,16 +728,25 @@ set xmax [tcl::mathfunc::max $xrows $xmirror [expr {$rx0 + $rurx}] $xcaps]
 set xbus(VSSIO_Q) [expr {$xmax + 2.0}]
 set xbus(VDDIO_Q) [expr {$xbus(VSSIO_Q) + 1.8}]
 set busw 1.0
+# a rail's piece that another body's piece follows joins the next piece of its net on m2, over it
 foreach {row fl gap names} $rows {
     set n [llength $railpieces($row)]
+    set yr $rowy($row)
     for {set k 0} {$k < $n} {incr k} {
         lassign [lindex $railpieces($row) $k] net x1 x2
-        hw m1 $rowy($row) $x1 $x2 0.23
+        hw m1 $yr $x1 $x2 0.23
         if {$net ni $rails} continue
-        if {$k < $n - 1} {error "$row: rail piece $net is not the last"}
-        hw m1 $rowy($row) $x2 [expr {$xbus($net) + 0.2}] 0.23
-        stack $xbus($net) $rowy($row) m3
-        lappend busy($net) $rowy($row)
+        set next [lsearch -index 0 -start [expr {$k + 1}] $railpieces($row) $net]
+        if {$next > $k + 1} {
+            set x3 [lindex $railpieces($row) $next 1]
+            hw m1 $yr $x2 [expr {$x2 + 0.7}] 0.23; hw m1 $yr [expr {$x3 - 0.7}] $x3 0.23
+            via1 [expr {$x2 + 0.5}] $yr; via1 [expr {$x3 - 0.5}] $yr
+            hw m2 $yr [expr {$x2 + 0.34}] [expr {$x3 - 0.34}] 0.26
+        } elseif {$next < 0} {
+            hw m1 $yr $x2 [expr {$xbus($net) + 0.2}] 0.23
+            stack $xbus($net) $yr m3
+            lappend busy($net) $yr
+        }
     }
 }
 # island rails: the mirror's and the core's ring sides, the resistor's ring on the core's
@@ -642,44 +766,22 @@ foreach c $chans {
     }
 }
 
-# CAPACITOR TOP PLATES AND Z
-# XCVBP's top plate (VDDIO_Q) onto r1's rail above it; the others on m4 up, then left to their
-# spines, each higher than the one on its left so that none crosses another.
-set name XCVBP
-lassign $capm($name) x1 y1 x2 y2
-set xv [expr {($x1 + $x2) / 2}]
-vw m4 $xv [expr {($y1 + $y2) / 2}] $rowy(r1) 0.6
+# XCL's bottom plate (VSSIO_Q) straight onto its bus
+lassign $plate(XCL) x1 y1 x2 y2
+hw m3 [expr {($y1 + $y2) / 2}] [expr {$x2 - 0.5}] [expr {$xbus(VSSIO_Q) + 0.5}] 2.0
+lappend busy(VSSIO_Q) [expr {($y1 + $y2) / 2}]
+
+# ISLAND CAPACITORS' TOP PLATES
+# XCVBP's (VDDIO_Q) onto r1's rail above it; XCVBN's (VBN) on m4 up over r1, then left to its spine
+lassign [capmid XCVBP] xv yv
+vw m4 $xv $yv $rowy(r1) 0.6
 stack $xv $rowy(r1) m4
+lassign [capmid XCVBN] xv yv
 set ym [expr {$rowy(r1) + 1.2}]
-set m4routes {}
-foreach {name w l top bot} $capacitors {
-    if {$name eq "XCVBP"} continue
-    lassign $capm($name) x1 y1 x2 y2
-    lappend m4routes $top [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]
-    if {$bot ni $rails} {
-        lassign $capo($name) cx cy
-        lappend m4routes $bot [expr {$cx + [lindex $bb($name) 2] + 1.2}] [expr {$cy + [lindex $bb($name) 3] - 1.0}]
-    }
-}
-foreach {net xv yv} $m4routes {
-    vw m4 $xv $yv [expr {$ym + 0.3}] 0.6
-    set m4y($net) [list $xv $ym]
-    set ym [expr {$ym + 1.0}]
-}
+vw m4 $xv $yv [expr {$ym + 0.3}] 0.6
+set m4routes [list VBN $xv $ym]
 
 # SPINES
-# nets in more than one channel, on the island's buses or on a capacitor, and the ports
-foreach c $chans {foreach n $tracks($c) {lappend regions($n) $c}}
-foreach n {NA NB NR ND VBP} {lappend regions($n) island}
-foreach {n xv yv} $m4routes {lappend regions($n) cap}
-set spines {}
-foreach n [lsort [array names regions]] {
-    if {$n in $rails} continue
-    if {[llength $regions($n)] > 1 || $n in $ports} {lappend spines $n}
-}
-set i 0
-foreach n $spines {set spx($n) [expr {-2.0 - $i * $pitch}]; incr i}
-set xleft [expr {-2.0 - $i * $pitch}]
 foreach n $spines {set spy($n) {}}
 foreach c $chans {
     foreach n $tracks($c) {
@@ -699,8 +801,7 @@ foreach n {NA NB NR ND VBP} {
     via2 $spx($n) $islandy($n)
     lappend spy($n) $islandy($n)
 }
-foreach {n xv yv} $m4routes {
-    lassign $m4y($n) xv ym
+foreach {n xv ym} $m4routes {
     hw m4 $ym $spx($n) [expr {$xv + 0.3}] 0.6
     via3 $spx($n) $ym
     lappend spy($n) $ym
@@ -730,6 +831,14 @@ foreach row {r1 r4 r5} {
 foreach n $spines {
     set y [expr {[tcl::mathfunc::min {*}$spy($n)] - 0.55}]
     if {$n in $ports} {portlabel $n m3 $spx($n) $y} else {netlabel $n m3 $spx($n) $y}
+}
+# other nets on their lowest channel's track, left of its first via
+foreach n [lsort [array names netchans]] {
+    if {$n in $spines || $n in $rails} continue
+    set c [lindex [lsort $netchans($n)] 0]
+    set xl [expr {[tcl::mathfunc::min {*}$xs($c,$n)] - 0.6}]
+    hw m2 $track($c,$n) $xl [tcl::mathfunc::min {*}$xs($c,$n)] 0.3
+    if {$n in $ports} {portlabel $n m2 [expr {$xl + 0.1}] $track($c,$n)} else {netlabel $n m2 [expr {$xl + 0.1}] $track($c,$n)}
 }
 portlabel VSSIO_Q m3 $xbus(VSSIO_Q) 0
 portlabel VDDIO_Q m3 $xbus(VDDIO_Q) $rowy(r1)

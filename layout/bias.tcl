@@ -1,12 +1,12 @@
 # bias: the beta-multiplier bias of spice/bias.spice, drawn with the kit's device generators.
 # Floor plan, bottom up:
 #   island  the devices that set the current: the VBP leg's 1:3 NMOS mirror, the core pair in common
-#           centroid and the core resistor, wired on m1 and m2 only so that the four MIM capacitors
-#           sit over them
-#   r1      the PMOS core cells between dummies, the core start's followers } channel c1
-#   r2      NMOS, flipped: VBN leg and boost, copies of MN1, power-down      }
-#   r3      NMOS: pre-charge replicas, line flag, start-up flag, core start  } channel c2, XCZ and
-#   r4      PMOS, flipped: the same blocks' PMOS                             } XCL at its right end
+#           centroid and the core resistor, wired on m1 and m2 only so that the two line decouplers
+#           (MIM) sit over them
+#   r1      the core start's two followers, the PMOS core cells between dummies  } channel c1
+#   r2      NMOS, flipped: copies of MN1, power-down, VBN leg and boost         }
+#   r3      NMOS: start-up flag and core start, line flag, pre-charge replicas  } channel c2; XCZ left
+#   r4      PMOS, flipped: the same blocks' PMOS                                } of it, XCL right
 #   r5      PMOS: VBP leg, boost, power-down; channel c3
 # Channels are m2 tracks with m3 stubs, as in layout/pdslice.tcl. A net in two channels crosses the
 # rows between them on an m3 riser beside its own pins; the island's nets and VBN run on m3 spines
@@ -45,7 +45,9 @@ set mirror {
     B3    VBP
     D2    VSSIO_Q
 }
-# XR (w=1 l=33): three bars of 11 um in series, between two dummy bars with both ends on VSSIO_Q
+# XR (w=1 l=33): three bars of 11 um in series, between two dummy bars with both ends on VSSIO_Q.
+# The kit's model gives each bar its own end resistance: the three bars read 11.86 kohm, one bar of
+# 33 um 11.10 kohm (tt), so the drawn core current is about 6 % under the schematic's.
 set rbar 11
 set rsegs 3
 # MIM capacitors (the top plate is the first terminal): the line decouplers over the island, left to
@@ -187,6 +189,8 @@ foreach {u d} $mirror {
 }
 foreach {name kind w l nf gate even odd body} $devices {mos $name $kind $w $l $nf $gate $even $odd $body}
 set nbar [expr {$rsegs + 2}]
+# w=1 is none of the kit's listed res_high_po widths (0.35, 0.69, 1.41, ...): drawn with the 1.41 um
+# generator's rules, it extracts as the generic sky130_fd_pr__res_high_po w=1 of the schematic
 gen sky130_fd_pr__res_high_po_1p41 res_XR w 1.0 l $rbar nx $nbar m 1 hv_guard 1 guard 1 \
     viagb 100 viagt 100 viagl 0 viagr 0
 foreach {name w l top bot} $capacitors {
@@ -384,7 +388,6 @@ foreach c $chans {
     }
     unset -nocomplain moved
     if {$order eq ""} {error "$c: stubs cross in a loop"}
-    puts [format "%s: shift %.2f" $c $shift]
 }
 
 # RISERS

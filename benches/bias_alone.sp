@@ -17,11 +17,11 @@ XDUT pd pdb vbn vbp vddq 0 bias
 
 * LOAD: both slices' bias inputs, IN and EN low; each pad on 50 pF past its 10 nH bond
 X1 0 0 vbn vbp pg1 pgl1 pad1 vddq 0 vddio 0 pdslice
-X2 pg1 pgl1 pad1 vddio pullup
+X2 pg1 pgl1 pad1 vddio 0 pullup
 LP1 pad1 load1 10n
 CL1 load1 0 50p
 X3 0 0 vbn vbp pg2 pgl2 pad2 vddq 0 vddio 0 pdslice
-X4 pg2 pgl2 pad2 vddio pullup
+X4 pg2 pgl2 pad2 vddio 0 pullup
 LP2 pad2 load2 10n
 CL2 load2 0 50p
 * the macro's wire loads on the lines (spice/leoquietpad.spice)

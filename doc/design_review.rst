@@ -193,7 +193,7 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        mismatch; ``bias_lines_tb`` with 20 samples for the unit currents
      - with the rebuilt bias (R20), fall over 20 samples: tt 4.66-5.02 ns, ss_cold 4.82-5.44 ns,
        ff_cold 4.09-4.72 ns; rise 3.58-4.98 ns; the slice's own 3 sigma 1.2-1.7 % (block bench)
-     - CI (4123dc2); block bench
+     - CI (1402138); block bench
    * - R16
      - The bias start-up overshoots to 2.0-5.5 times its final current after PD release and
        settles by a 150-250 ns decay; the hold margin at ff_cold is 14.7 ns.
@@ -206,7 +206,7 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        the power events read both lines; ``bias_lines_tb`` for both lines
      - overshoot at most 9.7 % except 21.3 % at ff_cold (pending); settling at most 233.6 ns
        (ss_cold) against 150 ns (pending); hold margin at least 98.4 ns (ss_hot)
-     - CI (4123dc2)
+     - CI (1402138)
    * - R17
      - A down-shifter whose first stage pulls up through a g5v0d10v5 PMOS reads RDY = 1 at VCCD =
        0.9 V while RDYH = 0.
@@ -263,7 +263,7 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - fall at ff_cold 4.28 ns; fall over 20 samples 4.66-5.02 ns (tt), 4.82-5.44 ns (ss_cold),
        4.09-4.72 ns (ff_cold); sigma over mean of the sample means 1.07, 2.01 and 2.04 % (target
        2 %, pending); bounce +193/-177 mV at ff_cold; unit-current sigma 3.7/4.2 % at tt
-     - CI (4123dc2); block bench, signoff sim
+     - CI (1402138); block bench, signoff sim
    * - R21
      - The landing is underdamped: NGM is released as the load passes about 1 V, the stack falls
        to about 26 ohm, the current reverses to -12 mA, the negative bounce (-283 mV) sets the
@@ -278,7 +278,7 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - ``switching``: ``undershoot_v`` (row ``undershoot`` at every corner), ``didt_land``,
        ``bounce_neg_mv``
      - undershoot at least -0.178 V (ff_cold); negative bounce 177 mV; settling at most 4.68 ns
-     - CI (4123dc2)
+     - CI (1402138)
    * - R24
      - The data-dependent jitter is 1.82 ns at ss_cold, 1.30 ns of it a fixed difference between
        the fall's and the rise's delays.
@@ -290,7 +290,7 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        ss_cold, and the stretch row)
      - prbs rise-minus-fall +0.30 to +0.35 ns (ss_cold), +0.39 ns (ss_hot), -0.42 to -0.37 ns
        (ff_cold); DDJ 0.73 ns (ss_cold), 0.82 ns (ss_hot)
-     - CI (4123dc2)
+     - CI (1402138)
    * - R25
      - The datasheet copies the sign-off table's "met on the schematic" beside rows whose source
        it gives as extracted.
@@ -298,8 +298,8 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - The status says met, missed or not measured; the source column is read from each bench's
        netlists in the run (``cells.spice``), extracted naming the drawn cells found there.
      - ``tests/test_datasheet.py``
-     - every test passes (CI); ``doc/datasheet.md`` generated from the CI run of 4123dc2
-     - CI (4123dc2)
+     - every test passes (CI); ``doc/datasheet.md`` generated from the CI run of 1402138
+     - CI (1402138)
    * - R26
      - CI takes 2184 s on 8 cores against the plan's 30 min.
      - medium
@@ -307,8 +307,8 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        pe_trip_stop 600 ns past the stop, the longest benches first. The rebuilt bias made every
        run longer, and the target is not met (pending ``ci_time``).
      - the wall time that ``make check`` prints
-     - 2414 s (2239 s in the CI run of 2e887f5, before the longest benches were moved first)
-     - CI (4123dc2)
+     - 3393 s on a machine that ran other simulations beside it; 2414 s for the same benches on an idle machine earlier that day
+     - CI (1402138)
    * - R27
      - Decoupling alone cannot give kick <= 10 mV, settling <= 150 ns and idle <= 70 uA
        together: each edge puts about 0.13 pC into a line.
@@ -321,7 +321,7 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        bias comes with its layout
      - kick 48.6-105.8 mV; settling at most 233.6 ns (both lines, bias_start); overshoot at most
        21.3 % (ff_cold); idle 68.8 uA at tt; bias_lines_tb 182-276 ns (four corners)
-     - CI (4123dc2); block bench, signoff sim
+     - CI (1402138); block bench, signoff sim
    * - R28
      - Damping and a 15 mA/ns budget both allow more than 220 mV: the circuit gives 19.1 mV of
        bounce per mA/ns of each pad's slope.
@@ -331,7 +331,7 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - rows ``didt_ramp``, ``didt_land`` (<= 11 mA/ns at ff_cold); the model's known-answer case
        (27 mA into 24.5 ohm descends at 12.0 mA/ns)
      - 9.65 mA/ns on the ramp, 8.85 mA/ns on the landing (ff_cold)
-     - CI (4123dc2)
+     - CI (1402138)
    * - R31
      - A model that lands on one resistance fitted on the low pad reads a damped landing about
        34 % high.
@@ -341,4 +341,4 @@ is simulated with the drawn pull-down slice extracted and every other block as a
      - ``model``: ``bounce_error_pct`` on each sign at every corner; known-answer cases of a
        two-stage landing and of the 12.0 mA/ns descent (``tests/test_model.py``)
      - worst error +10.7 % (ff_cold, positive sign), at most 6.5 % elsewhere
-     - CI (4123dc2)
+     - CI (1402138)

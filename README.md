@@ -51,8 +51,8 @@ predrv and pulldown together form `pdslice`, the drawn core of each pad (layout/
 
 ## Results
 
-The figures come from the CI run of commit 4123dc2 (`make check` on a clean clone, 2026-12-23,
-2414 s on 8 cores). Every figure of the whole macro is simulated with the drawn pull-down
+The figures come from the CI run of commit 1402138 (`make check` on a clean clone, 2026-12-23,
+3393 s on 8 cores that other simulations shared). Every figure of the whole macro is simulated with the drawn pull-down
 slice extracted from its layout (`pdslice`, capacitance only) and every other block as a
 schematic; `supply_ok` and `ls_3v3_1v8` are also judged on their own block benches (schematic).
 The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold

@@ -65,7 +65,7 @@ however short the interruption was.
 
 ## Performance
 
-Every figure below comes from the CI run of 4123dc2, at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C),
+Every figure below comes from the CI run of 1402138, at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C),
 ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with mismatch rows over 20 fixed-seed
 samples. The source column is read from each bench's netlists in that run: extracted names
 the drawn cells that were simulated as extracted from their layout, every other block

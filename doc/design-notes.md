@@ -91,7 +91,7 @@ of the named bench and corner.
   It is the bias of this revision, since it halves the old bias's spread with the same settling:
   in the whole macro the fall spreads 4.82-5.44 ns over 20 samples at ss_cold (sigma 2.7 %,
   against 4.78-7.10 ns with the old bias on the same slice), both lines settle within 234 ns
-  (`bias_start`, ss_cold, CI run of 2e887f5), and the power-down leakage is 0.036 uA at ff,
+  (`bias_start`, ss_cold, CI run of 1402138), and the power-down leakage is 0.036 uA at ff,
   85 C. The trials of the core
   size show the trade directly: MN1/MN2 at w=10/40 gave 4.7/5.2 % (fastest), w=20/80 3.7/4.2 %,
   w=40/160 3.0/3.8 % at about 100 ns more, and w=20/80 with w=2 l=6 cells 3.3/3.5 % at about
@@ -510,8 +510,7 @@ nominal runs) unless another bench is named.
   until the first edge). `pe_trip_stop` runs 600 ns past the stop instead of 900 ns.
 
 - **A statistic over mismatch samples needs one value a sample.** The row on the fall's sigma
-  over its mean, written on `fall_ns` (eight falls a run), gave no value in the CI run of
-  2e887f5. `switching` now also prints `fall_mean_ns`, the mean of every fall of both pads,
+  over its mean, written on `fall_ns` (eight falls a run), gave no value in a CI run. `switching` now also prints `fall_mean_ns`, the mean of every fall of both pads,
   once a run, and the row judges that.
 
 ## Sequencer bench and flow

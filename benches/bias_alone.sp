@@ -24,9 +24,6 @@ X3 0 0 vbn vbp pg2 pgl2 pad2 vddq 0 vddio 0 pdslice
 X4 pg2 pgl2 pad2 vddio 0 pullup
 LP2 pad2 load2 10n
 CL2 load2 0 50p
-* the macro's wire loads on the lines (spice/leoquietpad.spice)
-CWN vbn 0 50f
-CWP vbp vddq 50f
 
 * PROBE: one unit of each line's mirror
 XP vbn vbp vddq 0 line_probe

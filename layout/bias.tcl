@@ -82,7 +82,7 @@ set devices {
     XMD2   n    8    0.5  2  PD       VSSIO_Q  VBN      VSSIO_Q
     XMBN   n    6    3    1  VBN      VSSIO_Q  BS1      VSSIO_Q
     XMBS   n    4    0.5  1  Y2       BS1      VBP      VSSIO_Q
-    XMNP   n    1    0.5  1  Y2       VBN      ND       VSSIO_Q
+    XMNP   n    1    0.5  1  ZZ       VBN      ND       VSSIO_Q
     XMD7   n    1    0.5  1  PD       ND       VSSIO_Q  VSSIO_Q
     XMD1   n    1    0.5  1  PD       NA       VSSIO_Q  VSSIO_Q
     XMS1   n    1    1    1  Z        NA       VDDIO_Q  VSSIO_Q
@@ -95,6 +95,7 @@ set devices {
     XMI3   n    1    0.5  1  ZB       ZZ       VSSIO_Q  VSSIO_Q
     XMD8   n    1    0.5  1  PD       Z        VSSIO_Q  VSSIO_Q
     XMRS   n    1    0.5  1  ZZ       GB       GB2      VSSIO_Q
+    XMFL   n    0.42 3    1  Z        GB2      VSSIO_Q  VSSIO_Q
     XMRF   n    10   0.5  2  GN       RN       GN       VSSIO_Q
     XMRN   n    0.42 3    1  RN       RN       VSSIO_Q  VSSIO_Q
     XMRD   n    1    0.5  1  Y2B      GN       VSSIO_Q  VSSIO_Q
@@ -138,7 +139,7 @@ set devices {
 set rows {
     r1 0 1.0 {XMBF 2.5 XMRH 2.5 DP1 XMRB XMP3c XMP2 XMP3b XMP1 XMP3a XMP5 DP2 XMD3 XMRP}
     r2 1 1.0 {XMSS XMS1 XMRA XMD1 XMRQ XMD6 XMD7 XMNP XMN3 XMD2 XMBN XMBS}
-    r3 0 1.0 {XMD8 XMI1 XMI3 XMRS XMLD XMDL XML1 XML3 XMRF XMRN XMRD XMPF XMRW}
+    r3 0 1.0 {XMD8 XMI1 XMI3 XMRS XMFL XMLD XMDL XML1 XML3 XMRF XMRN XMRD XMPF XMRW}
     r4 1 1.0 {XMI2 XMI4 XMRV XMDG =XMLD XMSP XMLC XML2 XML4 XMRT XMRG XMRU XMQF}
     r5 0 1.0 {XMRR XMP4 XMBD XMBP XMD4}
 }

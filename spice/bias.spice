@@ -9,7 +9,10 @@
 *   Z is kicked high by PDB through XCZ and held by XMSP; XMSS (a copy of MN1) pulls it down once the
 *   core runs. While Z is high, XMS1 pushes NA up and the follower XMBF pulls NB down to RB, a core
 *   cell (XMRB) carrying a copy of MN1's current (XMRA); XMRH and XMBF sit in their own wells so that
-*   the two source followers cancel. VBN's follower ties ND to VBN (XMNP) as well.
+*   the two source followers cancel. XMRA alone is in weak inversion at the NA that XMS1 reaches,
+*   so at ss it carried tens of nA and the drawn bias's start waited on a few fF of wiring on Z and
+*   GB (432-498 ns extracted); XMFL, gated by Z itself, adds a floor of about a microampere that
+*   fades as Z falls. ND is tied to VBN (XMNP) while the core starts, not through Y2.
 *   Y2 rises with Z and falls about 80 ns after it (XCL discharged by XMLD). While Y2 is high:
 *   VBN is lifted by XMPF to a replica unit (XMRN) fed from NB; VBP is pulled by XMQF to a replica
 *   unit (XMRR) fed from NA; and two extra VBP diode units (XMBD) with their current from VBN (XMBN)
@@ -45,6 +48,7 @@ XMD8 Z PD VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29
 * CORE START (Z): NA pushed up, NB pulled down to a replica cell's level
 XMS1 VDDIO_Q Z NA VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMRS GB ZZ GB2 VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMFL GB2 Z VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ floor: GB falls whatever NA has reached
 XMRA GB2 NA VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=14 l=1 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 $ 0.7 of MN1: NB lands a little high rather than low
 XMRH GB GB RB RB sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMRB RB RB VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a core cell
@@ -58,7 +62,7 @@ XMRF GN GN RN VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=2
 XMRN RN RN VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ line unit's density
 XMRD GN Y2B VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPF VDDIO_Q GN VBN VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMNP ND Y2 VBN VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNP ND ZZ VBN VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only while the core starts: held through Y2, ND's l=12 diode pulled VBP 10 % off
 * VBP PRE-CHARGE (Y2): follower from a replica unit fed by a copy of MN1, ready before VBN
 XMRQ GP1 NA VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=8.4 l=1 ad=2.436 as=2.436 pd=17.64 ps=17.64 $ 2 uA, 0.42 of MN1
 XMRW GP Y2 GP1 VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

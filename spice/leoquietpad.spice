@@ -28,9 +28,8 @@ XDCQ VDDIO_Q VSSIO_Q decap_q
 XDQ0 D0 ENH VBN VBP DQ0 VCCD VSSD VDDIO_Q VSSIO_Q VDDIO0 VSSIO0 dqslice
 XDQ1 D1 ENH VBN VBP DQ1 VCCD VSSD VDDIO_Q VSSIO_Q VDDIO1 VSSIO1 dqslice
 
-* est. wire loads: bias lines and enable run across both slices, about 300 um each
-CVBN VBN VSSIO_Q 50f
-CVBP VBP VDDIO_Q 50f
+* est. wire loads: the enable runs across both slices, about 300 um (the bias lines' own wiring
+* comes with the drawn bias's extraction)
 CENH ENH VSSIO_Q 50f
 CRDYH RDYH VSSIO_Q 20f
 .ends leoquietpad

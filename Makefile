@@ -37,6 +37,8 @@ build/rtl/wake_seq_worst: rtl/wake_seq.sv benches/wake_seq_worst.sv
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_CELLS := pdslice pullup bias
+# the datasheet takes the drawn cells in its own order (leoquietpad/datasheet.py, DRAWN)
+LAYOUT_CELLS_DS := pdslice bias pullup
 # always redrawn (seconds): the GDS is never committed and follows the script
 layout:
 	mkdir -p build/layout
@@ -81,7 +83,7 @@ demo: setup rtl layout
 datasheet:
 	@test -n "$(RUN)" || { echo "name the run: make datasheet RUN=..."; exit 1; }
 	$(PYTHON) -m leoquietpad.figures $(REPORT)/spec doc "$(RUN)"
-	$(PYTHON) -m leoquietpad.datasheet $(REPORT)/spec build/signoff/pdslice/spec "$(RUN)" > build/datasheet.md
+	$(PYTHON) -m leoquietpad.datasheet $(REPORT)/spec $(foreach cell,$(LAYOUT_CELLS_DS),build/signoff/$(cell)/spec) "$(RUN)" > build/datasheet.md
 	mv build/datasheet.md doc/datasheet.md
 
 model-plot: setup layout

@@ -66,3 +66,18 @@ def test_garbled_table_fails(tmp_path):
 def test_missing_table_fails(tmp_path):
     with pytest.raises(MeasureError):
         datasheet.read_table(tmp_path / "table.md")
+
+
+def test_document_gives_each_drawn_cell_its_table_and_picture():
+    rows = datasheet.joined(datasheet.read_table(TABLE), [("fall_time", "switching.fall_ns", "Falling edge", False)], RUN)
+    drawn = [(cell, caption, rows) for cell, _, caption in datasheet.DRAWN]
+    text = datasheet.document(rows, drawn, "a test run")
+    for cell, _, caption in datasheet.DRAWN:
+        assert caption in text
+        assert f"({cell}_layout.png)" in text
+    assert text.count("| fall_time: Falling edge |") == 1 + len(datasheet.DRAWN)
+
+
+def test_main_wants_every_drawn_cells_table(capsys):
+    assert datasheet.main(["datasheet", "spec", "pdslice_spec", "a run"]) == 2
+    assert "BIAS_SPEC_DIR" in capsys.readouterr().err

@@ -21,16 +21,22 @@ with PD low also restarts the count.
  core 1.8 V (VCCD/VSSD)     | quiet 3.3 V (VDDIO_Q/VSSIO_Q)                     | stacks, per pad
  CLK --> wake_seq --EN--+         (pd, rdy)
  PD ---+---------------- [EN & !PD] --> ls_1v8_3v3_safe --ENH----------+
-       +--[!PD]-------------------------> ls_1v8_3v3_safe --PDBH,PDH--> bias --VBN,VBP--+
+       +--[!PD]-------------------------> ls_1v8_3v3_safe --PDBH,PDH--> [bias] --VBN,VBP--+
  RDY <-- ls_3v3_1v8 <--RDYH-- supply_ok <--PDBH, VDDIO_Q level
                                                      decap_q (VDDIO_Q-VSSIO_Q)
- D0 ----------------------------------> ls_1v8_3v3 --IN--> predrv --PG,PGL <--> pullup   (VDDIO0) --+-- DQ0
-                                                    (ENH,VBN,VBP) --NG,NGM <--> pulldown (VSSIO0) --+
- D1 --- the same slice, on VDDIO1/VSSIO1 ---------------------------------------------------------- DQ1
+ D0 ----------------------------------> ls_1v8_3v3 --IN--> [predrv --PG,PGL <--> [pullup]   (VDDIO0) --+-- DQ0
+                                                    (ENH,VBN,VBP) --NG,NGM <--> pulldown] (VSSIO0) --+
+ D1 --- the same slice, on VDDIO1/VSSIO1 ------------------------------------------------------------ DQ1
 ```
 
-predrv and pulldown together form `pdslice`, the drawn core of each pad (layout/pdslice.tcl,
-138.5 x 102.6 um); every other block is a schematic.
+Drawn cells are in square brackets: predrv and pulldown together form `pdslice`, the drawn core
+of each pad; the bias and the pull-up are drawn on their own. Every other block is a schematic.
+
+| drawn cell | script | size | its own sign-off |
+|---|---|---|---|
+| `pdslice` | layout/pdslice.tcl | 139.1 x 109.9 um | `signoff/pdslice.toml`: DRC, LVS, one row on the slice alone (`slice.fall_ns`) |
+| `bias` | layout/bias.tcl | 109.8 x 96.3 um | `signoff/bias.toml`: DRC, LVS, one row on the bias alone (`start.settle_ns`) |
+| `pullup` | layout/pullup.tcl | 30.5 x 26.4 um | `signoff/pullup.toml`: DRC, LVS, one row on the pull-up alone (`rise.rise_ns`) |
 
 | cell | ports |
 |---|---|
@@ -40,7 +46,7 @@ predrv and pulldown together form `pdslice`, the drawn core of each pad (layout/
 | `predrv` | IN EN VBN VBP PG PGL NG NGM VDDIO_Q VSSIO_Q VDDIO VSSIO |
 | `pullup` (drawn) | PG PGL PAD VDDIO VSSIO |
 | `pulldown` | NG NGM PAD VSSIO VSSIO_Q |
-| `bias` | PD PDB VBN VBP VDDIO_Q VSSIO_Q |
+| `bias` (drawn) | PD PDB VBN VBP VDDIO_Q VSSIO_Q |
 | `decap_q` | VDDIO_Q VSSIO_Q |
 | `ls_1v8_3v3`, `ls_1v8_3v3_safe` | A Y YB VCCD VSSD VDDIO_Q VSSIO_Q |
 | `supply_ok` | PDB RDYH VDDIO_Q VSSIO_Q |
@@ -48,6 +54,10 @@ predrv and pulldown together form `pdslice`, the drawn core of each pad (layout/
 | `wake_seq` | clk pd rdy en |
 
 ![pdslice layout](doc/pdslice_layout.png)
+
+![bias layout](doc/bias_layout.png)
+
+![pullup layout](doc/pullup_layout.png)
 
 ## Results
 
@@ -190,9 +200,9 @@ under `FLOW_HOME` (with Yosys, OpenROAD and KLayout), Python 3 with NumPy, and G
 
 | command | what it does |
 |---|---|
-| `make layout` | draws `pdslice` with Magic into `build/layout/pdslice.gds` |
+| `make layout` | draws the drawn cells (`pdslice`, `pullup`, `bias`) with Magic into `build/layout/CELL.gds` |
 | `make demo` | builds wake_seq and the layout, runs the PRBS7 bench at tt and writes `doc/prbs_tt.png` (both loads and VSSIO) |
-| `make check` | installs the Python packages, builds wake_seq and the layout, runs the tests, runs `signoff run` on `signoff/pdslice.toml` and `signoff/leoquietpad.toml`, then prints the spec table, `signoff/pending` and its wall time; this is the test command of CI |
+| `make check` | installs the Python packages, builds wake_seq and the layout, runs the tests, runs `signoff run` on each drawn cell's configuration (`signoff/pdslice.toml`, `signoff/pullup.toml`, `signoff/bias.toml`) and on `signoff/leoquietpad.toml`, then prints the spec table, `signoff/pending` and its wall time; this is the test command of CI |
 | `make seq_sim` | the sequencer's self-checking Icarus bench with its reset test (`tb/`), as the `seq_sim` bench runs it |
 | `make seq_flow` | wake_seq through the stock OpenROAD flow (sky130hd) into `build/seq_flow`, KLayout's and Magic's DRC, timing in the kit's slow and fast views at -40 and 100 C with 5 % derate, as the `seq_flow` bench runs it (about 80 s) |
 | `make model-plot` | runs the model bench at ff_cold and writes `doc/bounce_model_ff_cold.png` (shared-ground bounce, transistors and model) |
@@ -202,16 +212,17 @@ While designing, one bench runs at one corner with
 `signoff sim signoff/leoquietpad.toml BENCH --corner tt --samples 0` (benches: switching, prbs,
 wake, supply, bias_start, model, the power events pe_vddio_up, pe_vccd_up, pe_vddio_dip,
 pe_vccd_dip09, pe_vccd_dip0, pe_trip_stop, and the block benches supply_ok_tb and
-ls_3v3_1v8_tb; `--schematic` simulates the slice's schematic instead of its
+ls_3v3_1v8_tb; `--schematic` simulates the drawn cells' schematics instead of their
 extraction). The block benches in `benches/blocks/` run the same way with
-`benches/blocks/blocks.toml`.
+`benches/blocks/blocks.toml`; `benches/blocks/drawn.toml` holds the drawn slice's benches run
+outside CI (`slice_straps`: the straps' resistance lumped in series with PAD and VSSIO).
 
 ## Repository
 
 | folder | contents |
 |---|---|
 | `spice/` | one block a file, hand-written subcircuits |
-| `layout/` | the Magic script that draws `pdslice`, and the script of its picture |
+| `layout/` | one Magic script a drawn cell, their shared drawing procedures (`draw.tcl`), and the script of their pictures (`png.py`) |
 | `rtl/` | wake_seq |
 | `tb/` | wake_seq's self-checking bench and its run script |
 | `flow/` | wake_seq's OpenROAD configuration, SDC, timing and DRC scripts, and the reader of their reports |

@@ -8,8 +8,8 @@ is listed below with its failing case, severity, the fix or the reason for none,
 run that covers it, its last figure and the run that made it. R1-R12 come from the first review
 of the plan, R13 and S2 from its second (its first and second cases), R14-R16 from the review of
 the first circuit, R17-R19 from the review of the changed plan, R20-R26 from the review of the
-landed macro, and R27-R31 from the review of the plan changed after it. R22, R23, R29 and R30
-belong to the drawn blocks, the supply monitor and the undershoot case, which come later.
+landed macro, and R27-R31 from the review of the plan changed after it. R23, R29 and R30
+belong to the supply monitor and the undershoot case, which come later.
 
 "CI" below is ``make check`` on a clean clone (``signoff run`` of ``signoff/pdslice.toml`` and
 ``signoff/leoquietpad.toml``) of the commit named in the README's results. Every figure there
@@ -279,6 +279,22 @@ is simulated with the drawn pull-down slice extracted and every other block as a
        ``bounce_neg_mv``
      - undershoot at least -0.178 V (ff_cold); negative bounce 177 mV; settling at most 4.68 ns
      - CI (1402138)
+   * - R22
+     - The drawn slice carries the pad's 31 mA peak on 1.0 um of met2 and met3 and a 2.1 um met1
+       rail, each source strip reaching the rail through 0.23 um of met1; the extraction is
+       capacitance only, so nothing sees the path's resistance or its current density.
+     - medium
+     - Straps sized by the kit's electromigration figures (techlef, Tj = 90 C), the peak held to
+       the RMS figure: PAD's track 5.2 um of met2 and its trunk 2.2 um of met3, the VSSIO rail
+       5.2 um of met1, met2 along every pull-down strip; the pull-up's PAD and VDDIO straps 2.2 um
+       of met3 with met2 along its strips (design notes, The pad's current path).
+     - DRC and LVS of ``signoff/pdslice.toml`` and ``signoff/pullup.toml`` (CI);
+       ``benches/blocks/slice_straps.sp``, the straps' resistance lumped in series with PAD and
+       VSSIO (outside CI)
+     - PAD 0.96 ohm and VSSIO 0.87 ohm end to end in the slice, 0.57 ohm each strap in the
+       pull-up; with the slice's straps lumped the fall is 1.3-1.5 % longer (4.92 against 4.85 ns
+       at ff_cold) and its peak current 1-2 % lower
+     - ``signoff sim benches/blocks/drawn.toml slice_straps`` and ``slice``, each corner once
    * - R24
      - The data-dependent jitter is 1.82 ns at ss_cold, 1.30 ns of it a fixed difference between
        the fall's and the rise's delays.

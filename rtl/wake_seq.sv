@@ -3,12 +3,13 @@
 `timescale 1ns/100ps
 
 module wake_seq #(
-    // The slowest bias settling with its real load, on either line, is 233.6 ns (bias_start,
-    // ss_cold, extracted slice); 233.6 + 40 ns margin = 13.7 cycles of 20 ns. After a supply
+    // The slowest bias settling with its real load, on either line, is 269.8 ns (bias_start,
+    // ss_cold, the drawn bias, slices and pull-ups extracted); 269.8 + 40 ns margin = 15.5
+    // cycles of 20 ns. After a supply
     // event the count starts at RDY, which rises only once VDDIO_Q and the core are up, and
     // every power event keeps a positive hold margin with the flops in their worst state
     // (pe_* benches). At most 17, so that wake-up stays under 500 ns with RDY's 30 ns.
-    parameter int HOLD = 14
+    parameter int HOLD = 16
 ) (
     input  logic clk,
     input  logic pd,

@@ -290,6 +290,69 @@ nominal runs) unless another bench is named.
   The straps add 1.3-1.5 % to the fall and take 1-2 % off its peak current, against a final
   on-resistance of 20-41 ohm; the macro's rows are judged without it.
 
+### The drawn bias (layout/bias.tcl)
+
+- **Matching as drawn.** The core pair in unit fingers of w=10 l=1, D B B A B B B B A B B D (A is
+  MN1, B is MN2), both centroids at the row's middle, drains on the same side, a dummy at each end
+  with every terminal on VSSIO_Q; the PMOS core cells on NB in one row, D RB P3 P2 P3 P1 P3 P5 D
+  (XMP3 at both ends and the middle of the active cells); the VBP leg's 1:3 mirror D B A B B D
+  (units w=4 l=12, interdigitated, not symmetric: four units cannot be); the resistor as three
+  bars of 11 um in series between two dummy bars; the two line decouplers over the island, which
+  is wired on met1 and met2 only. XMRF, XMSS, XMRA and XMRQ are folded into fingers of 5 um or
+  less so that their rows stay low; LVS merges the fingers.
+- **Each core unit in its own ring.** Neighbouring units that shared a ring side broke an implant
+  spacing rule (hvntm.2, 0.68 against 0.7 um across the shared tap) and contact spacing at the
+  corners; each unit now has its own ring, 1 um apart.
+- **The resistor reads 7 % high when segmented.** The kit's model gives each bar its own end
+  resistance: three bars of 11 um read 11.86 kohm against 11.10 kohm for one bar of 33 um (tt), so
+  the drawn unit current is about 6 % under the schematic's (9.12 against 9.74 uA at tt). It is
+  kept: the corner spread, not the value, sets the edges, and every row is judged on the drawn
+  current. w=1 is not one of the kit's listed res_high_po widths; it is drawn with the 1.41 um
+  generator's rules, extracts as w=1 and passes both DRC decks.
+- **Failure: the drawn bias started in 355-498 ns.** The locked row on the bias alone (`start`,
+  settled within 2 % of its final current, at most 300 ns) read 428 ns (tt), 456 ns (ss_hot),
+  498 ns (ss_cold) and 355 ns (ff_cold) extracted, against 70-239 ns on the schematic. Cause: the
+  core start's replica chain is pulled down by XMRA, a copy of MN1 in weak inversion, at whatever
+  NA the start device XMS1 has reached; at ss that is tens of nA, so GB, and with it NB, fell over
+  100-150 ns, and the start waited on a few fF of wiring. Removing the start-up nodes' wiring
+  (Z, ZB, ZZ, GB, GB2, RB, L, Y2) from the extracted netlist gave 163-317 ns; +22 fF on GB alone
+  added 170 ns to the schematic. Attempts on copies of the extracted netlist, each at the four
+  corners (`start`):
+  1. XCZ 12 x 12 (a higher kick on Z): 202-472 ns.
+  2. The replica branch four times stronger (XMRA w=56, XMRB four cells), alone and with (1):
+     273-375 ns, and 326-389 ns at ss_hot and ss_cold.
+  3. XMS1 four times wider, XMSS twice: no better (385-485 ns), since Z's kick fell with its load.
+  4. A VBN boost (three more line units and their source, switched by Y2), followers only in
+     the core's window, a second line flag, a timer on a copy of MN1: none under 300 ns at every
+     corner. They showed the remaining error instead: the follower pre-charge lands VBN 5-7 %
+     and VBP 9-14 % off while Y2 holds, and VBP's offset came from ND held on VBN (XMNP) through
+     the whole window.
+  Fix (kept): XMFL, a floor of about a microampere in the replica chain (w=0.42 l=3, gated by Z,
+  so it fades as Z falls), and XMNP on ZZ, tying ND to VBN only while the core starts. The
+  drawn bias settles in 220 ns (tt), 264 ns (ss_hot), 270 ns (ss_cold) and 259 ns (ff_cold)
+  (`signoff run signoff/bias.toml`), and 10 fF more on Z and GB2 and 5 fF on GB moved it by at
+  most 8 ns. The faster start overshoots more at ff_cold, where the lines stand 35-45 % over
+  their final current when Y2 falls; the pads are not enabled then.
+- **The benches read the lines through probes.** Once the bias is extracted its devices are
+  renumbered, so `bias_start`, `wake` and the power events read each line through one unit of its
+  mirror (`benches/line_probe.spice`: the current that VBN sets in a unit sink, and VBP in a unit
+  source, as a slice's starving mirrors see them), not through the diodes XMN3 and XMP4.
+
+### The drawn pull-up (layout/pullup.tcl)
+
+- **A ground for the P+ ring.** The latch-up rule for a device on a pad wants an N+ ring in the
+  PMOS well and a P+ ring outside it; the P+ ring needs a ground, so `pullup` gained the port
+  VSSIO, the pad's own stack ground, and every instance passes it.
+- **The generator's rings overlapped.** Neighbouring segments' own guard rings overlapped their
+  contact arrays (Magic: "can't abut or partially overlap between subcells"); the segments are
+  generated without rings and the rings drawn in the top cell on the same lines.
+- **capm.11 and met3.3d.** The PG capacitor sat within 1.34 um of the PAD strap on met3; it was
+  moved up.
+- **The layout slows the rise by 0.22-0.34 ns.** Mostly PG's wiring: 24 fF to VDDIO (about 10 % on
+  XCPG's 250 fF) and 6.9 fF to PAD, where the capacitor's plate lies over the segments' strips.
+  The rise stays inside 3-7 ns at every corner (`rise`: 4.87 ns at ff_cold to 6.36 ns at ss_hot);
+  no size was changed for it.
+
 ## Shifters
 
 - **The safe shifter's falling-VCCD trip cannot reach 1 V without static current.** A detector

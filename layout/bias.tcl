@@ -848,22 +848,4 @@ portlabel VSSIO_Q m3 $xbus(VSSIO_Q) 0
 portlabel VDDIO_Q m3 $xbus(VDDIO_Q) $rowy(r1)
 
 # OUTPUT
-select top cell
-file mkdir build/layout
-gds write build/layout/bias.gds
-# Magic's full rules while drawing (BIAS_DRC=1); they change the output style, so after the GDS
-if {[info exists ::env(BIAS_DRC)]} {
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    puts "DRC errors: [drc list count total]"
-    set f [open build/layout/bias.drc w]
-    puts $f [drc listall why]
-    close $f
-}
-load bias
-select top cell
-lassign [lmap v [box values] {expr {$v * 0.005}}] bx1 by1 bx2 by2
-puts [format "bias: %.1f x %.1f um" [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]
-quit -noprompt
+finish bias

@@ -51,3 +51,27 @@ proc bbox {cell} {
     set b [property FIXED_BBOX]
     return [lmap v $b {expr {$v * 0.005}}]
 }
+
+# OUTPUT: the GDS, then Magic's full rules if CELL_DRC is set (e.g. BIAS_DRC=1; they change the
+# output style, so after the GDS), then the size line that make layout checks
+proc finish {cell} {
+    select top cell
+    file mkdir build/layout
+    gds write build/layout/$cell.gds
+    set var [string toupper $cell]_DRC
+    if {[info exists ::env($var)]} {
+        drc style drc(full)
+        drc on
+        drc check
+        drc catchup
+        puts "DRC errors: [drc list count total]"
+        set f [open build/layout/$cell.drc w]
+        puts $f [drc listall why]
+        close $f
+    }
+    load $cell
+    select top cell
+    lassign [lmap v [box values] {expr {$v * 0.005}}] bx1 by1 bx2 by2
+    puts [format "%s: %.1f x %.1f um" $cell [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]
+    quit -noprompt
+}

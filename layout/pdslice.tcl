@@ -596,23 +596,5 @@ foreach {net c} $trackports {
 }
 
 # OUTPUT
-# picture for the docs afterwards: klayout -zz -r layout/png.py
-select top cell
-file mkdir build/layout
-gds write build/layout/pdslice.gds
-# Magic's full rules while drawing (PDSLICE_DRC=1); they change the output style, so after the GDS
-if {[info exists ::env(PDSLICE_DRC)]} {
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    puts "DRC errors: [drc list count total]"
-    set f [open build/layout/pdslice.drc w]
-    puts $f [drc listall why]
-    close $f
-}
-load pdslice
-select top cell
-lassign [lmap v [box values] {expr {$v * 0.005}}] bx1 by1 bx2 by2
-puts [format "pdslice: %.1f x %.1f um" [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]
-quit -noprompt
+# picture for the docs afterwards: $PYTHON_EXE layout/png.py
+finish pdslice

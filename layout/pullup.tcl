@@ -212,22 +212,4 @@ portlabel VDDIO m3 [expr {$xs1 + 0.5}] $yvddc
 portlabel VSSIO m1 [expr {$xl - $po + 0.5}] [expr {$yrb - $po}]
 
 # OUTPUT
-select top cell
-file mkdir build/layout
-gds write build/layout/pullup.gds
-# Magic's full rules while drawing (PULLUP_DRC=1); they change the output style, so after the GDS
-if {[info exists ::env(PULLUP_DRC)]} {
-    drc style drc(full)
-    drc on
-    drc check
-    drc catchup
-    puts "DRC errors: [drc list count total]"
-    set f [open build/layout/pullup.drc w]
-    puts $f [drc listall why]
-    close $f
-}
-load pullup
-select top cell
-lassign [lmap v [box values] {expr {$v * 0.005}}] bx1 by1 bx2 by2
-puts [format "pullup: %.1f x %.1f um" [expr {$bx2 - $bx1}] [expr {$by2 - $by1}]]
-quit -noprompt
+finish pullup

@@ -28,6 +28,8 @@ BVREF vref 0 v = max(v(vdd_board), 1.9)
 XREF 0 vref vbn_ref vbp_ref vref 0 bias
 CREFN vbn_ref 0 1.5p
 CREFP vbp_ref vref 1.5p
+.include benches/line_probe.spice
+XPRR vbn_ref vbp_ref vref 0 line_probe $ reads the reference's lines, as XPRD the macro's
 .ic v(vbn_ref)=1.2
 
 * PD LOW, 1010 ON BOTH PADS THROUGHOUT

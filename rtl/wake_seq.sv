@@ -5,11 +5,13 @@
 module wake_seq #(
     // The slowest bias settling with its real load, on either line, is 269.8 ns (bias_start,
     // ss_cold, the drawn bias, slices and pull-ups extracted); 269.8 + 40 ns margin = 15.5
-    // cycles of 20 ns. After a supply
+    // cycles of 20 ns, so 16; but with 16 the wake bench's margin at ff_cold was 35 ns, since
+    // the data edges' kicks keep the lines outside 2 % of the started copy until then (bias_kick),
+    // so 17. After a supply
     // event the count starts at RDY, which rises only once VDDIO_Q and the core are up, and
     // every power event keeps a positive hold margin with the flops in their worst state
     // (pe_* benches). At most 17, so that wake-up stays under 500 ns with RDY's 30 ns.
-    parameter int HOLD = 16
+    parameter int HOLD = 17
 ) (
     input  logic clk,
     input  logic pd,

@@ -337,6 +337,23 @@ nominal runs) unless another bench is named.
   renumbered, so `bias_start`, `wake` and the power events read each line through one unit of its
   mirror (`benches/line_probe.spice`: the current that VBN sets in a unit sink, and VBP in a unit
   source, as a slice's starving mirrors see them), not through the diodes XMN3 and XMP4.
+- **Failure: the first probes read spikes that were not on the lines.** Their drains were held at
+  half of VDDIO_Q - VSSIO_Q by an ideal source, so the quiet rails' 20 mV ring at each data edge
+  moved the drain against the source and put displacement current into the reading: 2.1-2.96 %
+  spikes every 20 ns in `wake` while the pads were off, with VBN against VSSIO_Q steady to 0.4 mV
+  (a 480 ns copy of the wake deck at ss_cold). The wake-up's hold margin read 14.7-15.1 ns at tt,
+  ss_cold and ff_cold (signoff run of 09216ee in the project tree). Each drain is now held at half
+  the nominal supply from its own device's rail; the VBN spikes fell to 0.3 % and VBP's to 1-1.9 %.
+- **HOLD 16, then 17.** From the drawn bias's slowest settling with its real load (269.8 ns,
+  `bias_start`, ss_cold) + 40 ns, HOLD is 16. With 16 the wake bench's hold margin read 35.3-55.3 ns
+  at ff_cold (94.9-173.9 ns elsewhere; `signoff sim` of c5edee1): the data edges' kicks keep the
+  lines outside 2 % of the started copy until about then (bias_kick). HOLD is 17, the most that
+  keeps wake-up under 500 ns with RDY's 30 ns.
+- **The final-current row after the stopped ramp reads the kick.** `pe_trip_stop` compares each
+  line's current over its last 50 ns, with data running, against the started copy. Through the
+  probes, VBP's unit current swings from 6.09 to 8.27 uA around the copy's 6.56 uA at every data
+  edge (ss_cold) and does not recover between edges, so the row reads +2.52 % (pending
+  `bias_final_trip_stop`); through the VBP diode's own current it read +1.56 %.
 
 ### The drawn pull-up (layout/pullup.tcl)
 

@@ -50,7 +50,11 @@ BALIVE alive 0 v = v(vccd) - 1.0
 AADC [clk_rel pd_rel rdy_rel alive] [dclk dpd drdy dalive] adcz
 .model seq d_cosim(simulation="ivlng" sim_args=["$ROOT/build/rtl/wake_seq_worst"] delay=10p)
 ASEQ [dclk dpd drdy dalive] [den] seq
-BENLVL en_lvl 0 v = v(en_unit) * v(vccd)
+* EN's level follows VCCD through 20 ps of RC: the product of a bridge's 100 ps edge and a
+* returning VCCD stopped pe_vccd_dip0 at ff_cold on "timestep too small" (at benlvl's branch)
+BENLVL en_raw 0 v = v(en_unit) * v(vccd)
+RENLVL en_raw en_lvl 1k
+CENLVL en_lvl 0 20f
 .model dacu dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=100p t_fall=100p)
 ADAC [den] [en_unit] dacu
 XBEN en_lvl 0 0 vccd vccd en sky130_fd_sc_hd__buf_2

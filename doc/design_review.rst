@@ -11,9 +11,11 @@ the first circuit, R17-R19 from the review of the changed plan, R20-R26 from the
 landed macro, and R27-R31 from the review of the plan changed after it. R23, R29 and R30
 belong to the supply monitor and the undershoot case, which come later.
 
-"CI" below is ``make check`` on a clean clone (``signoff run`` of ``signoff/pdslice.toml`` and
-``signoff/leoquietpad.toml``) of the commit named in the README's results. Every figure there
-is simulated with the drawn pull-down slice extracted and every other block as a schematic.
+"CI" below is ``make check`` on a clean clone (``signoff run`` of each drawn cell's configuration,
+``signoff/pdslice.toml``, ``signoff/pullup.toml`` and ``signoff/bias.toml``, and of
+``signoff/leoquietpad.toml``) of the commit named. From the CI run of 1402138 back, the figures were
+simulated with the drawn pull-down slice extracted and every other block as a schematic; in the
+runs after it the bias and the pull-up are drawn and extracted too.
 
 .. list-table::
    :header-rows: 1

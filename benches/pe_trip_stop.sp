@@ -38,9 +38,9 @@ VD0L d0_lvl 0 PULSE(0 1 10n 0.5n 0.5n 19.5n 40n)
 VD1L d1_lvl 0 PULSE(0 1 10n 0.5n 0.5n 19.5n 40n)
 .ic v(load0)=0 v(load1)=0
 
-* the stop comes 0.6 us (trip 2.38 V) to 1.05 us (2.84 V) into the run; then at least 600 ns of data,
+* the stop comes 0.65 us (trip 2.45 V) to 1.09 us (2.88 V) into the run; then at least 600 ns of data,
 * of which the pads switch for about 300 ns after the enable
-.tran 50p 1650n
+.tran 50p 1700n
 .control
 set num_threads=1
 save v(event) v(vccd) v(vddio_q) v(vssio_q) v(pd) v(rdy) v(xdut.rdyh) v(xdut.enh) v(load0) v(load1)
@@ -53,7 +53,7 @@ let rdyh_over = v(xdut.rdyh) - v(vddio_q) / 2 - 10 * (v(vddio_q) lt 0.5)
 meas tran rdyh_rise_v find v(vdd_board) when rdyh_over=0 rise=1
 meas tran stop_v find v(vdd_board) at=1600n
 let quiet = v(vddio_q) - v(vssio_q)
-meas tran quiet_min_v min quiet from=1000n to=1650n
+meas tran quiet_min_v min quiet from=1000n to=1700n
 print rdyh_rise_v stop_v quiet_min_v
 set wr_singlescale
 set wr_vecnames

@@ -360,3 +360,10 @@ runs after it the bias and the pull-up are drawn and extracted too.
        two-stage landing and of the 12.0 mA/ns descent (``tests/test_model.py``)
      - worst error +10.7 % (ff_cold, positive sign), at most 6.5 % elsewhere
      - CI (1402138)
+   * - R32
+     - Mirror mismatch put the monitor's rising trip over 3.0 V on ss_cold parts.
+     - high
+     - No mirror: XMC against the long PMOS.
+     - ``supply_trip_tb``, ``rdy_power_up``
+     - 2.95 V, mean plus 3 sigma
+     - signoff sim

@@ -147,7 +147,9 @@ The macro needs no supply order. While VCCD is below about 1 V the safe shifters
 enable and the bias's power-up input low, so the pads stay in high impedance and the bias off
 whatever the core logic does. RDY is high only while PD is low, VDDIO_Q is above its rising
 trip and VCCD is present: the supply monitor (`supply_ok`) reads VDDIO_Q through a divider,
-rises at once when the supply is good (rows `supply_trip_rise`, `rdy_time`) and falls once a
+rises at once when the supply is good (rows `supply_trip_rise`, `rdy_time`; over mismatch its
+rising trip stays under the 3.0 V minimum VDDIO, rows `supply_trip_rise_mismatch` and
+`rdy_power_up`) and falls once a
 low reading has lasted 30-50 ns (`supply_deglitch`), so the quiet rails' ring under the edges
 never clears it; its hysteresis (`supply_hysteresis`) keeps it high on a supply that stopped
 just above the trip. A fast ramp of VDDIO to about 2 V followed by a slow one can set RDY
@@ -159,7 +161,8 @@ such a pulse.
 
 The wake-up sequencer (`wake_seq`) takes the 50 MHz clock, PD and RDY, and drives EN. PD high
 or RDY low clears it at once. After both release, a two-flop synchroniser and HOLD clock cycles
-pass before EN rises, which covers the bias's slowest settling with margin. Keep PD high while
+pass before EN rises, which covers the bias's slowest settling with margin. The clock's phase
+against the PD release moves the wake-up by up to one clock period (20 ns). Keep PD high while
 the supplies ramp if the clock is not yet running, release it once both supplies are up, and
 send data only after EN is high. Raising PD, or RDY falling on a VDDIO dip or a VCCD loss,
 stops both pads within a few nanoseconds, and the next release repeats the whole wake-up,

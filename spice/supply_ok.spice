@@ -16,35 +16,32 @@ XCT VT TAP sky130_fd_pr__cap_mim_m3_1 w=12.75 l=12.75 $ 0.33 pF, with XRT's own 
 XRB TAP VSSIO_Q VSSIO_Q sky130_fd_pr__res_high_po w=0.35 l=1183 $ 1.15 Mohm
 XCB TAP VSSIO_Q sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF
 
-* COMPARATOR: the current of XMC (gate at TAP, 0.48 of VT) against that of XML (gate at
-* VSSIO_Q, the whole of VT)
-* XMC's current, mirrored by XMM-XMQ, pulls X up; XML's, mirrored by XMR-XMS, pulls it down.
-* X high reads good, so every undriven state (a low supply, power-down, a fast ramp from 0 V)
-* leaves X at VSSIO_Q and reads bad. The trip is where XMC at 0.48 of VDDIO_Q overcomes the
-* long PMOS: the two thresholds move together with temperature, so the rising trip stays
-* within 2.38-2.84 V over the corners (supply_ok_tb, CI run of e4e63cf).
-XMC M TAP VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=7.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the trip: l=7.5 put the falling trip at 1.99 V (ss_hot), l=8 the rising at 2.91 V (ss_cold)
-XMM M M VT VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMQ X M VT VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XML R VSSIO_Q RL VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ two l=20 in series: about 0.5 uA at the trip
-XML2 RL VSSIO_Q VT VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMR R R VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMS X R VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* hysteresis: XMH (l=20) adds about 0.4 of XMC's current while the supply reads good, which
-* lowers the trip by 244-339 mV (supply_ok_tb, CI run of e4e63cf)
-XMH M TAP H VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* COMPARATOR: XMC (gate at TAP, 0.48 of VT) pulls X down against the long PMOS XML-XML2 (gate
+* at PDI, the whole of VT across them), on one node and through no mirror. The trip is where XMC's
+* current overtakes XML's; every device that sets it carries a current that is either strongly on
+* (XML, Vsg = VT) or compared at its own gate, so that mismatch moves the rising trip by a sigma of
+* 0.024 V at ss_cold over 30 samples (supply_trip_tb). A mirrored current ratio would enter the
+* trip divided by how slowly both currents move with the supply at the trip.
+* X low reads good. X is held at VDDIO_Q in power-down, so a release starts from bad; XML's gate
+* at PDI opens the path from X to VT then, and nothing conducts in power-down.
+XMC X TAP VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the trip: l=4.2 put the rising trip at 2.83 V (ss_cold), l=4.5 at 2.90 V; l=5 at 3.04 V; short, since its channel hangs on X
+XML X PDI RL VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two l=20 in series, w=0.84: 0.3 uA at 2.0 V (ss_hot), enough to raise X within a 200 ns dip
+XML2 RL PDI VT VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* hysteresis: XMH adds to XMC's current while the supply reads good, which lowers the trip by
+* 219-315 mV (supply_ok_tb, four corners); l=16 gave 212 mV at ff_cold, l=20 167 mV
+XMH X TAP H VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHS H OKD VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMXR X PDI VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ X held low in power-down
-* X held to VSSIO_Q against the coupling of the devices on VDDIO_Q during a fast ramp
-XCX X VSSIO_Q sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 5 fF: at w=1 a fast ramp read good at 1.98 V (ss_hot), at w=2 PD release to RDYH took 34 ns
+XMXP X PDB VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ X held high (bad) in power-down
+* X held to VDDIO_Q against a fast ramp: without XCX a 1 us ramp read good at 1.63 V (ss_hot)
+XCX X VDDIO_Q sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 5 fF
 
-* SHARPENED COMPARATOR OUTPUT, XN = !X (low reads good)
-XMPX XO X VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum: X moves on about 0.5 uA
-XMNX XO X VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPY XP XO VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNY XP XO VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPB XN XP VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMNB XN XP VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* COMPARATOR OUTPUT, XN = X (low reads good)
+* XMPX/XMNX skewed low, so that X must be driven well down to read good: with a balanced
+* inverter a 1 us ramp read good at 1.59 V (ss_hot), where X lags a rising VT
+XMPX XO X VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMNX XO X VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB XN XO VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMNB XN XO VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DEGLITCH
 * D rises at once when the supply reads good and falls through XRD into XCD, so a low reading

@@ -211,7 +211,9 @@ under `FLOW_HOME` (with Yosys, OpenROAD and KLayout), Python 3 with NumPy, and G
 While designing, one bench runs at one corner with
 `signoff sim signoff/leoquietpad.toml BENCH --corner tt --samples 0` (benches: switching, prbs,
 wake, supply, bias_start, model, the power events pe_vddio_up, pe_vccd_up, pe_vddio_dip,
-pe_vccd_dip09, pe_vccd_dip0, pe_trip_stop, and the block benches supply_ok_tb and
+pe_vccd_dip09, pe_vccd_dip0, pe_trip_stop, rdy_power_up (the macro powered up to the corner's
+VDDIO with PD low; its row runs 20 mismatch samples at ss_cold), and the block benches
+supply_ok_tb, supply_trip_tb (the trips on a slow ramp; its rows run 30 mismatch samples) and
 ls_3v3_1v8_tb; `--schematic` simulates the drawn cells' schematics instead of their
 extraction). The block benches in `benches/blocks/` run the same way with
 `benches/blocks/blocks.toml`; `benches/blocks/drawn.toml` holds the drawn slice's benches run

@@ -73,19 +73,19 @@ needed.
 
 ## Supply monitor (`supply_ok_tb`) and down-shifter (`ls_3v3_1v8_tb`)
 
-These two benches ran at the same five crossings on 2026-12-22 (`signoff sim
-benches/crossings.toml BENCH --corner CROSSING`, the targets of `make crossings` for these two
-benches), on the supply_ok and ls_3v3_1v8 of the commit that adds this section; schematic,
-single runs without mismatch. Trips are read on a 0.1 V/us ramp; power-up is the lowest
+These two benches ran at the same five crossings (`signoff sim benches/crossings.toml BENCH
+--corner CROSSING`, the targets of `make crossings` for these two benches); schematic, single
+runs without mismatch. The monitor's table is from its mirrorless comparator (the commit that
+brings it, rerun on 2026-12-23); the down-shifter's ran on 2026-12-22. Trips are read on a 0.1 V/us ramp; power-up is the lowest
 VDDIO_Q at which RDYH first reads high over ramps from 0 V in 10 ns, 100 ns, 1 us and 4 us.
 
 | crossing | rising trip | falling trip | hysteresis | PD release to RDY | deglitch | power-up | PD current | enabled current |
 |---|---|---|---|---|---|---|---|---|
-| x_ss_cold_low | 2.84 V | 2.54 V | 302 mV | 21.6 ns | 40.8 ns | 2.90 V | 0.06 nA | 3.67 uA |
-| x_ff_hot_low | 2.11 V | 1.85 V | 268 mV | 15.7 ns | 30.8 ns | 2.18 V | 0.85 nA | 4.06 uA |
-| x_ss_cold_high | 2.84 V | 2.53 V | 309 mV | 15.0 ns | 46.8 ns | 2.92 V | 0.08 nA | 5.97 uA |
-| x_ff_rc_high | 2.56 V | 2.30 V | 256 mV | 10.2 ns | 44.6 ns | 2.63 V | 0.08 nA | 7.76 uA |
-| x_ss_rc_low | 2.84 V | 2.54 V | 296 mV | 21.2 ns | 34.9 ns | 2.89 V | 0.06 nA | 3.89 uA |
+| x_ss_cold_low | 2.87 V | 2.59 V | 283 mV | 15.8 ns | 40.6 ns | 2.77 V | 0.05 nA | 2.53 uA |
+| x_ff_hot_low | 2.11 V | 1.87 V | 239 mV | 12.7 ns | 33.8 ns | 2.12 V | 0.64 nA | 2.41 uA |
+| x_ss_cold_high | 2.88 V | 2.59 V | 287 mV | 11.9 ns | 46.8 ns | 2.95 V | 0.06 nA | 3.39 uA |
+| x_ff_rc_high | 2.53 V | 2.31 V | 227 mV | 8.1 ns | 44.6 ns | 2.60 V | 0.06 nA | 3.69 uA |
+| x_ss_rc_low | 2.87 V | 2.59 V | 279 mV | 13.8 ns | 36.4 ns | 2.74 V | 0.05 nA | 2.75 uA |
 
 | crossing | delay rise / fall | fall at VCCD 0.9 V | VCCD current, A high | Y under VCCD/2, A low | Y under VCCD/2, core returns | Y over VCCD/2, A high |
 |---|---|---|---|---|---|---|
@@ -100,10 +100,8 @@ The down-shifter's table is from its NOR output stage and its bench with VCCD re
 core-return column is the worst of those returns. At x_ff_hot_low the native pull-down's
 leakage with A high adds 1.4 uA of VCCD current (5.69 uA before); no row judges that current.
 
-Both blocks work at every crossing. Two rows of the project's own miss there: at x_ff_hot_low
-(ff, 85 C, VDDIO 3.0 V) the falling trip is 1.85 V, under the 2.0 V of `supply_trip_fall`, so a
-VDDIO dip to 2.0 V there need not clear RDY (not simulated in the macro at that crossing); the
-enabled current exceeds its 5 uA target
-at x_ss_cold_high and x_ff_rc_high as at ff_cold. Both stand in `signoff/pending`
-(`supply_ok_crossing_ff_hot`, `leoquietpad:spec:supply_enabled_current`). The down-shifter
-meets its rows at every crossing.
+Both blocks work at every crossing. One row of the project's own misses there: at x_ff_hot_low
+(ff, 85 C, VDDIO 3.0 V) the falling trip is 1.87 V, under the 2.0 V of `supply_trip_fall`, so a
+VDDIO dip to 2.0 V there need not clear RDY (not simulated in the macro at that crossing); it
+stands in `signoff/pending` (`supply_ok_crossing_ff_hot`). The enabled current is within its
+5 uA target at every crossing. The down-shifter meets its rows at every crossing.

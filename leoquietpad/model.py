@@ -21,6 +21,9 @@ STEP_RECORD = 20e-12
 PRBS_PERIODS = 4
 LANDING_STEP = 0.05 * NS        # spacing of a stack's landing resistances
 SHAPE_STEP = 0.02 * NS          # spacing of a stack's ramp samples
+L_BARE = 0.1e-9                 # the bare single-pad runs' stack bonds
+TOGETHER_SPAN = 1 * NS          # source edges this close make one edge together; the bias lines'
+                                # kick lasts tens of ns, against a ramp of about 3 ns
 
 
 # DRIVER
@@ -39,8 +42,19 @@ class Stack:
 
 @dataclass(frozen=True)
 class Driver:
+    """A pad's two stacks, and each as it ramps while another pad makes the same edge with it:
+    the pads share the bias lines, and each slice's edge kicks them (VBP on a fall, VBN on a
+    rise), which speeds every slice's gate ramp. None: as alone."""
     down: Stack                 # pull-down, returns through the shared ground bond
     up: Stack                   # pull-up, fed through the shared supply bond
+    down_together: Stack = None
+    up_together: Stack = None
+
+    def stack(self, level, together=False):
+        """The stack driving level, alone or with another pad making the same edge."""
+        if level:
+            return self.up_together if together and self.up_together is not None else self.up
+        return self.down_together if together and self.down_together is not None else self.down
 
 
 def resistance(stack, since_release, reversed_):
@@ -108,13 +122,16 @@ class Loop:
         self.edge_current = [0.0] * pads        # its current when it took over
         self.release_time = [-1.0] * pads       # where the active stack became a resistor
         self.reversed = [True] * pads           # its current has reversed since: r_on
+        self.together = [False] * pads          # its edge was made with another pad's
 
     def stack(self, k):
-        return self.drivers[k].up if self.level[k] else self.drivers[k].down
+        return self.drivers[k].stack(self.level[k], self.together[k])
 
-    def start_edge(self, k, level, t):
-        """Pad k's active stack changes to the one driving level; it ramps from t."""
+    def start_edge(self, k, level, t, together=False):
+        """Pad k's active stack changes to the one driving level, alone or with another pad making
+        the same edge; it ramps from t."""
         self.level[k] = level
+        self.together[k] = together
         self.mode[k] = "ramp"
         self.edge_time[k] = t
         # the bond current carries over: the new stack takes it up as its own
@@ -223,14 +240,23 @@ class Record:
     supply: np.ndarray          # die supply below the board's, V
 
 
+def made_together(edges, n):
+    """Whether edge n of the source edges (time, pad, new bit) has another pad's edge to the same
+    bit within TOGETHER_SPAN."""
+    time, pad, bit = edges[n]
+    return any(k != pad and b == bit and abs(t - time) < TOGETHER_SPAN for t, k, b in edges)
+
+
 def simulate(drivers, edges, vdd, stop, step, levels=None, **package):
-    """Pads driven by source edges (time, pad, new bit), each stack starting its delay later."""
+    """Pads driven by source edges (time, pad, new bit), each stack starting its delay later;
+    an edge made together with another pad's takes the stack's together form."""
     loop = Loop(drivers, vdd, levels, **package)
     pads = len(drivers)
+    edges = sorted(edges)
     events = []
-    for t_source, k, bit in edges:
-        stack = drivers[k].up if bit else drivers[k].down
-        events.append((t_source + stack.delay, k, bit))
+    for n, (t_source, k, bit) in enumerate(edges):
+        together = made_together(edges, n)
+        events.append((t_source + drivers[k].stack(bit, together).delay, k, bit, together))
     events.sort()
     count = int(math.ceil(stop / step))
     time = np.arange(count + 1) * step
@@ -245,8 +271,8 @@ def simulate(drivers, edges, vdd, stop, step, levels=None, **package):
     for n in range(count):
         t = time[n]
         while next_event < len(events) and events[next_event][0] <= t + 0.5 * step:
-            _, k, bit = events[next_event]
-            loop.start_edge(k, bit, t)
+            _, k, bit, together = events[next_event]
+            loop.start_edge(k, bit, t, together)
             next_event += 1
         loop.step(t, step)
         loads[:, n + 1] = loop.v
@@ -259,7 +285,7 @@ def simulate(drivers, edges, vdd, stop, step, levels=None, **package):
 
 # SINGLE-PAD RECORDS
 
-SINGLE_COLUMNS = ["v(d)", "v(load)", "v(dq)", "v(vss_die)", "v(vdd_die)", "i(vi_vssio)", "i(vi_vddio)"]
+SINGLE_COLUMNS = ["v(d)", "v(load)", "v(dq)", "v(vss_die)", "v(vdd_die)", "i(vi_vssio)", "i(vi_vddio)", "v(load1)"]
 PAIR_COLUMNS = ["v(d0)", "v(d1)", "v(load0)", "v(load1)", "v(vss_die)"]
 SLOPE_SPAN = 0.05 * NS          # dI/dt of the pin current over this span, against sampling noise
 LANDING_FLOOR = 0.1             # the landing's V/I is read down to this fraction of the peak current
@@ -374,15 +400,41 @@ def ramp_shape(t, current, start, stop):
     return tuple(float(x) for x in shape) + (1.0,)
 
 
+def ramp_slope(t, current, start, stop):
+    """Steepest dI/dt of the stack's ramp as ramp_shape reads it, A/s: the smoothed current's
+    peak times the shape's steepest step.
+
+    This is how the model's own ramp rises, so a bonded run read this way compares with the
+    model's on the same bond. The bonded run's die rings against its bond at about 3 GHz, which
+    the model has no capacitance for; at its instant peak the excursion carries that ring (7 %
+    of the slope at ff_cold), and the degeneration fitted to it came out near zero.
+    """
+    grid, mean, _ = measure.smoothed(t, current)
+    inside = (grid >= start) & (grid <= stop)
+    if np.count_nonzero(inside) < 10:
+        raise MeasureError(f"ramp window {start / NS:.1f}-{stop / NS:.1f} ns holds no samples")
+    shape = ramp_shape(t, current, start, stop)
+    return float(np.max(np.diff(shape))) * float(np.max(mean[inside])) / SHAPE_STEP
+
+
+def second_pad_still(record, vdd, name):
+    """The single-pad runs' second slice holds its load low (its data low) throughout."""
+    if float(np.max(record["v(load1)"])) > 0.1 * vdd:
+        raise MeasureError(f"{name} run: the second pad's load leaves ground; its data must stay low")
+
+
 def single_pad(record, bare, vdd, vccd):
     """What the transistors show for each stack of one pad, from its last rising and falling edge.
 
-    record has the pad's own 10 nH ground and supply bonds, bare next to none. For each
+    record has the pad's own 10 nH ground and supply bonds, bare next to none; in both the second
+    slice, on its own bonds, holds its pad low and loads the bias lines as in the macro. For each
     stack: peak current, intrinsic peak dI/dt (bare), the bonded run's peak dI/dt (L dI/dt is
     the rail's excursion), its landing (the excursion's other sign), the stack's V/I through
     the landing and after its current reverses, and the delay from the data edge to the
     load's mid-swing.
     """
+    second_pad_still(record, vdd, "bonded")
+    second_pad_still(bare, vdd, "bare")
     figures = {}
     for kind, direction in (("up", +1), ("down", -1)):
         found = {}
@@ -410,6 +462,8 @@ def single_pad(record, bare, vdd, vccd):
         figures[kind] = {
             "peak": float(np.max(bonded["current"][inside])),
             "slope_bare": slope(bare_run["t"], bare_run["current"], bare_run["inside"]),
+            "ramp_bare": ramp_slope(bare_run["t"], bare_run["current"], bare_run["source"], bare_run["source"] + BIT),
+            "ramp_bonded": ramp_slope(t, bonded["current"], bonded["source"], bonded["source"] + BIT),
             "slope_bonded": float(np.max(bonded["excursion"][inside])) / (L_GROUND if kind == "down" else L_SUPPLY),
             "landing": float(-np.min(bonded["excursion"][inside])),
             "delay": float(load[0] - bonded["source"]),
@@ -426,17 +480,48 @@ def single_pad(record, bare, vdd, vccd):
     return figures
 
 
+def together_pad(companion, vdd, vccd):
+    """Each stack of the single pad while the second slice, on its own bonds, makes the same edges
+    at the same time (bare bonds): the bias lines then carry both slices' kicks, as in the macro
+    when both pads switch. For each stack: its ramp (ramp_shape), steepest dI/dt (ramp_slope), peak
+    current and delay from the data edge to the load's mid-swing."""
+    figures = {}
+    t = companion["time"]
+    for kind, direction in (("up", +1), ("down", -1)):
+        source = last_edge(t, companion["v(d)"], vccd / 2, direction)
+        inside = window(t, source, source + BIT)
+        current = companion["i(vi_vddio)"] if kind == "up" else companion["i(vi_vssio)"]
+        delays = []
+        for load in ("v(load)", "v(load1)"):
+            crossing = measure.crossings(t[inside], companion[load][inside], vdd / 2, direction)
+            if len(crossing) == 0:
+                raise MeasureError(f"together run: {load} never crosses mid-swing on the {kind} edge")
+            delays.append(float(crossing[0] - source))
+        figures[kind] = {
+            "peak": float(np.max(current[inside])),
+            "ramp": ramp_slope(t, current, source, source + BIT),
+            "delay": delays[0],
+        }
+        figures[kind + "_shape"] = ramp_shape(t, current, source, source + BIT)
+        for name, value in figures[kind].items():
+            if not math.isfinite(value) or value <= 0:
+                raise MeasureError(f"together run: {kind} {name} is not a positive figure")
+    return figures
+
+
 # FIT TO THE SINGLE PAD
 
 FIT_STEP = 10e-12
 FIT_STOP = BIT
 
 
-def single_edge(stack, kind, vdd, step=FIT_STEP):
-    """The model's one pad, alone on its bonds, making one edge with stack from t = 0."""
+def single_edge(stack, kind, vdd, step=FIT_STEP, l_stack=None):
+    """The model's one pad, alone on its bonds (the package's, or l_stack), making one edge with
+    stack from t = 0."""
     driver = Driver(down=stack, up=stack)
     level = 1 if kind == "down" else 0
-    record = simulate([driver], [(0.0, 0, 1 - level)], vdd, FIT_STOP, step, levels=[level])
+    bonds = {} if l_stack is None else {"l_ground": l_stack, "l_supply": l_stack}
+    record = simulate([driver], [(0.0, 0, 1 - level)], vdd, FIT_STOP, step, levels=[level], **bonds)
     excursion = record.ground if kind == "down" else record.supply
     return record.time, record.loads[0], excursion
 
@@ -463,15 +548,16 @@ def fit_stack(found, landing, kind, vdd, shape=()):
     peak, intrinsic = found["peak"], found["slope_bare"]
     l_rail = L_GROUND if kind == "down" else L_SUPPLY
 
-    # degeneration: how much the 10 nH bond took off the intrinsic slope
+    # degeneration: how much the 10 nH bond took off the ramp's steepest dI/dt, the bonded
+    # run's read as the model's ramp is (ramp_slope), so that its die ring does not count
     def bonded_peak(degeneration):
         stack = Stack(intrinsic, peak, degeneration, found["r_final"], landing=landing, shape=shape)
         return float(np.max(single_edge(stack, kind, vdd)[2])) / l_rail
 
-    if found["slope_bonded"] >= bonded_peak(0.0):
+    if found["ramp_bonded"] >= bonded_peak(0.0):
         degeneration = 0.0
     else:
-        degeneration = bisect(bonded_peak, 0.0, 10.0, found["slope_bonded"], rising=False)
+        degeneration = bisect(bonded_peak, 0.0, 10.0, found["ramp_bonded"], rising=False)
 
     # landing: the single pad's own V/I from the current's peak, the final resistance after
     # the current reverses
@@ -485,14 +571,33 @@ def fit_stack(found, landing, kind, vdd, shape=()):
     return replace(stack, delay=found["delay"] - float(crossing[0]))
 
 
-def fit_driver(figures, vdd):
-    return Driver(down=fit_stack(figures["down"], figures["down_landing"], "down", vdd, figures["down_shape"]),
-                  up=fit_stack(figures["up"], figures["up_landing"], "up", vdd, figures["up_shape"]))
+def fit_together(stack, found, shape, kind, vdd):
+    """The stack as it ramps while another pad makes the same edge: the together run's ramp and
+    peak, the same degeneration and landing, and the delay that puts the model's mid-swing on the
+    bare bonds where the together run's is."""
+    together = replace(stack, slope=found["ramp"], peak=found["peak"], shape=shape, delay=0.0)
+    t, load, _ = single_edge(together, kind, vdd, l_stack=L_BARE)
+    crossing = measure.crossings(t, load, vdd / 2, +1 if kind == "up" else -1)
+    if len(crossing) == 0:
+        raise MeasureError(f"fit: the model's {kind} edge with another pad's never reaches mid-swing")
+    return replace(together, delay=found["delay"] - float(crossing[0]))
+
+
+def fit_driver(figures, vdd, together_run=None):
+    """The model's pad fitted to the single-pad runs (figures of single_pad) and, where given, to
+    the together run (figures of together_pad)."""
+    down = fit_stack(figures["down"], figures["down_landing"], "down", vdd, figures["down_shape"])
+    up = fit_stack(figures["up"], figures["up_landing"], "up", vdd, figures["up_shape"])
+    if together_run is None:
+        return Driver(down=down, up=up)
+    return Driver(down=down, up=up,
+                  down_together=fit_together(down, together_run["down"], together_run["down_shape"], "down", vdd),
+                  up_together=fit_together(up, together_run["up"], together_run["up_shape"], "up", vdd))
 
 
 # TWO PADS: MODEL AGAINST TRANSISTORS
 
-def together(edges, kind, span=1 * NS):
+def together(edges, kind, span=TOGETHER_SPAN):
     """Times where every pad's source edge is of one kind within span of each other."""
     pads = {k for _, k, _ in edges}
     found = []
@@ -603,31 +708,38 @@ def figure(name, value, digits=4):
     print(f"{name} = {value:.{digits}g}")
 
 
-def predict(single_path, bare_path, pair_path, vdd, vccd):
+def predict(single_path, bare_path, together_path, pair_path, vdd, vccd):
     """The model fitted to the single-pad runs, and its prediction of the two-pad run."""
     record = read_record(single_path, SINGLE_COLUMNS)
     bare = read_record(bare_path, SINGLE_COLUMNS)
+    companion = read_record(together_path, SINGLE_COLUMNS)
     pair = read_record(pair_path, PAIR_COLUMNS)
     figures = single_pad(record, bare, vdd, vccd)
-    driver = fit_driver(figures, vdd)
+    figures["together"] = together_pad(companion, vdd, vccd)
+    driver = fit_driver(figures, vdd, figures["together"])
     return figures, driver, pair, pair_prediction(driver, pair, vdd, vccd)
 
 
-def bench(single_path, bare_path, pair_path, vdd, vccd):
-    figures, driver, pair, predicted = predict(single_path, bare_path, pair_path, vdd, vccd)
+def bench(single_path, bare_path, together_path, pair_path, vdd, vccd):
+    figures, driver, pair, predicted = predict(single_path, bare_path, together_path, pair_path, vdd, vccd)
     for kind in ("down", "up"):
         stack = getattr(driver, kind)
+        both = driver.stack(1 if kind == "up" else 0, together=True)
+        found = figures[kind]
         landing = stack.landing
         half = landing[min(len(landing) - 1, int(round(1 * NS / LANDING_STEP)))]
         excursion = single_edge(stack, kind, vdd)[2]
         modelled = float(-np.min(excursion))
         l_rail = L_GROUND if kind == "down" else L_SUPPLY
-        print(f"{kind}: peak {stack.peak / MA:.2f} mA, slope {stack.slope / (MA / NS):.2f} mA/ns bare, "
-              f"{figures[kind]['slope_bonded'] / (MA / NS):.2f} mA/ns on 10 nH, degeneration "
-              f"{stack.degeneration * 1e3:.1f} mS, delay {stack.delay / NS:.2f} ns")
+        print(f"{kind}: peak {stack.peak / MA:.2f} mA, ramp {found['ramp_bare'] / (MA / NS):.2f} mA/ns bare, "
+              f"{found['ramp_bonded'] / (MA / NS):.2f} mA/ns on 10 nH (the die ground's peak: "
+              f"{found['slope_bonded'] / (MA / NS):.2f}), degeneration {stack.degeneration * 1e3:.1f} mS, "
+              f"delay {stack.delay / NS:.2f} ns")
         print(f"{kind}: ramp read over {len(stack.shape) * SHAPE_STEP / NS:.2f} ns of the bare run, "
               f"{shape_slope(stack) / (MA / NS):.2f} mA/ns at its steepest; model on 10 nH "
               f"{np.max(excursion) / l_rail / (MA / NS):.2f} mA/ns")
+        print(f"{kind}: with the second pad's same edge, peak {both.peak / MA:.2f} mA, ramp "
+              f"{shape_slope(both) / (MA / NS):.2f} mA/ns at its steepest, delay {both.delay / NS:.2f} ns")
         print(f"{kind}: landing V/I {landing[0]:.1f} ohm at the peak, {half:.1f} ohm 1 ns later, "
               f"{landing[-1]:.1f} ohm after {len(landing) * LANDING_STEP / NS:.2f} ns, final {stack.r_on:.1f} ohm; "
               f"single-pad landing {figures[kind]['landing'] * 1e3:.1f} mV, model {modelled * 1e3:.1f} mV")

@@ -8,12 +8,16 @@ from concurrent.futures import ThreadPoolExecutor
 from leoquietpad import model
 from leoquietpad.measure import MeasureError
 
-# run: (bench body, the record it writes, parameters the command sets)
+# run: (bench body, the record it writes, parameters the command sets); the longest first
+# single, bare: the second slice's data low; together: it makes the measured pad's edges
+BARE = f"{model.L_BARE * 1e9:g}n"
 RUNS = {
-    "single": ("benches/model/single.sp", "single.txt", {"lstack": "10n"}),
-    "bare": ("benches/model/single.sp", "single.txt", {"lstack": "0.1n"}),
     "pair": ("benches/model/pair.sp", "pair.txt", {}),
+    "single": ("benches/model/single.sp", "single.txt", {"lstack": "10n", "companion": "0"}),
+    "bare": ("benches/model/single.sp", "single.txt", {"lstack": BARE, "companion": "0"}),
+    "together": ("benches/model/single.sp", "single.txt", {"lstack": BARE, "companion": "1"}),
 }
+WORKERS = 3                     # ngspice runs at a time, one thread each
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set ngbehavior=hsa
@@ -74,7 +78,7 @@ def main():
     # SINGLE-PAD AND TWO-PAD TRANSISTOR RUNS, side by side
     try:
         decks = {name: write_deck(folders[name], root, name, header, netlist) for name in RUNS}
-        with ThreadPoolExecutor(max_workers=len(decks)) as pool:
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
             futures = {name: pool.submit(simulate, folders[name], name, deck) for name, deck in decks.items()}
             records = {name: future.result() for name, future in futures.items()}
     except (OSError, RunError) as error:
@@ -82,7 +86,7 @@ def main():
         return 1
 
     try:
-        return model.bench(records["single"], records["bare"], records["pair"], vdd, vccd)
+        return model.bench(records["single"], records["bare"], records["together"], records["pair"], vdd, vccd)
     except MeasureError as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1

@@ -36,6 +36,7 @@ def main(argv):
         vdd, vccd, corner = corner_figures(folder)
         _, _, pair, predicted = model.predict(os.path.join(folder, "single", "single.txt"),
                                               os.path.join(folder, "bare", "single.txt"),
+                                              os.path.join(folder, "together", "single.txt"),
                                               os.path.join(folder, "pair", "pair.txt"), vdd, vccd)
         falls = model.together(model.pair_edges(pair, vccd), 0)
     except (OSError, MeasureError) as error:

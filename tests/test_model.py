@@ -148,8 +148,9 @@ def test_landing_follows_the_ramp():
 
 # SINGLE-PAD FIGURES AND THE FIT, ROUND TRIP THROUGH THE MODEL
 
-def model_single_record(driver, l_stack):
-    """A single-pad record as the bench writes it, made by the model: rise at 20 ns, fall at 40 ns."""
+def model_single_record(driver, l_stack, second_switches=False):
+    """A single-pad record as the bench writes it, made by the model: rise at 20 ns, fall at 40 ns;
+    the second pad holds its load low, or makes the same edges."""
     edges = [(20 * NS, 0, 1), (40 * NS, 0, 0)]
     record = model.simulate([driver], edges, VDD, 60 * NS, STEP, l_ground=l_stack, l_supply=l_stack)
     t = record.time
@@ -160,7 +161,8 @@ def model_single_record(driver, l_stack):
     return {"time": t, "v(d)": d, "v(load)": record.loads[0], "v(dq)": record.loads[0] - model.L_PAD * slope,
             "v(vss_die)": record.ground, "v(vdd_die)": VDD - record.supply,
             "i(vi_vssio)": np.where(pulling_down, record.currents[0], 0.0),
-            "i(vi_vddio)": np.where(pulling_down, 0.0, -record.currents[0])}
+            "i(vi_vddio)": np.where(pulling_down, 0.0, -record.currents[0]),
+            "v(load1)": record.loads[0] if second_switches else np.zeros_like(t)}
 
 
 @pytest.fixture(scope="module")
@@ -307,8 +309,9 @@ def test_garbled_run_fails(tmp_path):
 
 def test_branch_names_accepted(tmp_path):
     path = tmp_path / "single.txt"
-    header = ["time", "v(d)", "v(load)", "v(dq)", "v(vss_die)", "v(vdd_die)", "vi_vssio#branch", "vi_vddio#branch"]
-    write_record(path, header, [[n * 1e-9, 0, 0, 0, 0, 3.3, 1e-3, 0] for n in range(5)])
+    header = ["time", "v(d)", "v(load)", "v(dq)", "v(vss_die)", "v(vdd_die)", "vi_vssio#branch", "vi_vddio#branch",
+              "load1"]
+    write_record(path, header, [[n * 1e-9, 0, 0, 0, 0, 3.3, 1e-3, 0, 0] for n in range(5)])
     data = model.read_record(str(path), model.SINGLE_COLUMNS)
     assert data["i(vi_vssio)"][0] == pytest.approx(1e-3)
 
@@ -575,3 +578,141 @@ def test_shape_slope_known_answer():
     stack = replace(DOWN, peak=20 * MA, shape=tuple(np.linspace(0, 1, 26)))
     assert model.shape_slope(stack) == pytest.approx(40 * MA / NS, rel=1e-6)
     assert model.shape_slope(DOWN) == DOWN.slope
+
+
+# THE BONDED RAMP, READ AS THE MODEL'S RAMP IS
+
+def raised_cosine(t, slope, peak, start=2 * NS):
+    duration = math.pi * peak / (2 * slope)
+    elapsed = np.clip(t - start, 0.0, duration)
+    return peak * (1 - np.cos(math.pi * elapsed / duration)) / 2
+
+
+def test_ramp_slope_known_answer():
+    # a raised cosine of 11 mA/ns to 26 mA, on the solver's uneven steps
+    t = np.cumsum(np.tile([4e-12, 11e-12, 7e-12], 1000))
+    current = raised_cosine(t, 11 * MA / NS, 26 * MA)
+    assert model.ramp_slope(t, current, 0.0, t[-1]) == pytest.approx(11 * MA / NS, rel=0.01)
+
+
+def test_ramp_slope_reads_the_ramp_under_the_die_ring():
+    # a 3 GHz ring of 0.05 mA on the ramp: 0.94 mA/ns at its instant peak, and the smoothing window
+    # of 0.2 ns passes half of it; the instant reading takes it all
+    t = np.arange(0, 12 * NS, 5e-12)
+    ring = 0.05 * MA * np.sin(2 * math.pi * 3e9 * t) * ((t > 2 * NS) & (t < 6 * NS))
+    current = raised_cosine(t, 11 * MA / NS, 26 * MA) + ring
+    read = model.ramp_slope(t, current, 0.0, t[-1])
+    instant = model.slope(t, current, t > 0)
+    assert read == pytest.approx(11 * MA / NS, rel=0.05)
+    assert instant > 1.07 * 11 * MA / NS
+
+
+@pytest.mark.parametrize("first, second", [(12, 6), (6, 12)])
+def test_ramp_slope_takes_the_steeper_part_in_either_order(first, second):
+    t = np.arange(0, 12 * NS, 10e-12)
+    elapsed = np.clip(t - 2 * NS, 0.0, None)
+    current = (np.minimum(elapsed, 1 * NS) * first + np.clip(elapsed - 1 * NS, 0.0, 1 * NS) * second) * MA / NS
+    assert model.ramp_slope(t, current, 0.0, t[-1]) == pytest.approx(12 * MA / NS, rel=0.02)
+
+
+def test_ramp_slope_of_a_stack_that_never_conducts_fails():
+    t = np.arange(0, 12 * NS, 10e-12)
+    with pytest.raises(MeasureError):
+        model.ramp_slope(t, np.zeros_like(t), 0.0, t[-1])
+    with pytest.raises(MeasureError):
+        model.ramp_slope(t, raised_cosine(t, 11 * MA / NS, 26 * MA), 20 * NS, 30 * NS)
+
+
+def test_fit_degeneration_under_the_die_ring():
+    # the bonded run's die rings against its bond: a 3 GHz ring of 0.05 mA on the pull-down's
+    # current through its ramp, and L di/dt of it on the die ground (+8 % on the excursion's
+    # peak); read as the model's ramp, the fit keeps the known 100 mS (a quarter off the slope)
+    known = model.Driver(down=replace(DOWN, degeneration=0.1, delay=2.5 * NS), up=replace(UP, delay=1.5 * NS))
+    bonded = model_single_record(known, 10e-9)
+    bare = model_single_record(known, 0.1e-9)
+    t = bonded["time"]
+    on = (t > 42 * NS) & (t < 47 * NS)
+    ring = 0.05 * MA * np.sin(2 * math.pi * 3e9 * t) * on
+    ringing = dict(bonded, **{"i(vi_vssio)": bonded["i(vi_vssio)"] + ring,
+                              "v(vss_die)": bonded["v(vss_die)"] + 10e-9 * np.gradient(ring, t)})
+    figures = model.single_pad(ringing, bare, VDD, 1.8)
+    assert figures["down"]["slope_bonded"] > 1.05 * figures["down"]["ramp_bonded"]
+    assert model.fit_driver(figures, VDD).down.degeneration == pytest.approx(0.1, rel=0.2)
+
+
+# BOTH PADS MAKING ONE EDGE: THE BIAS LINES CARRY BOTH KICKS
+
+@pytest.mark.parametrize("edges, expected", [
+    ([(10.0 * NS, 0, 0), (10.5 * NS, 1, 0), (30.0 * NS, 0, 1)], [True, True, False]),
+    ([(30.0 * NS, 0, 1), (10.5 * NS, 1, 0), (10.0 * NS, 0, 0)], [False, True, True]),
+    ([(10.0 * NS, 0, 0), (10.0 * NS, 1, 1)], [False, False]),
+    ([(10.0 * NS, 0, 0), (11.5 * NS, 1, 0)], [False, False]),
+    ([(10.0 * NS, 0, 0), (10.2 * NS, 0, 1)], [False, False]),
+])
+def test_made_together(edges, expected):
+    # the same edge of another pad within TOGETHER_SPAN, in any order; not the opposite edge,
+    # not one beyond the span, not the pad's own
+    assert [model.made_together(edges, n) for n in range(len(edges))] == expected
+
+
+FAST = replace(DOWN, slope=2 * DOWN.slope, r_on=0.01)
+
+
+def test_pads_making_one_edge_take_their_together_stacks():
+    # together: each pad ramps at 22 mA/ns, 440 mV on the shared bond; 5 ns apart (after the first
+    # ramp of 3.7 ns), each alone at 11 mA/ns, 110 mV
+    driver = model.Driver(down=replace(DOWN, r_on=0.01), up=UP, down_together=FAST)
+    record = both_falling(driver, stop=4 * NS)
+    assert record.ground.max() == pytest.approx(0.440, rel=0.01)
+    apart = model.simulate([driver, driver], [(0.0, 0, 0), (5 * NS, 1, 0)], VDD, 10 * NS, STEP, levels=[1, 1])
+    assert apart.ground.max() == pytest.approx(0.110, rel=0.02)
+    # a driver without together stacks ramps as alone
+    assert both_falling(model.Driver(replace(DOWN, r_on=0.01), UP), stop=4 * NS).ground.max() == \
+        pytest.approx(0.220, rel=0.01)
+
+
+@pytest.fixture(scope="module")
+def together_fit(known_driver):
+    # transistors whose stacks ramp faster and start earlier when the second pad makes the edge
+    known = model.Driver(down=known_driver.down, up=known_driver.up,
+                         down_together=replace(known_driver.down, slope=14 * MA / NS, peak=27 * MA, delay=2.2 * NS),
+                         up_together=replace(known_driver.up, slope=10 * MA / NS, peak=24 * MA, delay=1.3 * NS))
+    alone = model.Driver(down=known.down, up=known.up)
+    both = model.Driver(down=known.down_together, up=known.up_together)
+    figures = model.single_pad(model_single_record(alone, 10e-9), model_single_record(alone, model.L_BARE), VDD, 1.8)
+    found = model.together_pad(model_single_record(both, model.L_BARE, second_switches=True), VDD, 1.8)
+    return known, found, model.fit_driver(figures, VDD, found)
+
+
+def test_together_run_known_answer(together_fit):
+    known, found, fitted = together_fit
+    for kind in ("down", "up"):
+        truth = known.stack(1 if kind == "up" else 0, together=True)
+        assert found[kind]["peak"] == pytest.approx(truth.peak, rel=0.01)
+        assert found[kind]["ramp"] == pytest.approx(truth.slope, rel=0.02)
+        stack = fitted.stack(1 if kind == "up" else 0, together=True)
+        assert stack.peak == pytest.approx(truth.peak, rel=0.01)
+        assert model.shape_slope(stack) == pytest.approx(truth.slope, rel=0.02)
+        # the degeneration and the landing are the alone stack's
+        assert stack.degeneration == getattr(fitted, kind).degeneration
+        # on the bare bonds the fitted edge reaches mid-swing when the known one does, less the
+        # 0.05 ns that the record's data takes to VCCD/2
+        crossings = []
+        for each in (truth, stack):
+            t, load, _ = model.single_edge(each, kind, VDD, l_stack=model.L_BARE)
+            crossings.append(model.measure.crossings(t, load, VDD / 2, +1 if kind == "up" else -1)[0])
+        assert crossings[1] - crossings[0] == pytest.approx(-0.05 * NS, abs=0.01 * NS)
+    # not swapped: the pull-down's together ramp is the steeper one, and the alone stacks stay
+    assert found["down"]["ramp"] > found["up"]["ramp"]
+    assert fitted.down.peak == pytest.approx(known.down.peak, rel=0.01)
+
+
+def test_together_run_with_a_still_second_pad_fails(known_driver):
+    with pytest.raises(MeasureError):
+        model.together_pad(model_single_record(known_driver, model.L_BARE), VDD, 1.8)
+
+
+def test_single_run_with_a_switching_second_pad_fails(known_driver):
+    moving = model_single_record(known_driver, model.L_BARE, second_switches=True)
+    with pytest.raises(MeasureError):
+        model.single_pad(model_single_record(known_driver, 10e-9), moving, VDD, 1.8)

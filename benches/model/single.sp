@@ -1,6 +1,10 @@
 * One pad alone: the model's block run. Its own 10 nH pad bond and 50 pF load, its own ground
 * and supply bonds of lstack (10 nH, or 0.1 nH for the stacks' intrinsic slope), quiet
-* rails, bias and decoupling as in the macro. The command sets lstack.
+* rails, bias and decoupling as in the macro. The bias lines carry both slices, as in the macro;
+* the second slice sits on its own bonds, so the measured stack's rail carries only the measured
+* stack's current. The command sets lstack and companion: 0 holds the second slice's data low,
+* 1 gives it the measured pad's data (the lines then carry both slices' kicks, as when both pads
+* of the macro make one edge).
 .include spice/dqslice.spice
 .include spice/pdslice.spice
 
@@ -27,10 +31,9 @@ RPD pdh vssio_q 1k
 RPDB vddio_q pdbh 1k
 
 * BIAS AND QUIET-RAIL DECOUPLING
+* the lines' load is the second slice below (the drawn bias's extraction has the lines' wiring)
 XBIAS pdh pdbh vbn vbp vddio_q vssio_q bias
 XDCQ vddio_q vssio_q decap_q
-CVBN vbn vssio_q 50f
-CVBP vbp vddio_q 50f
 CENH enh vssio_q 50f
 
 * DATA THROUGH A KIT BUFFER
@@ -42,17 +45,29 @@ XBD d_src 0 0 vccd vccd d sky130_fd_sc_hd__buf_2
 * SLICE
 XDQ d enh vbn vbp dq vccd 0 vddio_q vssio_q vddio vssio dqslice
 
-.ic v(load)=0
+* SECOND SLICE: the macro's other pad, on the same bias lines, enable and quiet rails
+* Its stack bonds are a fixed 10 nH, not lstack: the static runs then differ only in the measured
+* stack's bond, and the fit reads that difference alone; its own bonds (not the measured pad's)
+* keep its pull-down from loading the measured rail's excursion.
+ED1 d1_src 0 d_src 0 {companion}
+XBD1 d1_src 0 0 vccd vccd d1 sky130_fd_sc_hd__buf_2
+LVSS1 vssio1 0 10n
+LVDD1 vdd_board vddio1 10n
+LDQ1 dq1 load1 10n
+CLOAD1 load1 0 50p
+XDQ1 d1 enh vbn vbp dq1 vccd 0 vddio_q vssio_q vddio1 vssio1 dqslice
+
+.ic v(load)=0 v(load1)=0
 .tran 20p 205n
 .control
 set num_threads=1
 save v(d) v(load) v(dq) v(vss_die) v(vdd_die) v(xdq.xpd.ng) v(xdq.xpd.ngm) v(xdq.pg) v(xdq.pgl)
 + i(vi_dq) i(vi_vssio) i(vi_vddio)
-+ v(vbn) v(vbp) v(vddio_q) v(vssio_q)
++ v(vbn) v(vbp) v(vddio_q) v(vssio_q) v(load1)
 run
 set wr_singlescale
 set wr_vecnames
 wrdata single.txt v(d) v(load) v(dq) v(vss_die) v(vdd_die) v(xdq.xpd.ng) v(xdq.xpd.ngm) v(xdq.pg) v(xdq.pgl)
 + i(vi_dq) i(vi_vssio) i(vi_vddio)
-+ v(vbn) v(vbp) v(vddio_q) v(vssio_q)
++ v(vbn) v(vbp) v(vddio_q) v(vssio_q) v(load1)
 .endc

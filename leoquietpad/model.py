@@ -732,7 +732,7 @@ def bench(single_path, bare_path, together_path, pair_path, vdd, vccd):
         modelled = float(-np.min(excursion))
         l_rail = L_GROUND if kind == "down" else L_SUPPLY
         print(f"{kind}: peak {stack.peak / MA:.2f} mA, ramp {found['ramp_bare'] / (MA / NS):.2f} mA/ns bare, "
-              f"{found['ramp_bonded'] / (MA / NS):.2f} mA/ns on 10 nH (the die ground's peak: "
+              f"{found['ramp_bonded'] / (MA / NS):.2f} mA/ns on 10 nH (its rail's excursion at the peak: "
               f"{found['slope_bonded'] / (MA / NS):.2f}), degeneration {stack.degeneration * 1e3:.1f} mS, "
               f"delay {stack.delay / NS:.2f} ns")
         print(f"{kind}: ramp read over {len(stack.shape) * SHAPE_STEP / NS:.2f} ns of the bare run, "

@@ -647,3 +647,27 @@ another run is named.
   it, follows that profile in time once its pad reaches V = R(0) I, and takes the final
   resistance (the median V/I over the reversed half-cycle) only after its own current reverses.
   The fit of r_on is gone; the model's single pad lands within 2 % of the transistors'.
+- **The single-pad runs loaded the bias lines with one slice.** The specification has each
+  block run loaded with its next stage, and the macro's lines carry both slices; the runs had
+  one slice and 50 fF. With the second slice on the lines (data low, its own 10 nH bonds and load;
+  `signoff sim ... model` at each corner on 36e2593 with that deck) the model read +16.0 % at
+  ff_cold (206.8 against 178.2 mV) and -9.0 to -9.6 % at the other corners. Two causes pulled
+  against each other:
+  - The degeneration was fitted to the die ground's peak on the 10 nH bond, which carries the
+    die's ring against its bond (about 3 GHz); the model has no die capacitance. At ff_cold that
+    peak gave 10.36 mA/ns against 10.41 mA/ns bare, and 0.7 mS. The bonded current read as the
+    model's ramp is read (`ramp_slope`, smoothed over 0.2 ns) ramps at 9.19 mA/ns: 9.1 mS, 7-19 mS
+    at the four corners. With that alone (same runs) the model read 11.6-13.3 % low at
+    the four corners (ff_cold 159.0 against 181.0 mV).
+  - Each slice's edge kicks the shared bias lines: VDDIO_Q - VBP rises by 110 mV at ff_cold when
+    both pads fall and by 52 mV when one does, and each slice's gate ramp is faster with both
+    kicks. A trial with the second slice making the same edges on its own bonds gave the
+    pull-down 25.96 mA at 10.19 mA/ns against 24.59 mA at 10.41 mA/ns, with its body 1-2 mA/ns
+    steeper.
+  Fix: a third single-pad run (`together`: the second slice makes the measured pad's edges, bare
+  bonds), whose ramp, peak and delay the model takes for an edge made with another pad's within
+  1 ns; the degeneration from the ramp reading. Worst error +4.4 % (ss_cold), +3.7 % at ff_cold
+  (`signoff sim ... model` at each corner, 7739b1a). Open: the pull-up's fit reads its 2-4 %
+  slope loss as 31-38 mS, whose lag moves the model's rising edges more than the transistors' and
+  takes the DDJ at the slow corners to 1.13-1.34 ns (1.06-1.21 ns before this fix, with the lines
+  loaded).

@@ -404,10 +404,9 @@ def ramp_slope(t, current, start, stop):
     """Steepest dI/dt of the stack's ramp as ramp_shape reads it, A/s: the smoothed current's
     peak times the shape's steepest step.
 
-    This is how the model's own ramp rises, so a bonded run read this way compares with the
-    model's on the same bond. The bonded run's die rings against its bond at about 3 GHz, which
-    the model has no capacitance for; at its instant peak the excursion carries that ring (7 %
-    of the slope at ff_cold), and the degeneration fitted to it came out near zero.
+    This is how the model's own ramp rises. A die that rings against its bond at about 3 GHz,
+    which the model has no capacitance for, puts that ring on the instant peak (7 % of the
+    slope at ff_cold on the 10 nH bonds); read this way the ring counts for little.
     """
     grid, mean, _ = measure.smoothed(t, current)
     inside = (grid >= start) & (grid <= stop)
@@ -431,7 +430,7 @@ def single_pad(record, bare, vdd, vccd):
     stack: peak current, intrinsic peak dI/dt (bare), the bonded run's peak dI/dt (L dI/dt is
     the rail's excursion), its landing (the excursion's other sign), the stack's V/I through
     the landing and after its current reverses, and the delay from the data edge to the
-    load's mid-swing.
+    load's mid-swing, on the 10 nH bonds (delay) and on the bare ones (delay_bare).
     """
     second_pad_still(record, vdd, "bonded")
     second_pad_still(bare, vdd, "bare")
@@ -452,21 +451,24 @@ def single_pad(record, bare, vdd, vccd):
                 across = data["v(vdd_die)"] - data["v(dq)"]
             found[name] = {"t": t, "source": source, "inside": inside, "current": current,
                            "excursion": excursion, "across": across}
+        for name, data in (("bonded", record), ("bare", bare)):
+            run = found[name]
+            inside = run["inside"]
+            load = measure.crossings(run["t"][inside], data["v(load)"][inside], vdd / 2, direction)
+            if len(load) == 0:
+                raise MeasureError(f"single pad, {name} run: the load never crosses mid-swing on the {kind} edge")
+            run["delay"] = float(load[0] - run["source"])
         bonded, bare_run = found["bonded"], found["bare"]
         t, inside = bonded["t"], bonded["inside"]
-        load = measure.crossings(t[inside], record["v(load)"][inside], vdd / 2, direction)
-        if len(load) == 0:
-            raise MeasureError(f"single pad: the load never crosses mid-swing on the {kind} edge")
         landing, final = landing_resistance(t, bonded["across"], bonded["current"], bonded["source"],
                                             bonded["source"] + BIT)
         figures[kind] = {
             "peak": float(np.max(bonded["current"][inside])),
             "slope_bare": slope(bare_run["t"], bare_run["current"], bare_run["inside"]),
-            "ramp_bare": ramp_slope(bare_run["t"], bare_run["current"], bare_run["source"], bare_run["source"] + BIT),
-            "ramp_bonded": ramp_slope(t, bonded["current"], bonded["source"], bonded["source"] + BIT),
             "slope_bonded": float(np.max(bonded["excursion"][inside])) / (L_GROUND if kind == "down" else L_SUPPLY),
             "landing": float(-np.min(bonded["excursion"][inside])),
-            "delay": float(load[0] - bonded["source"]),
+            "delay": bonded["delay"],
+            "delay_bare": bare_run["delay"],
             "r_final": final,
         }
         figures[kind + "_landing"] = landing
@@ -526,42 +528,39 @@ def single_edge(stack, kind, vdd, step=FIT_STEP, l_stack=None):
     return record.time, record.loads[0], excursion
 
 
-def bisect(function, low, high, target, rising, tolerance=1e-3):
-    """x in [low, high] where a monotonic function meets target."""
-    f_low, f_high = function(low), function(high)
-    if not (min(f_low, f_high) <= target <= max(f_low, f_high)):
-        raise MeasureError(f"fit: target {target:.4g} outside {f_low:.4g}..{f_high:.4g}")
-    for _ in range(40):
-        middle = 0.5 * (low + high)
-        if (function(middle) < target) == rising:
-            low = middle
-        else:
-            high = middle
-        if high - low <= tolerance * high:
-            break
-    return 0.5 * (low + high)
+def degeneration(found, kind):
+    """G = (t_bonded - t_bare) / (L - L_BARE): the pull-down's (or pull-up's) transconductance
+    against its stack rail, read from how much later the load reaches mid-swing on the 10 nH
+    bonds than on the bare ones (found: figures of single_pad).
+
+    In the model a ramping stack carries I = ramp(t) - G L dI/dt, so I + G L dI/dt = ramp(t):
+    the bond's degeneration is a lag of G L, which moves the edge by G L and barely changes
+    the ramp's steepest slope. G read from the slope's loss on the bond instead lagged the
+    model's edges several times more than the bond delays the transistors' (design notes,
+    bounce and jitter model).
+    """
+    try:
+        bonded, bare = float(found["delay"]), float(found["delay_bare"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise MeasureError(f"fit: the {kind} stack's mid-swing delays are missing") from error
+    if not (math.isfinite(bonded) and math.isfinite(bare)):
+        raise MeasureError(f"fit: the {kind} stack's mid-swing delays are not finite")
+    l_rail = L_GROUND if kind == "down" else L_SUPPLY
+    extra = bonded - bare
+    if extra < 0:
+        raise MeasureError(f"fit: the {kind} edge is {-extra / NS:.3f} ns earlier on the 10 nH bonds "
+                           "than on the bare ones; the runs are swapped")
+    return extra / (l_rail - L_BARE)
 
 
 def fit_stack(found, landing, kind, vdd, shape=()):
     """A stack of the model that repeats the single pad: its ramp (the bare run's) with the
-    bond's degeneration, the single pad's V/I through the landing, and its delay to mid-swing."""
+    bond's degeneration (the lag it adds to the edge), the single pad's V/I through the landing,
+    and its delay to mid-swing."""
     peak, intrinsic = found["peak"], found["slope_bare"]
-    l_rail = L_GROUND if kind == "down" else L_SUPPLY
-
-    # degeneration: how much the 10 nH bond took off the ramp's steepest dI/dt, the bonded
-    # run's read as the model's ramp is (ramp_slope), so that its die ring does not count
-    def bonded_peak(degeneration):
-        stack = Stack(intrinsic, peak, degeneration, found["r_final"], landing=landing, shape=shape)
-        return float(np.max(single_edge(stack, kind, vdd)[2])) / l_rail
-
-    if found["ramp_bonded"] >= bonded_peak(0.0):
-        degeneration = 0.0
-    else:
-        degeneration = bisect(bonded_peak, 0.0, 10.0, found["ramp_bonded"], rising=False)
-
-    # landing: the single pad's own V/I from the current's peak, the final resistance after
-    # the current reverses
-    stack = Stack(intrinsic, peak, degeneration, found["r_final"], landing=landing, shape=shape)
+    # degeneration: the lag the 10 nH bond adds to the edge; landing: the single pad's own V/I
+    # from the current's peak, the final resistance after the current reverses
+    stack = Stack(intrinsic, peak, degeneration(found, kind), found["r_final"], landing=landing, shape=shape)
 
     # delay: the model's mid-swing crossing where the single pad's is
     t, load, _ = single_edge(stack, kind, vdd)
@@ -731,9 +730,9 @@ def bench(single_path, bare_path, together_path, pair_path, vdd, vccd):
         excursion = single_edge(stack, kind, vdd)[2]
         modelled = float(-np.min(excursion))
         l_rail = L_GROUND if kind == "down" else L_SUPPLY
-        print(f"{kind}: peak {stack.peak / MA:.2f} mA, ramp {found['ramp_bare'] / (MA / NS):.2f} mA/ns bare, "
-              f"{found['ramp_bonded'] / (MA / NS):.2f} mA/ns on 10 nH (its rail's excursion at the peak: "
-              f"{found['slope_bonded'] / (MA / NS):.2f}), degeneration {stack.degeneration * 1e3:.1f} mS, "
+        print(f"{kind}: peak {stack.peak / MA:.2f} mA; mid-swing {found['delay_bare'] / NS:.3f} ns after the "
+              f"data edge bare, {found['delay'] / NS:.3f} ns on 10 nH: degeneration {stack.degeneration * 1e3:.1f} mS; "
+              f"rail's excursion on 10 nH at the peak {found['slope_bonded'] / (MA / NS):.2f} mA/ns; "
               f"delay {stack.delay / NS:.2f} ns")
         print(f"{kind}: ramp read over {len(stack.shape) * SHAPE_STEP / NS:.2f} ns of the bare run, "
               f"{shape_slope(stack) / (MA / NS):.2f} mA/ns at its steepest; model on 10 nH "

@@ -205,8 +205,64 @@ def test_fit_recovers_the_stacks(round_trip, known_driver):
             t, load, _ = model.single_edge(stack, kind, VDD)
             crossings.append(model.measure.crossings(t, load, VDD / 2, +1 if kind == "up" else -1)[0])
         assert crossings[1] == pytest.approx(crossings[0], abs=0.05 * NS)
-    assert fitted.down.degeneration == pytest.approx(0.03, rel=0.25)
-    assert fitted.up.degeneration < 0.003
+    assert fitted.down.degeneration == pytest.approx(0.03, rel=0.05)
+    assert fitted.up.degeneration < 0.001
+
+
+# DEGENERATION: THE LAG THE 10 NH BOND ADDS TO THE EDGE
+
+@pytest.mark.parametrize("kind", ["down", "up"])
+def test_degeneration_known_answer(kind):
+    # 0.2 ns later on 10 nH than on 0.1 nH: G = 0.2 ns / 9.9 nH = 20.2 mS
+    found = {"delay": 3.2 * NS, "delay_bare": 3.0 * NS}
+    assert model.degeneration(found, kind) == pytest.approx(0.2e-9 / 9.9e-9, rel=0.01)
+
+
+def later(record, shift):
+    """The record with its load reaching every level shift later."""
+    t = record["time"]
+    return dict(record, **{"v(load)": np.interp(t - shift, t, record["v(load)"])})
+
+
+@pytest.fixture(scope="module")
+def undegenerated_runs():
+    driver = model.Driver(down=replace(DOWN, delay=2.5 * NS), up=replace(UP, delay=1.5 * NS))
+    return model_single_record(driver, 10e-9), model_single_record(driver, model.L_BARE)
+
+
+def test_degeneration_from_records_known_answer(undegenerated_runs):
+    # undegenerated stacks, whose bonded load is made to arrive 0.15 ns later on both edges:
+    # 15.2 mS on each stack (the bond itself moves the model's edge by under 1 ps)
+    bonded, bare = undegenerated_runs
+    fitted = model.fit_driver(model.single_pad(later(bonded, 0.15 * NS), bare, VDD, 1.8), VDD)
+    assert fitted.down.degeneration == pytest.approx(0.15e-9 / 9.9e-9, rel=0.03)
+    assert fitted.up.degeneration == pytest.approx(0.15e-9 / 9.9e-9, rel=0.03)
+
+
+def test_degeneration_of_swapped_runs_fails(undegenerated_runs):
+    bonded, bare = undegenerated_runs
+    with pytest.raises(MeasureError):
+        model.degeneration({"delay": 3.0 * NS, "delay_bare": 3.2 * NS}, "down")
+    with pytest.raises(MeasureError):
+        model.fit_driver(model.single_pad(bare, later(bonded, 0.15 * NS), VDD, 1.8), VDD)
+
+
+@pytest.mark.parametrize("found", [{"delay": 3.2 * NS}, {"delay_bare": 3.0 * NS},
+                                   {"delay": float("nan"), "delay_bare": 3.0 * NS},
+                                   {"delay": 3.2 * NS, "delay_bare": None}])
+def test_degeneration_without_both_delays_fails(found):
+    with pytest.raises(MeasureError):
+        model.degeneration(found, "down")
+
+
+def test_degeneration_of_a_missing_or_garbled_run_fails(undegenerated_runs, tmp_path):
+    bonded, bare = undegenerated_runs
+    # a bare run whose load never reaches mid-swing
+    with pytest.raises(MeasureError):
+        model.single_pad(bonded, dict(bare, **{"v(load)": np.zeros_like(bare["time"])}), VDD, 1.8)
+    # no bare run
+    with pytest.raises(MeasureError):
+        model.read_record(str(tmp_path / "bare" / "single.txt"), model.SINGLE_COLUMNS)
 
 
 def test_rising_and_falling_figures_not_swapped(round_trip):
@@ -636,7 +692,7 @@ def test_fit_degeneration_under_the_die_ring():
     ringing = dict(bonded, **{"i(vi_vssio)": bonded["i(vi_vssio)"] + ring,
                               "v(vss_die)": bonded["v(vss_die)"] + 10e-9 * np.gradient(ring, t)})
     figures = model.single_pad(ringing, bare, VDD, 1.8)
-    assert figures["down"]["slope_bonded"] > 1.05 * figures["down"]["ramp_bonded"]
+    assert figures["down"]["slope_bonded"] > 1.05 * model.ramp_slope(t, ringing["i(vi_vssio)"], 40 * NS, 60 * NS)
     assert model.fit_driver(figures, VDD).down.degeneration == pytest.approx(0.1, rel=0.2)
 
 

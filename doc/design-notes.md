@@ -667,7 +667,34 @@ another run is named.
   Fix: a third single-pad run (`together`: the second slice makes the measured pad's edges, bare
   bonds), whose ramp, peak and delay the model takes for an edge made with another pad's within
   1 ns; the degeneration from the ramp reading. Worst error +4.4 % (ss_cold), +3.7 % at ff_cold
-  (`signoff sim ... model` at each corner, 7739b1a). Open: the pull-up's fit reads its 2-4 %
-  slope loss as 31-38 mS, whose lag moves the model's rising edges more than the transistors' and
-  takes the DDJ at the slow corners to 1.13-1.34 ns (1.06-1.21 ns before this fix, with the lines
-  loaded).
+  (`signoff sim ... model` at each corner, 7739b1a). That left the pull-up's degeneration open
+  (next note).
+- **The degeneration read from the ramp's slope lagged the model's edges.** In the model a
+  ramping stack carries I = ramp(t) - G L dI/dt, a lag of G L: the degeneration moves the edge
+  by G L and barely changes the ramp's steepest slope, so a small slope loss on the bond reads as
+  a large G. Three readings of G from the slope:
+  1. a linear ramp behind the lag, fitted to the single pad's 2 % slope loss: 61 mS, the model
+     11 % low at tt (earlier deck, one slice on the lines);
+  2. a raised cosine fitted to the die ground's peak on 10 nH: 28-36 mS on that deck; with both
+     slices on the lines the die's ring against its bond rode on that peak and G fell to 0-0.7 mS;
+  3. the bonded current read as the model's ramp (`ramp_slope`; 7739b1a): pull-down 7-19 mS,
+     pull-up 31-38 mS for a 2-4 % slope loss. That is 0.31-0.38 ns of lag on 10 nH, where the
+     transistors' single pad reaches mid-swing only 0.06-0.08 ns later on 10 nH than on 0.1 nH
+     (pull-down 0.09-0.13 ns). On one pad the delay fit took the lag up; two pads rising together
+     on the shared supply bond doubled it, and those rises came 0.44-0.52 ns (ss_hot) and
+     0.61-0.72 ns (ss_cold) later than in the transistor `prbs` bench, edge by edge (model on the
+     runs of 7739b1a against `signoff sim ... prbs` at ss_hot and ss_cold on the tree of
+     ac1e6e8). Model DDJ 1.13 ns at ss_hot against the transistors' 0.99 ns. A trial with the
+     pull-up's G set to zero read 0.81 and 1.22 ns.
+  Fix: G read from that lag, G = (t_bonded - t_bare) / 9.9 nH, the single pad's mid-swing delays
+  on the 10 nH and 0.1 nH bonds, for both stacks; the slope readings are gone. G is then 8.8-13.1
+  mS down and 5.7-7.7 mS up; model bounce error +2.0 / -0.4 % (tt), +3.6 / -0.3 % (ss_hot),
+  +2.2 / +0.9 % (ss_cold), +1.7 / +0.7 % (ff_cold); model DDJ 0.60, 0.94, 1.17 and 0.48 ns
+  (`signoff sim signoff/leoquietpad.toml model --corner tt,ss_hot,ss_cold,ff_cold` on the tree of
+  commit b6a7920). The transistor `prbs` bench gives 0.99 ns at ss_hot and 1.30 ns at ss_cold
+  (ac1e6e8 as above). Edge by edge (this fit tried on 7739b1a's runs) the model's edges lie
+  within -0.25..+0.09 ns of the transistors' at both slow corners, the rises made together within
+  -0.03..+0.07 ns. **The model's DDJ now reads over the 1 ns design target at ss_cold (1.17 ns),
+  as the transistors' does (1.30 ns, the rise about 0.7 ns after the fall: review R24); the model
+  no longer understates that the target is missed.** It still reads 0.13 ns under the
+  transistors there; its early edges are falls.

@@ -133,9 +133,7 @@ extracted), before this revision's slice and bias.
 The two model rows above come from the CI run of 1402138, when the single-pad runs loaded the
 bias lines with one slice and 50 fF. The table below comes from
 `signoff sim signoff/leoquietpad.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 3 --out ...`,
-run once on the tree of commit b6a7920 (pull-down slice, bias and pull-up extracted). The
-columns "7739b1a" are the same command at each corner on the tree of commit 7739b1a, whose model
-read the degeneration from the ramp's slope.
+run once on the tree of commit b6a7920 (pull-down slice, bias and pull-up extracted).
 
 The model (`leoquietpad/model.py`) takes each stack of one pad from three single-pad runs
 (`benches/model/single.sp`). Each has the real bias, 10 nH to the pad's 50 pF load, and the
@@ -158,12 +156,12 @@ the run does (the together stacks on the 0.1 nH bonds). The bench then runs both
 transistors, falling together twice, and compares the two bounce peaks of each sign with the
 model's.
 
-| corner | bounce, transistors (+/-), second edge | bounce, model (+/-) | error (+/-), worst edge | error, 7739b1a | mid-swing later on 10 nH, down / up | degeneration, down / up (7739b1a) | DDJ, rise minus fall (model) | DDJ, 7739b1a | DDJ, transistor `prbs` |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 146.3 / 112.1 mV | 149.2 / 112.0 mV | +2.0 / -0.4 % | +4.0 / -0.0 % | 0.097 / 0.064 ns | 9.7 / 6.4 mS (7.2 / 34.1) | 0.60 ns, +0.34 ns | 0.91 ns | not run |
-| ss_hot | 112.7 / 61.1 mV | 116.7 / 61.2 mV | +3.6 / -0.3 % | -3.7 / -0.5 % | 0.087 / 0.077 ns | 8.8 / 7.7 mS (19.2 / 31.1) | 0.94 ns, +0.79 ns | 1.13 ns | 0.99 ns, +0.70 ns |
-| ss_cold | 105.0 / 111.4 mV | 107.4 / 112.5 mV | +2.2 / +0.9 % | +4.4 / +0.9 % | 0.115 / 0.057 ns | 11.6 / 5.7 mS (9.2 / 37.7) | 1.17 ns, +0.77 ns | 1.34 ns | 1.30 ns, +0.71..+0.77 ns |
-| ff_cold | 178.2 / 170.1 mV | 181.2 / 171.3 mV | +1.7 / +0.7 % | +3.7 / +0.9 % | 0.129 / 0.074 ns | 13.1 / 7.5 mS (9.1 / 34.4) | 0.48 ns, -0.04 ns | 0.42 ns | not run |
+| corner | bounce, transistors (+/-), second edge | bounce, model (+/-) | error (+/-), worst edge | mid-swing later on 10 nH, down / up | degeneration, down / up | DDJ, rise minus fall (model) | DDJ, transistor `prbs` |
+|---|---|---|---|---|---|---|---|
+| tt | 146.3 / 112.1 mV | 149.2 / 112.0 mV | +2.0 / -0.4 % | 0.097 / 0.064 ns | 9.7 / 6.4 mS | 0.60 ns, +0.34 ns | not run |
+| ss_hot | 112.7 / 61.1 mV | 116.7 / 61.2 mV | +3.6 / -0.3 % | 0.087 / 0.077 ns | 8.8 / 7.7 mS | 0.94 ns, +0.79 ns | 0.99 ns, +0.70 ns |
+| ss_cold | 105.0 / 111.4 mV | 107.4 / 112.5 mV | +2.2 / +0.9 % | 0.115 / 0.057 ns | 11.6 / 5.7 mS | 1.17 ns, +0.77 ns | 1.30 ns, +0.71..+0.77 ns |
+| ff_cold | 178.2 / 170.1 mV | 181.2 / 171.3 mV | +1.7 / +0.7 % | 0.129 / 0.074 ns | 13.1 / 7.5 mS | 0.48 ns, -0.04 ns | not run |
 
 The DDJ is the peak-to-peak delay of every edge of both pads over four PRBS7 periods, DQ1 three
 bits behind DQ0. The transistor column is `signoff sim signoff/leoquietpad.toml prbs --corner X`
@@ -171,21 +169,15 @@ on the tree of commit ac1e6e8 (circuits as on b6a7920), read as the same figure:
 delay from the data buffer's output to its load's mid-swing, after the preamble, peak to peak;
 its own `skew_ns` is the rise minus fall. **At ss_cold the model's DDJ reads 1.17 ns, over the
 1 ns design target, and the transistors' 1.30 ns is over it too: the rise comes about 0.7 ns
-after the fall (review R24).** The model no longer reads the slow corners' jitter from a lag that
-the transistors do not have, and no longer understates that the target is missed; it still reads
-0.13 ns under the transistors at ss_cold and 0.05 ns under at ss_hot. Edge by edge (the same fit
-tried on the single-pad runs of 7739b1a, whose deck this tree keeps), the model's edges lie
-within -0.25..+0.09 ns of the transistor bench's at ss_hot and ss_cold; the early ones are falls.
+after the fall (review R24).** The model reads 0.13 ns under the transistors at ss_cold and
+0.05 ns under at ss_hot; edge by edge its edges lie within -0.25..+0.09 ns of the transistor
+bench's at ss_hot and ss_cold, the early ones falls (this fit on the single-pad runs of 7739b1a,
+whose deck this tree keeps).
 
-With one slice and 50 fF on the lines, the bare run's pull-down started with a kick of about
-13 mA/ns at ff_cold, and the degeneration was fitted to it. With both slices on the lines each
-slice's edge also kicks the shared bias lines (VDDIO_Q - VBP rises by 110 mV at ff_cold when
+Each slice's edge kicks the shared bias lines (VDDIO_Q - VBP rises by 110 mV at ff_cold when
 both pads fall, by 52 mV when one does), which speeds every slice's gate ramp: in the together
 run the pull-down peaks at 25.96 mA against 24.59 mA and ramps at 10.19 mA/ns; the together run
-gives the model that ramp. The degeneration was read three ways from the ramp's slope (design
-notes, bounce and jitter model); the last (7739b1a) gave the pull-up 31-38 mS for a 2-4 % slope
-loss, a lag of 0.31-0.38 ns on 10 nH where the transistors' rise moves by 0.06-0.08 ns, and took
-the model's DDJ at ss_hot to 1.13 ns against the transistors' 0.99 ns.
+gives the model that ramp.
 
 ![Bounce, transistors and model, ff_cold](doc/bounce_model_ff_cold.png)
 

@@ -572,7 +572,10 @@ nominal runs) unless another bench is named.
   ramp from 0 V at 2.53 V or above; over mismatch 2.826-2.929 V at ss_cold (mean plus three
   sigma 2.95 V) and 2.644-2.743 V at tt, -40 C, 3.0 V. The trips' spread with temperature is
   unchanged (supply_ok_crossing_ff_hot), and so is the early reading after a release inside
-  the hysteresis band (supply_ok_release_in_band).
+  the hysteresis band (supply_ok_release_in_band). In the wake bench PD release to RDY is now
+  14.2-15.8 ns at tt and 23.1-27.5 ns at ss_hot (signoff sim of wake in the project tree; its
+  ss_cold run timed out at 60 minutes there), against 17.0 and 29.8 ns before, so `rdy_time`
+  is no longer listed as pending.
 
 ## Benches and logic
 

@@ -83,8 +83,8 @@ names the run that gave its previous figure.
 | settling to 10 % of VDDIO | <= 10 ns | 4.68 ns | ss_hot | 3.53 ns | 5.25 ns |
 | power-down VDDIO leakage | <= 1 uA | 0.036 uA | ff_cold, 85 C | - | 0.037 uA |
 | enabled idle VDDIO current | <= 100 uA (70 uA) | 68.8 uA | tt | 68.8 uA | 57.8 uA |
-| wake-up, PD release to first good edge | <= 500 ns | 380 ns | ss_hot | 329-360 ns | 360 ns (ss_cold) |
-| hold margin, bias settled before enable | >= 0 ns (40 ns) | 98.4 ns | ss_hot | 179 ns | 124.2 ns |
+| wake-up, PD release to first good edge (measured with HOLD = 14; the shipped HOLD = 17 adds three clock periods, 60 ns) | <= 500 ns | 380 ns | ss_hot | 329-360 ns | 360 ns (ss_cold) |
+| hold margin, bias settled before enable (measured with HOLD = 14; HOLD = 17 adds three clock periods, 60 ns) | >= 0 ns (40 ns) | 98.4 ns | ss_hot | 179 ns | 124.2 ns |
 | PD release to RDY | <= 30 ns | 30.5 ns (missed) | ss_cold | 17.0 ns | 45.7 ns (missed) |
 | bias settling after each start-up event, both lines | <= 500 ns (150 ns) | 233.6 ns (target missed) | ss_cold | 157 ns | 172 ns (VBN alone) |
 | bias final current against a started copy | +-2 % | -0.0027 % | ff_cold | -0.0019 % | -0.0025 % |

@@ -85,7 +85,7 @@ names the run that gave its previous figure.
 | enabled idle VDDIO current | <= 100 uA (70 uA) | 68.8 uA | tt | 68.8 uA | 57.8 uA |
 | wake-up, PD release to first good edge (measured with HOLD = 14; the shipped HOLD = 17 adds three clock periods, 60 ns) | <= 500 ns | 380 ns | ss_hot | 329-360 ns | 360 ns (ss_cold) |
 | hold margin, bias settled before enable (measured with HOLD = 14; HOLD = 17 adds three clock periods, 60 ns) | >= 0 ns (40 ns) | 98.4 ns | ss_hot | 179 ns | 124.2 ns |
-| PD release to RDY | <= 30 ns | 30.5 ns (missed) | ss_cold | 17.0 ns | 45.7 ns (missed) |
+| PD release to RDY | <= 30 ns | 30.5 ns (missed); with the mirrorless monitor 27.5 ns at ss_hot, 14.2-15.8 ns at tt (signoff sim of wake on the tree of ba9f27a; ss_cold not completed there) | ss_cold | 17.0 ns | 45.7 ns (missed) |
 | bias settling after each start-up event, both lines | <= 500 ns (150 ns) | 233.6 ns (target missed) | ss_cold | 157 ns | 172 ns (VBN alone) |
 | bias final current against a started copy | +-2 % | -0.0027 % | ff_cold | -0.0019 % | -0.0025 % |
 | bias overshoot before enable | (<= 20 %) | 21.3 % (missed) | ff_cold | 9.6 % | 502 % (missed) |
@@ -98,14 +98,16 @@ names the run that gave its previous figure.
 | rise over mismatch at tt, ss_cold, ff_cold | 3-7 ns (3.3-6.3 ns) | 4.57-4.68, 4.84-4.98, 3.58-3.72 ns | - | - | 4.51-4.63 ns (tt), 3.50-3.70 ns (ff_cold) |
 | fall's sigma over mean, each sample's mean fall | (<= 2 %) | 2.04 % (missed) | ff_cold | 1.07 % | 6.2 % (tt), 8.9 % (ss_cold), 7.7 % (ff_cold), sigma of every fall |
 | bias unit-current sigma, 20 samples at tt (`bias_lines_tb`, block bench) | (<= 2 %) | 3.7 % VBN, 4.2 % VBP (missed) | tt | - | 10.4 % VBN, 8.9 % VBP |
-| power events: hold margin after each event | >= 0 ns | 81.0 ns (VDDIO ramp) | ss_hot | - | 108.8 ns |
+| power events: hold margin after each event (measured with HOLD = 14; HOLD = 17 adds three clock periods, 60 ns) | >= 0 ns | 81.0 ns (VDDIO ramp) | ss_hot | - | 108.8 ns |
 | power events: bias final current | +-2 % | 1.56 % (VDDIO stopped at the trip) | ss_cold | - | 1.40 % |
 | power events: RDY high while RDYH low | 0 ns | 0 ns | every corner | 0 ns | 0 ns |
 | power events: RDY falls after the enable, ramp stopped 10 mV above the trip | 0 | 0 | every corner | 0 | 0 |
-| supply_ok: rising / falling trip | <= 2.9 V / >= 2.0 V | 2.84 V / 2.04 V | ss_cold / ss_hot | - | 2.84 V / 2.04 V |
-| supply_ok: hysteresis, deglitch | >= 200 mV, 30-50 ns | 244 mV, 35.4-46.8 ns | ff_cold; ff_cold-ss_cold | - | 244 mV, 35.4-46.8 ns |
-| supply_ok: first high on a ramp from 0 V | >= 2.0 V | 2.48 V | ss_hot | - | 2.48 V |
-| supply_ok: current in power-down / enabled | <= 10 nA / <= 5 uA | 0.15 nA / 8.18 uA (missed) | ss_hot / ff_cold | - | 0.15 nA / 8.18 uA (missed) |
+| supply_ok: rising / falling trip (block bench, signoff sim on the tree of ba9f27a) | <= 2.9 V / >= 2.0 V | 2.88 V / 2.13 V | ss_cold / ss_hot | 2.47 V / 2.21 V | 2.84 V / 2.04 V |
+| supply_ok: rising trip over mismatch, mean plus three sigma, 30 samples (same) | < 3.0 V | 2.95 V; 2.77 V | ss_cold; tt at -40 C and 3.0 V | - | 3.39 V; 3.21 V (the mirrored monitor, same benches) |
+| RDY after a power-up to 3.0 V with PD low, 20 samples (signoff sim on the tree of ba9f27a) | >= 0.9 of VCCD | 1.0 in every sample | ss_cold | - | 0 in 2 of 30 samples (the mirrored monitor) |
+| supply_ok: hysteresis, deglitch (block bench, signoff sim on the tree of ba9f27a) | >= 200 mV, 30-50 ns | 219 mV, 33.1-46.7 ns | ff_cold; ff_cold-ss_cold | 261 mV, 38.9 ns | 244 mV, 35.4-46.8 ns |
+| supply_ok: first high on a ramp from 0 V (same) | >= 2.0 V | 2.53 V | ss_hot | 2.54 V | 2.48 V |
+| supply_ok: current in power-down / enabled (same) | <= 10 nA / <= 5 uA | 0.12 nA / 4.11 uA | ss_hot / ff_cold | 0.07 nA / 2.75 uA | 0.15 nA / 8.18 uA (missed) |
 | ls_3v3_1v8: RDY falling at VCCD 0.9 V | <= 15 ns | 3.36 ns | ss_hot | - | 3.36 ns |
 | ls_3v3_1v8: RDY under VCCD/2 with A low (ramps; core returns in 20 ns-10 us) | >= 0 V | 0.248 V; 0.238 V | tt; ss_cold | - | 0.248 V; 0.239 V |
 | model bounce error against the two-pad run | <= 15 % | 10.7 % (model high) | ff_cold | 6.5 % (model low) | 9.2 % (model low, ss_cold) |

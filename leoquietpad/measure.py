@@ -287,15 +287,26 @@ def smoothed(t, y, window=SLOPE_WINDOW):
     if t[-1] - t[0] < 2 * window:
         raise MeasureError("record shorter than the slope window")
     grid = np.arange(t[0] + half, t[-1] - half, window / 20)
-    area = np.concatenate(([0.0], np.cumsum(0.5 * (y[1:] + y[:-1]) * np.diff(t))))
+    steps = np.diff(t)
+    means = 0.5 * (y[1:] + y[:-1])
+    area = np.concatenate(([0.0], np.cumsum(means * steps)))
+    gradient = np.divide(np.diff(y), steps, out=np.zeros_like(steps), where=steps > 0)
 
     def at(times):
-        return np.interp(times, t, area)
+        # the exact integral of the samples joined by straight lines: a solver step as long as
+        # the window keeps its slope, where a straight line through the area's samples would
+        # turn each of its corners into a step of slope
+        k = np.clip(np.searchsorted(t, times, side="right") - 1, 0, len(t) - 2)
+        into = np.clip(times - t[k], 0.0, steps[k])
+        return area[k] + y[k] * into + 0.5 * gradient[k] * into ** 2
 
     later = (at(grid + half) - at(grid)) / half
     earlier = (at(grid) - at(grid - half)) / half
     mean = (at(grid + half) - at(grid - half)) / window
-    return grid, mean, (later - earlier) / half
+    # a window's ends cut solver steps, where the solver's alternating noise does not cancel:
+    # the slope is averaged over a fifth of the window (five grid points), short against any ramp
+    slope = np.convolve((later - earlier) / half, np.ones(5) / 5, mode="same")
+    return grid, mean, slope
 
 
 def stack_slopes(t, current, start, stop, window=SLOPE_WINDOW):

@@ -362,6 +362,18 @@ def test_stack_slopes_raised_cosine_on_solver_steps():
     assert np.max(np.diff(i) / np.diff(t)) > 5 * ramp
 
 
+def test_stack_slopes_on_steps_as_long_as_the_window():
+    # the same edge on uneven steps of 50-150 ps, as a 0.1 ns step limit leaves them: a straight
+    # line through the area's samples read 22-40 % high here; the samples joined by straight lines
+    # keep the slopes within 2 %
+    rng = np.random.default_rng(2)
+    t = np.cumsum(rng.uniform(50e-12, 150e-12, 400))
+    i = raised_cosine(t, 20 * NS, 27 * MA, 3.7 * NS, 2 * NS)
+    ramp, landing, _ = measure.stack_slopes(t, i, 10 * NS, t[-1])
+    assert ramp / (MA / NS) == pytest.approx(np.pi * 27 / (2 * 3.7), rel=0.02)
+    assert landing / (MA / NS) == pytest.approx(np.pi * 27 / (2 * 2), rel=0.02)
+
+
 def test_stack_slopes_take_only_the_interval():
     # a second, steeper pulse after stop is not this edge's
     t = np.arange(0, 60 * NS, 0.01 * NS)

@@ -1,5 +1,6 @@
 leoquietpad power_events: VDDIO and VDDIO_Q ramp to 10 mV above the rising trip and stop there, data running
 .include benches/power_events.spice
+.include benches/tolerances.spice
 .include spice/dqslice.spice
 .include spice/pdslice.spice
 .include spice/leoquietpad.spice
@@ -40,7 +41,7 @@ VD1L d1_lvl 0 PULSE(0 1 10n 0.5n 0.5n 19.5n 40n)
 
 * the stop comes 0.65 us (trip 2.45 V) to 1.09 us (2.88 V) into the run; then at least 600 ns of data,
 * of which the pads switch for about 300 ns after the enable
-.tran 50p 1700n
+.tran 50p 1700n 0 0.5n
 .control
 set num_threads=1
 save v(event) v(vccd) v(vddio_q) v(vssio_q) v(pd) v(rdy) v(xdut.rdyh) v(xdut.enh) v(load0) v(load1)

@@ -1,5 +1,6 @@
 leoquietpad power_events: VCCD dips to 0 V for 200 ns, PD low
 .include benches/power_events.spice
+.include benches/tolerances.spice
 .include spice/dqslice.spice
 .include spice/pdslice.spice
 .include spice/leoquietpad.spice
@@ -19,7 +20,7 @@ VD1L d1_lvl 0 0
 * The trapezoidal rule: with the pads' own capacitance (benches/power_events.spice) it runs
 * through as VCCD returns at every corner; Gear's method, tried first, stopped on "timestep too
 * small" at tt and ff_cold there
-.tran 50p 1500n
+.tran 50p 1500n 0 0.5n
 .control
 set num_threads=1
 save v(event) v(vccd) v(vddio_q) v(pd) v(rdy) v(xdut.rdyh) v(xdut.enh) v(load0) v(load1)

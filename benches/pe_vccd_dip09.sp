@@ -1,5 +1,6 @@
 leoquietpad power_events: VCCD dips to 0.9 V for 200 ns, PD low
 .include benches/power_events.spice
+.include benches/tolerances.spice
 .include spice/dqslice.spice
 .include spice/pdslice.spice
 .include spice/leoquietpad.spice
@@ -16,7 +17,7 @@ VD0L d0_lvl 0 1
 VD1L d1_lvl 0 0
 .ic v(load0)=0 v(load1)=0
 
-.tran 50p 1500n
+.tran 50p 1500n 0 0.5n
 .control
 set num_threads=1
 save v(event) v(vccd) v(vddio_q) v(pd) v(rdy) v(xdut.rdyh) v(xdut.enh) v(load0) v(load1)

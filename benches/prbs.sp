@@ -1,6 +1,10 @@
 leoquietpad prbs: both pads send PRBS7 at 50 Mb/s, DQ1 three bits behind DQ0
 .include benches/package.spice
 .include benches/prbs7_stimulus.spice
+.include benches/tolerances.spice
+* reltol 3e-4 (default 1e-3) under a 0.1 ns step limit reads the peak bounce as reltol 1e-4 does,
+* within 0.1 % (doc/design-notes.md, Benches and logic)
+.option reltol=3e-4
 .include spice/dqslice.spice
 .include spice/pdslice.spice
 .include spice/leoquietpad.spice
@@ -16,7 +20,7 @@ XBPD pd_src 0 0 vccd vccd pd sky130_fd_sc_hd__buf_2
 * MACRO
 XDUT d0 d1 en pd rdy dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 leoquietpad
 
-.tran 50p {prbs_stop}
+.tran 50p {prbs_stop} 0 0.1n
 .control
 save v(load0) v(load1) v(vss_die)
 run

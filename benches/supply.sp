@@ -1,5 +1,6 @@
 leoquietpad supply: VDDIO current in power-down, then enabled with the pads static low and high
 .include benches/package.spice
+.include benches/tolerances.spice
 .include spice/dqslice.spice
 .include spice/pdslice.spice
 .include spice/leoquietpad.spice
@@ -21,7 +22,7 @@ XBPD pd_src 0 0 vccd vccd pd sky130_fd_sc_hd__buf_2
 * MACRO
 XDUT d0 d1 en pd rdy dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 leoquietpad
 
-.tran 100p 2u
+.tran 100p 2u 0 0.5n
 .control
 save i(vboard) v(pd) v(d0) v(load0)
 run

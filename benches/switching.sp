@@ -1,5 +1,10 @@
 leoquietpad switching: single, paired and opposite edges at 50 Mb/s
 .include benches/package.spice
+.include benches/tolerances.spice
+* the quiet rails ring at about 7 GHz for a few hundred ps after each core edge: reltol 1e-4
+* (default 1e-3) under a 0.1 ns step limit reads the ring as 5 ps fixed steps do, within 1 %,
+* where 20 ps fixed steps read it 12 % low at ff_cold (doc/design-notes.md, Benches and logic)
+.option reltol=1e-4
 .include spice/dqslice.spice
 .include spice/pdslice.spice
 .include spice/leoquietpad.spice
@@ -24,7 +29,7 @@ XBPD pd_src 0 0 vccd vccd pd sky130_fd_sc_hd__buf_2
 * MACRO
 XDUT d0 d1 en pd rdy dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 leoquietpad
 
-.tran 20p 320n
+.tran 20p 320n 0 0.1n
 .control
 save v(d0) v(d1) v(load0) v(load1) v(vss_die) v(vdd_die) v(vddio_q) v(vssio_q)
 + v(xdut.vbn) v(xdut.vbp)

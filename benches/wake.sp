@@ -1,5 +1,6 @@
 leoquietpad wake: power-down release through wake_seq, then short power-down pulses
 .include benches/package.spice
+.include benches/tolerances.spice
 .include spice/dqslice.spice
 .include spice/pdslice.spice
 .include spice/leoquietpad.spice

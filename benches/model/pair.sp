@@ -1,5 +1,8 @@
 * Both pads of the macro on the package: falling together from both directions of the previous bit.
 .include benches/package.spice
+.include benches/tolerances.spice
+* as benches/switching.sp: the rails' ring read as 5 ps fixed steps read it
+.option reltol=1e-4
 .include spice/dqslice.spice
 .include spice/pdslice.spice
 .include spice/leoquietpad.spice
@@ -21,7 +24,7 @@ XBPD pd_src 0 0 vccd vccd pd sky130_fd_sc_hd__buf_2
 XDUT d0 d1 en pd rdy dq0 dq1 vccd 0 vddio_q vssio_q vddio0 vssio0 vddio1 vssio1 leoquietpad
 
 .ic v(load0)=0 v(load1)=0
-.tran 20p 225n
+.tran 20p 225n 0 0.1n
 .control
 set num_threads=1
 save v(d0) v(d1) v(load0) v(load1) v(vss_die) v(vdd_die) i(vi_vssio0) i(vi_vssio1)

@@ -7,6 +7,9 @@
 * of the macro make one edge).
 .include spice/dqslice.spice
 .include spice/pdslice.spice
+.include benches/tolerances.spice
+* as benches/switching.sp: the rails' ring read as 5 ps fixed steps read it
+.option reltol=1e-4
 
 * BOARD SUPPLIES AND BONDS
 VBOARD vdd_board 0 {vdd}
@@ -58,7 +61,7 @@ CLOAD1 load1 0 50p
 XDQ1 d1 enh vbn vbp dq1 vccd 0 vddio_q vssio_q vddio1 vssio1 dqslice
 
 .ic v(load)=0 v(load1)=0
-.tran 20p 205n
+.tran 20p 205n 0 0.1n
 .control
 set num_threads=1
 save v(d) v(load) v(dq) v(vss_die) v(vdd_die) v(xdq.xpd.ng) v(xdq.xpd.ngm) v(xdq.pg) v(xdq.pgl)

@@ -618,6 +618,39 @@ nominal runs) unless another bench is named.
   step and only starts its pattern at 40 ns instead of 120 ns (its operating point is static
   until the first edge). `pe_trip_stop` runs 600 ns past the stop instead of 900 ns.
 
+- **CI did not finish within its two hours.** In the CI run of 5811e31 the wake bench took 77-85
+  minutes a corner and each switching run about 5 minutes, with eight runs sharing the machine.
+  Two causes. Decks without a step limit idled at their print step (ngspice takes the smaller of
+  the print step and a fiftieth of the run): switching at 20 ps, prbs and the power events at
+  50 ps, supply at 100 ps. And with PD high the floating pads' bonds and loads, and the die rails,
+  ring at microvolts after every core edge; under the default charge tolerance (1e-14 C) the
+  solver followed them: in 90 ns of the wake bench's power-down the data edges alone took 3,500
+  of 3,800 timepoints (a run without them took 191). Fix: `benches/tolerances.spice` (chgtol
+  1 pC, abstol 1 nA, vntol 100 uV) in every whole-macro deck but bias_start; a 0.1 ns step
+  limit on switching, prbs and the model's decks and 0.5 ns on the power events and supply. At
+  0.1 ns the quiet rails' 7 GHz ring needs reltol 1e-4 (switching, model) or 3e-4 (prbs):
+  switching then reads it at 54.0/51.0 mV (tt) and 81.4-84.3 mV (ff_cold) against 53.7/50.8 and
+  80.9-84.3 mV at 5 ps fixed steps, where the 20 ps steps used until now read 50.3/46.9 and
+  71.4-74.9 mV, and under the default reltol it read 60.4/58.2 mV. Edges move by at most 0.002
+  ns, the bounce by 1 % (176.3 against 178.1 mV at ff_cold), the slopes by 0.5 %. Timepoints
+  and Newton iterations (the cost, counted, not timed): switching 43,418 iterations at tt down to
+  20,604; wake 143,125 timepoints down to 67,774 (chgtol 1e-13 left 109,800); pe_vddio_dip
+  34,720 timepoints down to 5,695; prbs about 59,000 down to 35,000. Every figure of wake,
+  pe_vddio_dip, pe_vccd_up, pe_vccd_dip0, pe_vccd_dip09, pe_vddio_up and supply at tt stays
+  within 0.5 % of the old settings (hold margins within 0.6 ns; the power events' absent-core pad
+  current, which no row judges, within 5 %); prbs reads its bounce within 0.4 % and its skew
+  within 10 ps; the model's bounce_error_pct moves by under 0.4 points and its DDJ from 0.600 to
+  0.627 ns (old settings: the CI run of 5811e31 for wake, switching, prbs and supply, and
+  signoff sim of the unchanged decks for the power events and the model; the circuits the same,
+  all at tt). bias_start keeps its 1 ns steps and default tolerances: the charge tolerance moved
+  its settling times by up to 5 ns and it gained little.
+- **The stack-current slope read coarse records high.** `stack_slopes` took the area under the
+  current as a straight line between its samples: with solver steps as long as the 0.2 ns window,
+  each corner of that line read as a step of slope, 10 % high at 0.1 ns steps and up to four
+  times at 0.5 ns (switching, tt). The area is now the exact integral of the samples joined by
+  straight lines, and the slope is averaged over a fifth of the window, against the alternating
+  noise that a cut solver step leaves: records of 0.1 ns steps read within 0.5 % of 20 ps ones.
+
 - **A statistic over mismatch samples needs one value a sample.** The row on the fall's sigma
   over its mean, written on `fall_ns` (eight falls a run), gave no value in a CI run. `switching` now also prints `fall_mean_ns`, the mean of every fall of both pads,
   once a run, and the row judges that.

@@ -16,24 +16,27 @@ XCT VT TAP sky130_fd_pr__cap_mim_m3_1 w=12.75 l=12.75 $ 0.33 pF, with XRT's own 
 XRB TAP VSSIO_Q VSSIO_Q sky130_fd_pr__res_high_po w=0.35 l=1183 $ 1.15 Mohm
 XCB TAP VSSIO_Q sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1 $ 0.3 pF
 
-* COMPARATOR: XMC (gate at TAP, 0.48 of VT) pulls X down against the long PMOS XML-XML2 (gate
-* at PDI, the whole of VT across them), on one node and through no mirror. The trip is where XMC's
+* COMPARATOR: XMC (gate at TAP, 0.48 of VT) pulls X down against the long PMOS XML (gate at
+* PDI, the whole of VT across it), on one node and through no mirror. The trip is where XMC's
 * current overtakes XML's; every device that sets it carries a current that is either strongly on
-* (XML, Vsg = VT) or compared at its own gate, so that mismatch moves the rising trip by a sigma of
-* 0.024 V at ss_cold over 30 samples (supply_trip_tb). A mirrored current ratio would enter the
-* trip divided by how slowly both currents move with the supply at the trip.
+* (XML, Vsg = VT) or compared at its own gate, so that mismatch moves the rising trip little
+* (supply_trip_tb). A mirrored current ratio would enter the trip divided by how slowly both
+* currents move with the supply at the trip.
 * X low reads good. X is held at VDDIO_Q in power-down, so a release starts from bad; XML's gate
 * at PDI opens the path from X to VT then, and nothing conducts in power-down.
-XMC X TAP VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sets the trip: l=4.2 put the rising trip at 2.83 V (ss_cold), l=4.5 at 2.90 V; l=5 at 3.04 V; short, since its channel hangs on X
-XML X PDI RL VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two l=20 in series, w=0.84: 0.3 uA at 2.0 V (ss_hot), enough to raise X within a 200 ns dip
-XML2 RL PDI VT VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=20 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMC X TAP VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.45 l=4.4 ad=0.1305 as=0.1305 pd=1.48 ps=1.48 $ sets the trip: w=0.42 put the rising trip at 2.94 V (ss_cold), w=0.46 at 2.82 V; short, since its channel hangs on X
+* one device, no middle node: as two l=20 in series (w=0.84) its middle node charged only after
+* VT rose, XMC ran ahead, and a supply that rose fast to 1.9-2.1 V and then slowly read good there
+* (pe_trip_stop, tt: RDYH at 1.94 V); l=20 is the longest the kit's model takes at w=0.42
+XML X PDI VT VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * hysteresis: XMH adds to XMC's current while the supply reads good, which lowers the trip by
-* 219-315 mV (supply_ok_tb, four corners); l=16 gave 212 mV at ff_cold, l=20 167 mV
-XMH X TAP H VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 222-288 mV (scratch slow-ramp decks of the cell, four corners); l=13 gave 210 mV at ff_cold
+XMH X TAP H VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHS H OKD VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMXP X PDB VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ X held high (bad) in power-down
-* X held to VDDIO_Q against a fast ramp: without XCX a 1 us ramp read good at 1.63 V (ss_hot)
-XCX X VDDIO_Q sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 5 fF
+* X held to VDDIO_Q against a fast ramp: without XCX a ramp from 0 V read good at 1.3-1.9 V; at
+* 1.4 x 1.4 um (5 fF) PD release to RDYH took 40.7 ns at ss_cold (scratch decks of the cell)
+XCX X VDDIO_Q sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ about 2.5 fF
 
 * COMPARATOR OUTPUT, XN = X (low reads good)
 * XMPX/XMNX skewed low, so that X must be driven well down to read good: with a balanced

@@ -30,6 +30,23 @@ CWE2 rdyhe2 0 20f
 CWE3 rdyhe3 0 20f
 CWE4 rdyhe4 0 20f
 
+* F: VDDIO_Q rises to 1.9 V in 100 ns and then at 1 V/us, PD low: PDB at half the supply until
+* 72 ns and then at the supply, as the macro's safe shifter gives it (released near 1.4 V). A
+* comparator whose load forms late reads good on the slow part, far under its trips (1.94 V at
+* tt with the load as two l=20 PMOS in series)
+VF vf 0 pwl(0 0 100n 1.9 {100n + (vdd - 1.9) * 1u} {vdd})
+BPF pdbf 0 v = (time > 72n) ? v(vf) : 0.5 * v(vf)
+XF pdbf rdyhf vf 0 supply_ok
+CWF rdyhf 0 20f
+
+* G: PD released at 200 ns with VDDIO_Q held at 2.35 V, at least 75 mV under the rising trip at
+* every corner (inside the hysteresis band, or under it at ss_cold): a release starts from bad and
+* must stay there
+VG vg 0 2.35
+VPG pdbg 0 pwl(0 0 200n 0 200.5n 2.35)
+XG pdbg rdyhg vg 0 supply_ok
+CWG rdyhg 0 20f
+
 * loads: the down-shifter, est. wire load 20 fF
 VCC vccd 0 {vccd}
 XLA rdyha rdya vccd 0 ls_3v3_1v8
@@ -48,7 +65,7 @@ CYC rdyc 0 10f
 .tran 0.1n 43u 0 2n
 .control
 set num_threads=1
-save vda rdyha rdya ve1 ve2 ve3 ve4 rdyhe1 rdyhe2 rdyhe3 rdyhe4 vdb pdbb rdyhb rdyb vdc rdyhc rdyc i(vdb) i(vda) xb.x xb.d xb.tap xc.x xc.d xc.xn xc.tap xa.x xa.d xa.okd
+save vda rdyha rdya ve1 ve2 ve3 ve4 rdyhe1 rdyhe2 rdyhe3 rdyhe4 vf rdyhf rdyhg vdb pdbb rdyhb rdyb vdc rdyhc rdyc i(vdb) i(vda) xb.x xb.d xb.tap xc.x xc.d xc.xn xc.tap xa.x xa.d xa.okd
 run
 * trips from the slow ramps
 let ua = v(rdyha) - v(vda)/2
@@ -80,6 +97,11 @@ meas tran on_ramp10n_v find v(ve1) when ue1=0 rise=1
 meas tran on_ramp100n_v find v(ve2) when ue2=0 rise=1
 meas tran on_ramp1u_v find v(ve3) when ue3=0 rise=1
 meas tran on_ramp4u_v find v(ve4) when ue4=0 rise=1
+let uf = v(rdyhf) - 0.5 * v(vf) - 10 * (v(vf) lt 0.5)
+meas tran on_fast_slow_v find v(vf) when uf=0 rise=1
+* release inside the band: RDYH's highest fraction of the supply over the 2.5 us after release
+let ug = v(rdyhg) / 2.35
+meas tran release_in_band_frac max ug from=200.5n to=2700n
 * currents: power-down, then enabled
 meas tran ipd avg i(vdb) from=100n to=190n
 meas tran ien avg i(vdb) from=1300n to=1490n
@@ -106,6 +128,9 @@ let power_up_on_v = on_ramp1u_v
 print power_up_on_v
 let power_up_on_v = on_ramp4u_v
 print power_up_on_v
+let power_up_on_v = on_fast_slow_v
+print power_up_on_v
+print release_in_band_frac
 set wr_singlescale
 set wr_vecnames
 wrdata supply_ok_tb.txt v(vda) v(rdyha) v(rdya) v(pdbb) v(rdyhb) v(rdyb) v(vdc) v(rdyhc) v(rdyc) v(xb.x) v(xb.d) v(xb.tap) v(xc.x) v(xc.d) v(xc.xn) v(xc.tap) v(xa.x) v(xa.d) v(xa.okd)

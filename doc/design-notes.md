@@ -576,6 +576,34 @@ nominal runs) unless another bench is named.
   14.2-15.8 ns at tt and 23.1-27.5 ns at ss_hot (signoff sim of wake in the project tree; its
   ss_cold run timed out at 60 minutes there), against 17.0 and 29.8 ns before, so `rdy_time`
   is no longer listed as pending.
+- **The mirrorless monitor read good at 1.94 V on a supply that rose fast and then slowly.** In
+  `pe_trip_stop` (0 to 1.9 V in 100 ns, then 1 V/us, PD low; signoff sim at tt in the project
+  tree) RDYH rose at 1.943 V, 0.3 V under the falling trip, and fell again 40 ns later, so the
+  bench stopped its ramp there and the pads were never enabled (hold_trip_stop and
+  rdy_hold_trip_stop gave no value). The macro's safe shifter lets PDB rise near 1.4 V, which
+  releases the monitor while the supply is still climbing: XMC conducted at once from TAP, while
+  the middle node of the two l=20 PMOS in series charged only after VT rose, so X fell under the
+  first inverter's threshold before the load formed. The block bench's power-up ramps from 0 V
+  are linear and missed it; a scratch deck of the cell (a fast ramp to 2.1 V that goes on
+  slowly) read good at 2.12-2.14 V at tt, ss_hot and ff_cold. Fix: one PMOS, w=0.42 l=20 (the
+  same W/L, a quarter of the gate area, no middle node; the kit's model takes no longer device
+  at that width), with XMC widened to 0.45 um for the trips (0.42 put the rising trip at 2.94 V
+  at ss_cold), XMH at l=12 for the hysteresis, and XCX at 1 x 1 um (at 1.4 x 1.4 um PD release
+  to RDYH took 40.7 ns at ss_cold, since the formed load no longer lets XMC run ahead). The same
+  deck then first reads good at 2.50-2.90 V. Releases at a fixed supply inside the hysteresis
+  band no longer latch: the monitor reads good only within 30 mV (60 mV at ff_cold) of its
+  slow-ramp rising trip, where the old cell latched from the falling trip (scratch PD-release
+  decks at four corners), so supply_ok_release_in_band is mended. supply_ok_tb now carries both
+  cases: the fast-then-slow ramp, with PDB at half the supply until the release as the safe
+  shifter gives it (printed with the power-up ramps), and a release at 2.35 V; the old cell fails
+  both there (1.94 V at tt, 1.95 V at ss_hot; RDYH latched high after the release). Figures
+  (signoff sim in the project tree): supply_ok_tb at four corners, rising trip 2.43-2.85 V,
+  falling 2.13-2.57 V, hysteresis 235-307 mV, deglitch 32.6-46.8 ns, PD release to RDY
+  4.3-26.9 ns, enabled 2.03-4.44 uA, first high 2.51-2.90 V on the fast-then-slow ramp and at
+  least 2.50 V on every ramp; supply_trip_tb, 30 samples, 2.796-2.903 V at ss_cold (sigma
+  0.024 V, mean plus three sigma 2.92 V) and mean plus three sigma 2.78 V at tt, -40 C, 3.0 V;
+  rdy_power_up, RDY at VCCD in all 20 samples (ss_cold); pe_trip_stop at tt, RDYH at 2.549 V,
+  hold margin 215.4 ns, final bias current -1.0 to +1.9 %.
 
 ## Benches and logic
 

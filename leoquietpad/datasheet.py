@@ -152,12 +152,10 @@ rising trip stays under the 3.0 V minimum VDDIO, rows `supply_trip_rise_mismatch
 `rdy_power_up`) and falls once a
 low reading has lasted 30-50 ns (`supply_deglitch`), so the quiet rails' ring under the edges
 never clears it; its hysteresis (`supply_hysteresis`) keeps it high on a supply that stopped
-just above the trip. A fast ramp of VDDIO to about 2 V followed by a slow one can set RDY
-before the slow-ramp trip (`pe_trip_stop` prints where), at a level where the bias already
-runs (row `bias_final_trip_stop`). Released from PD with VDDIO_Q between the two trips, RDY can
-read high from about the falling trip; just under it, RDY can pulse high for up to about 60 ns
-(the pending item `supply_ok_release_in_band`). The sequencer's HOLD keeps the pads off through
-such a pulse.
+just above the trip. A fast ramp of VDDIO to about 2 V followed by a slow one sets RDY
+only near the slow-ramp rising trip (`supply_power_up`; `pe_trip_stop` prints where), and
+released from PD with VDDIO_Q under its rising trip RDY stays low (`supply_release_in_band`):
+the monitor reads good only from about 30-60 mV under its rising trip.
 
 The wake-up sequencer (`wake_seq`) takes the 50 MHz clock, PD and RDY, and drives EN. PD high
 or RDY low clears it at once. After both release, a two-flop synchroniser and HOLD clock cycles

@@ -40,9 +40,10 @@ XCX X VDDIO_Q sky130_fd_pr__cap_mim_m3_1 w=1.0 l=1.0 $ about 2.5 fF
 
 * COMPARATOR OUTPUT, XN = X (low reads good)
 * XMPX/XMNX skewed low, so that X must be driven well down to read good: with a balanced
-* inverter a 1 us ramp read good at 1.59 V (ss_hot), where X lags a rising VT; at l=2 PD release
-* to RDYH took 26.9 ns at ss_cold with the one-device load (l=1: 21.4 ns, scratch decks)
-XMPX XO X VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* inverter a 1 us ramp read good at 1.59 V (ss_hot), where X lags a rising VT. l=1 took PD
+* release to RDYH from 26.9 to 20.9 ns at ss_cold, but a 100 ns ramp from 0 V then read good at
+* 1.68 V at ff and 85 C (crossing x_ff_hot_low, falling trip 1.91 V); l=2 reads 2.14 V there
+XMPX XO X VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMNX XO X VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMPB XN XO VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMNB XN XO VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

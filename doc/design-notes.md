@@ -590,23 +590,27 @@ nominal runs) unless another bench is named.
   at that width), with XMC widened to 0.45 um for the trips (0.42 put the rising trip at 2.94 V
   at ss_cold) and XMH at l=12 for the hysteresis. The formed load no longer lets XMC run ahead,
   so PD release to RDYH took 40.7 ns at ss_cold; XCX at 1 x 1 um (was 1.4 x 1.4 um) brought it to
-  26.9 ns, which read 30.02 ns from release to RDY in the wake bench at ss_cold (signoff sim in
-  the project tree, against the 30 ns of rdy_time), and the first inverter's PMOS at l=1 (was
-  l=2) to 20.9 ns. The same deck then first reads good at 2.49-2.90 V. Releases at a fixed supply inside the hysteresis
+  26.9 ns, and the wake bench read 30.02 ns from release to RDY at ss_cold (signoff sim in the
+  project tree), against the 30 ns of rdy_time (pending). The first inverter's PMOS at l=1 took
+  the block's release to 20.9 ns (l=1.5: 23.8 ns), but a 100 ns ramp from 0 V then read good at
+  1.68 V (1.82 V) at ff and 85 C (crossing x_ff_hot_low, falling trip 1.91 V), and the
+  fast-then-slow ramp at 1.63-1.78 V: the early reading back at a crossing. It stays at l=2
+  (2.14 V and 2.21 V there). The same deck then first reads good at 2.50-2.90 V. Releases at a fixed supply inside the hysteresis
   band no longer latch: the monitor reads good only within 30 mV (60 mV at ff_cold) of its
   slow-ramp rising trip, where the old cell latched from the falling trip (scratch PD-release
   decks at four corners), so supply_ok_release_in_band is mended. supply_ok_tb now carries both
   cases: the fast-then-slow ramp, with PDB at half the supply until the release as the safe
   shifter gives it (printed with the power-up ramps), and a release at 2.35 V; the old cell fails
   both there (1.94 V at tt, 1.95 V at ss_hot; RDYH latched high after the release). Figures
-  (signoff sim in the project tree): supply_ok_tb at four corners, rising trip 2.43-2.84 V,
-  falling 2.13-2.57 V, hysteresis 231-300 mV, deglitch 32.6-46.6 ns, PD release to RDY
-  3.5-20.9 ns, enabled 2.03-4.44 uA, first high 2.49-2.89 V on the fast-then-slow ramp and at
-  least 2.49 V on every ramp; supply_trip_tb, 30 samples at ss_cold, 2.793-2.900 V (sigma
-  0.0245 V, mean plus three sigma 2.92 V). With XCX at 1 x 1 um and the inverter at l=2 (runs
-  before the last step): mean plus three sigma 2.78 V at tt, -40 C, 3.0 V; rdy_power_up, RDY at
-  VCCD in all 20 samples (ss_cold); pe_trip_stop at tt, RDYH at 2.549 V, hold margin 215.4 ns,
-  final bias current -1.0 to +1.9 %.
+  (signoff sim in the project tree): supply_ok_tb at four corners, rising trip 2.43-2.85 V,
+  falling 2.13-2.57 V, hysteresis 235-307 mV, deglitch 32.6-46.8 ns, PD release to RDY
+  4.3-26.9 ns, enabled 2.03-4.44 uA, first high 2.51-2.90 V on the fast-then-slow ramp and at
+  least 2.50 V on every ramp; supply_trip_tb, 30 samples, 2.796-2.903 V at ss_cold (sigma
+  0.0243 V, mean plus three sigma 2.92 V) and mean plus three sigma 2.78 V at tt, -40 C, 3.0 V;
+  rdy_power_up, RDY at VCCD in all 20 samples (ss_cold); pe_trip_stop at tt, RDYH at 2.549 V,
+  hold margin 215.4 ns, final bias current -1.0 to +1.9 %; wake at ss_cold, wake-up
+  399.8-441.8 ns, hold margin at least 74.9 ns, overshoot 9.7-14.0 %, release to RDY up to
+  30.02 ns.
 
 ## Benches and logic
 

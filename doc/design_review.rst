@@ -8,7 +8,8 @@ is listed below with its failing case, severity, the fix or the reason for none,
 run that covers it, its last figure and the run that made it. R1-R12 come from the first review
 of the plan, R13 and S2 from its second (its first and second cases), R14-R16 from the review of
 the first circuit, R17-R19 from the review of the changed plan, R20-R26 from the review of the
-landed macro, and R27-R31 from the review of the plan changed after it. R23, R29 and R30
+landed macro, R27-R31 from the review of the plan changed after it, and R32-R33 from the
+monitor's own runs. R23, R29 and R30
 belong to the supply monitor and the undershoot case, which come later.
 
 "CI" below is ``make check`` on a clean clone (``signoff run`` of each drawn cell's configuration,
@@ -229,27 +230,27 @@ runs after it the bias and the pull-up are drawn and extracted too.
      - high
      - supply_ok's divider is compensated by MIM capacitors, so its tap is right as soon as
        PD releases it (0.4815 of the supply 1 ns after release, ss_hot), and its comparator
-       node carries 5 fF: PD release to RDY <= 30 ns. HOLD stays 12 (the slowest settling,
-       182.7 ns, plus 40 ns). Part of the release's speed is the reference's own lag: released
-       between its trips, the monitor reads good from about its falling trip (pending
-       ``supply_ok_release_in_band``, scratch runs of the cell).
+       node carries 2.5 fF: PD release to RDY about 30 ns at most. HOLD stays 17 (R18's
+       limit). Its one-device load forms with XMC's current, so the release is no faster than
+       the comparator's own decision: at ss_cold, 5 % over the trip, 30.02 ns (pending
+       ``rdy_time``).
      - row ``rdy_time`` (``wake``: ``rdy_ns``); ``supply_ok_tb``
-     - PD release to RDY 8.0-29.7 ns at tt, ss_hot and ff_cold; at ss_cold 21.2-30.4 ns, and
-       45.7 ns after the 2 ns PD pulse (pending ``rdy_time``); wake-up at most 360.2 ns (ss_cold)
-     - CI
+     - PD release to RDY 6.0-22.0 ns at tt, ss_hot and ff_cold; 28.3-30.02 ns at ss_cold
+       (pending ``rdy_time``); wake-up at most 441.8 ns (ss_cold), HOLD = 17
+     - CI (ed679eb)
    * - R19
      - The quiet rails' own ring moves them apart by up to 200 mV under the first edges, so RDY
        can fall mid-edge on a ramp that stops just above the trip.
      - high
-     - Rising trip 2.38-2.84 V, hysteresis 244-339 mV (falling trip 2.04-2.53 V), RDYH's fall
-       deglitched by an RC on gate oxide and a Schmitt trigger (35-47 ns from the comparator's
+     - Rising trip 2.43-2.85 V, hysteresis 235-307 mV (falling trip 2.13-2.57 V), RDYH's fall
+       deglitched by an RC on gate oxide and a Schmitt trigger (33-47 ns from the comparator's
        low reading), its rise undelayed.
      - ``pe_trip_stop`` (the ramp stops 10 mV above where RDYH rose in the same run): row
        ``rdy_hold_trip_stop``; ``supply_ok_tb``: rows ``supply_trip_rise``,
        ``supply_trip_fall``, ``supply_hysteresis``, ``supply_deglitch``
-     - no RDY fall after the enable at any corner, stopped at 2.51-2.94 V; quiet rails at least
-       2.49-2.78 V apart with both pads switching
-     - CI
+     - no RDY fall after the enable at any corner, stopped at 2.52-2.91 V; quiet rails at least
+       2.50-2.78 V apart with both pads switching
+     - CI (ed679eb)
 
    * - R20
      - The shared bias's unit current has a sigma of 10.4 % (VBN) and 8.9 % (VBP), which spreads
@@ -308,9 +309,9 @@ runs after it the bias and the pull-up are drawn and extracted too.
        scales with |Vtp| over the unit current.
      - ``prbs``: ``skew_ns`` at every corner; ``model``: ``ddj_ns`` (row ``ddj_slow`` at ss_hot and
        ss_cold, and the stretch row)
-     - prbs rise-minus-fall +0.30 to +0.35 ns (ss_cold), +0.39 ns (ss_hot), -0.42 to -0.37 ns
-       (ff_cold); DDJ 0.73 ns (ss_cold), 0.82 ns (ss_hot)
-     - CI (1402138)
+     - prbs rise-minus-fall +0.71 to +0.77 ns (ss_cold), +0.69 to +0.71 ns (ss_hot), -0.08 to
+       -0.02 ns (ff_cold); DDJ 1.19 ns (ss_cold, pending ``ddj_slow``), 0.94 ns (ss_hot)
+     - CI (ed679eb)
    * - R25
      - The datasheet copies the sign-off table's "met on the schematic" beside rows whose source
        it gives as extracted.
@@ -365,7 +366,14 @@ runs after it the bias and the pull-up are drawn and extracted too.
    * - R32
      - Mirror mismatch put the monitor's rising trip over 3.0 V on ss_cold parts.
      - high
-     - No mirror: XMC against the long PMOS.
+     - No mirror: XMC against one long PMOS.
      - ``supply_trip_tb``, ``rdy_power_up``
-     - 2.95 V, mean plus 3 sigma
+     - 2.92 V, mean plus 3 sigma
+     - signoff sim
+   * - R33
+     - Two l=20 load PMOS in series formed late, so a supply rising fast then slowly read good at 1.94 V (tt).
+     - high
+     - One w=0.42 l=20 load, no middle node.
+     - ``supply_ok_tb`` (``supply_power_up``, ``supply_release_in_band``), ``pe_trip_stop``
+     - first good 2.50 V; RDYH at 2.549 V (tt)
      - signoff sim

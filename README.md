@@ -61,69 +61,69 @@ of each pad; the bias and the pull-up are drawn on their own. Every other block 
 
 ## Results
 
-The figures come from the CI run of commit 1402138 (`make check` on a clean clone, 2026-12-23,
-3393 s on 8 cores that other simulations shared). Every figure of the whole macro is simulated with the drawn pull-down
-slice extracted from its layout (`pdslice`, capacitance only) and every other block as a
+The figures come from the CI run of commit ed679eb (`make check` on a clean clone, 2026-12-24,
+3443 s on 8 cores). Every figure of the whole macro is simulated with the drawn pull-down slice,
+bias and pull-up extracted from their layouts (capacitance only) and every other block as a
 schematic; `supply_ok` and `ls_3v3_1v8` are also judged on their own block benches (schematic).
 The corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C), ss_cold (3.0 V, -40 C) and ff_cold
 (3.6 V, -40 C), with the resistor and capacitor corners of the process corner; mismatch is 20
-fixed-seed samples. The last column gives the same row in the CI run of commit 14a1ab7, before
-the bias was rebuilt, the landing damped and the edges centred; a row that did not exist then
-names the run that gave its previous figure.
+fixed-seed samples (30 for the monitor's trip). The wake-up sequencer runs with its shipped
+HOLD = 17. The last column gives the same row in the CI run of commit 1402138 (schematic bias
+and pull-up, HOLD = 14, the mirrored monitor, the benches' earlier step limits and tolerances);
+a row that did not exist then names the run that gave its previous figure.
 
-| row | limit (target) | worst | where | at tt | previous (14a1ab7), worst |
+| row | limit (target) | worst | where | at tt | previous (1402138), worst |
 |---|---|---|---|---|---|
-| fall time, 20-80 % at the load | 3-7 ns | 5.96 ns | ss_hot | 4.76-4.94 ns | 3.60 ns (ff_cold) |
-| fall time at the fast corner | (>= 4.0 ns) | 4.28 ns | ff_cold | - | 3.60 ns |
-| rise time, 20-80 % at the load | 3-7 ns | 3.64 ns | ff_cold | 4.63-4.64 ns | 3.54 ns (ff_cold) |
-| shared-ground bounce, two pads, above / below ground | <= 450 mV (stretch 300 mV; 220 mV each) | +193 / -177 mV | ff_cold | +158 / -114 mV | +253 / -283 mV |
-| peak dI/dt of each pad's stack current, ramp / landing | (<= 11 mA/ns at ff_cold) | 9.65 / 8.85 mA/ns | ff_cold | 7.87 / 5.68 mA/ns | 12.7 / 14.4 mA/ns (signoff sim of 14a1ab7's circuit) |
-| load undershoot after a fall | (>= -0.2 V) | -0.178 V | ff_cold | -0.069 V | -0.384 V (signoff sim of 14a1ab7's circuit) |
-| crowbar charge per edge | <= 8 pC | 0.036 pC | tt | 0.036 pC | 0.019 pC |
-| settling to 10 % of VDDIO | <= 10 ns | 4.68 ns | ss_hot | 3.53 ns | 5.25 ns |
-| power-down VDDIO leakage | <= 1 uA | 0.036 uA | ff_cold, 85 C | - | 0.037 uA |
-| enabled idle VDDIO current | <= 100 uA (70 uA) | 68.8 uA | tt | 68.8 uA | 57.8 uA |
-| wake-up, PD release to first good edge (measured with HOLD = 14; the shipped HOLD = 17 adds three clock periods, 60 ns) | <= 500 ns | 380 ns | ss_hot | 329-360 ns | 360 ns (ss_cold) |
-| hold margin, bias settled before enable (measured with HOLD = 14; HOLD = 17 adds three clock periods, 60 ns) | >= 0 ns (40 ns) | 98.4 ns | ss_hot | 179 ns | 124.2 ns |
-| PD release to RDY | <= 30 ns | 30.5 ns (missed); with the mirrorless monitor 27.5 ns at ss_hot, 14.2-15.8 ns at tt (signoff sim of wake on the tree of ba9f27a; ss_cold not completed there) | ss_cold | 17.0 ns | 45.7 ns (missed) |
-| bias settling after each start-up event, both lines | <= 500 ns (150 ns) | 233.6 ns (target missed) | ss_cold | 157 ns | 172 ns (VBN alone) |
-| bias final current against a started copy | +-2 % | -0.0027 % | ff_cold | -0.0019 % | -0.0025 % |
-| bias overshoot before enable | (<= 20 %) | 21.3 % (missed) | ff_cold | 9.6 % | 502 % (missed) |
-| bias-line kick | (<= 10 mV) | 105.8 mV (missed) | tt | 105.8 mV | 79.7 mV (missed) |
-| quiet-rail excursion | (<= 100 mV) | 72.7 mV | ff_cold | 49.5 mV | 72.7 mV |
+| fall time, 20-80 % at the load | 3-7 ns | 6.04 ns | ss_hot | 4.85-5.06 ns | 5.96 ns (ss_hot) |
+| fall time at the fast corner | (>= 4.0 ns) | 4.41 ns | ff_cold | - | 4.28 ns |
+| rise time, 20-80 % at the load | 3-7 ns | 3.79 ns; 6.04 ns | ff_cold; ss_hot | 4.79-4.80 ns | 3.64 ns (ff_cold) |
+| shared-ground bounce, two pads, above / below ground | <= 450 mV (stretch 300 mV; 220 mV each) | +176 / -171 mV | ff_cold | +146 / -112 mV | +193 / -177 mV |
+| peak dI/dt of each pad's stack current, ramp / landing | (<= 11 mA/ns at ff_cold) | 9.42 / 8.54 mA/ns | ff_cold | 7.25 / 5.60 mA/ns | 9.65 / 8.85 mA/ns |
+| load undershoot after a fall | (>= -0.2 V) | -0.170 V | ff_cold | -0.067 V | -0.178 V |
+| crowbar charge per edge | <= 8 pC | 0.050 pC | tt | 0.050 pC | 0.036 pC |
+| settling to 10 % of VDDIO | <= 10 ns | 4.85 ns | ss_hot | 3.45-3.70 ns | 4.68 ns |
+| power-down VDDIO leakage | <= 1 uA | 0.036 uA | ff_cold, 85 C | - | 0.036 uA |
+| enabled idle VDDIO current | <= 100 uA (70 uA) | 64.1 uA | tt | 64.1 uA | 68.8 uA |
+| wake-up, PD release to first good edge | <= 500 ns | 441.8 ns | ss_cold | 376.9-415.0 ns | 380 ns (ss_hot; HOLD = 14) |
+| hold margin, bias settled before enable | >= 0 ns (40 ns) | 55.3 ns | ff_cold | 115.2 ns | 98.4 ns (ss_hot; HOLD = 14) |
+| PD release to RDY | (<= 30 ns) | 30.02 ns (missed) | ss_cold | 11.0-11.2 ns | 30.5 ns (missed) |
+| bias settling after each start-up event, both lines | <= 500 ns (150 ns) | 276.3 ns (target missed) | ss_cold | 234.6 ns | 233.6 ns |
+| bias final current against a started copy | +-2 % | -0.0044 % | ss_hot | -0.0028 % | -0.0027 % |
+| bias overshoot before enable | (<= 20 %) | 87.0 % (missed) | ff_cold | 17.8 % | 21.3 % (missed) |
+| bias-line kick | (<= 10 mV) | 99.9 mV (missed) | tt | 99.9 mV | 105.8 mV (missed) |
+| quiet-rail excursion | (<= 100 mV) | 84.3 mV | ff_cold | 54.1 mV | 72.7 mV (20 ps steps, which read the ring 12 % low) |
 | PRBS7 bit errors, both pads | 0 | 0 | every corner | 0 | 0 |
-| fall over mismatch at tt | 3-7 ns (3.3-6.3 ns) | 4.66-5.02 ns | tt | - | 3.58-4.73 ns |
-| fall over mismatch at ss_cold | (3.3-6.3 ns) | 4.82-5.44 ns | ss_cold | - | 4.02-5.84 ns |
-| fall over mismatch at ff_cold | (3.3-6.3 ns) | 4.09-4.72 ns | ff_cold | - | 3.33-4.75 ns (an earlier CI run) |
-| rise over mismatch at tt, ss_cold, ff_cold | 3-7 ns (3.3-6.3 ns) | 4.57-4.68, 4.84-4.98, 3.58-3.72 ns | - | - | 4.51-4.63 ns (tt), 3.50-3.70 ns (ff_cold) |
-| fall's sigma over mean, each sample's mean fall | (<= 2 %) | 2.04 % (missed) | ff_cold | 1.07 % | 6.2 % (tt), 8.9 % (ss_cold), 7.7 % (ff_cold), sigma of every fall |
+| fall over mismatch at tt, ss_cold, ff_cold | 3-7 ns (3.3-6.3 ns) | 4.77-5.22, 5.02-5.75, 4.26-4.96 ns | - | - | 4.66-5.02, 4.82-5.44, 4.09-4.72 ns |
+| rise over mismatch at tt, ss_cold, ff_cold | 3-7 ns (3.3-6.3 ns) | 4.76-4.85, 5.05-5.18, 3.74-3.88 ns | - | - | 4.57-4.68, 4.84-4.98, 3.58-3.72 ns |
+| fall's sigma over mean, each sample's mean fall | (<= 2 %) | 2.62 % (missed) | ss_cold | 1.47 % | 2.04 % (missed, ff_cold) |
 | bias unit-current sigma, 20 samples at tt (`bias_lines_tb`, block bench) | (<= 2 %) | 3.7 % VBN, 4.2 % VBP (missed) | tt | - | 10.4 % VBN, 8.9 % VBP |
-| power events: hold margin after each event (measured with HOLD = 14; HOLD = 17 adds three clock periods, 60 ns) | >= 0 ns | 81.0 ns (VDDIO ramp) | ss_hot | - | 108.8 ns |
-| power events: bias final current | +-2 % | 1.56 % (VDDIO stopped at the trip) | ss_cold | - | 1.40 % |
+| power events: hold margin after each event | >= 0 ns | 84.3 ns (VDDIO dip) | tt | 84.3 ns | 81.0 ns (VDDIO ramp, ss_hot; HOLD = 14) |
+| power events: bias final current | +-2 % | 3.87 % (VDDIO stopped at the trip; missed) | ss_cold | 1.88 % | 1.56 % |
 | power events: RDY high while RDYH low | 0 ns | 0 ns | every corner | 0 ns | 0 ns |
 | power events: RDY falls after the enable, ramp stopped 10 mV above the trip | 0 | 0 | every corner | 0 | 0 |
-| supply_ok: rising / falling trip (block bench, signoff sim on the tree of ba9f27a) | <= 2.9 V / >= 2.0 V | 2.88 V / 2.13 V | ss_cold / ss_hot | 2.47 V / 2.21 V | 2.84 V / 2.04 V |
-| supply_ok: rising trip over mismatch, mean plus three sigma, 30 samples (same) | < 3.0 V | 2.95 V; 2.77 V | ss_cold; tt at -40 C and 3.0 V | - | 3.39 V; 3.21 V (the mirrored monitor, same benches) |
-| RDY after a power-up to 3.0 V with PD low, 20 samples (signoff sim on the tree of ba9f27a) | >= 0.9 of VCCD | 1.0 in every sample | ss_cold | - | 0 in 2 of 30 samples (the mirrored monitor) |
-| supply_ok: hysteresis, deglitch (block bench, signoff sim on the tree of ba9f27a) | >= 200 mV, 30-50 ns | 219 mV, 33.1-46.7 ns | ff_cold; ff_cold-ss_cold | 261 mV, 38.9 ns | 244 mV, 35.4-46.8 ns |
-| supply_ok: first high on a ramp from 0 V (same) | >= 2.0 V | 2.53 V | ss_hot | 2.54 V | 2.48 V |
-| supply_ok: current in power-down / enabled (same) | <= 10 nA / <= 5 uA | 0.12 nA / 4.11 uA | ss_hot / ff_cold | 0.07 nA / 2.75 uA | 0.15 nA / 8.18 uA (missed) |
-| ls_3v3_1v8: RDY falling at VCCD 0.9 V | <= 15 ns | 3.36 ns | ss_hot | - | 3.36 ns |
-| ls_3v3_1v8: RDY under VCCD/2 with A low (ramps; core returns in 20 ns-10 us) | >= 0 V | 0.248 V; 0.238 V | tt; ss_cold | - | 0.248 V; 0.239 V |
-| model bounce error against the two-pad run | <= 15 % | 10.7 % (model high) | ff_cold | 6.5 % (model low) | 9.2 % (model low, ss_cold) |
-| data-dependent jitter, PRBS7 (model; stretch, and 1 ns at the slow corners) | <= 1 ns | 0.82 ns | ss_hot | 0.40 ns | 1.82 ns (missed, ss_cold) |
+| supply_ok: rising / falling trip (block bench) | <= 2.9 V / >= 2.0 V | 2.85 V / 2.13 V | ss_cold / ss_hot | 2.49 V / 2.23 V | 2.88 V / 2.13 V (the two-device load, signoff sim on the tree of ba9f27a) |
+| supply_ok: rising trip over mismatch, mean plus three sigma, 30 samples | < 3.0 V | 2.92 V; 2.78 V | ss_cold; tt at -40 C and 3.0 V | - | 2.95 V; 2.77 V (same); 3.39 V; 3.21 V with the mirrored monitor (signoff sim on the tree of 36e2593) |
+| RDY after a power-up to 3.0 V with PD low, 20 samples | >= 0.9 of VCCD | 1.0 in every sample | ss_cold | - | 1.0 in every sample (the two-device load, signoff sim on the tree of ba9f27a); 0 in 2 of 30 samples with the mirrored monitor (36e2593) |
+| supply_ok: hysteresis, deglitch (block bench) | >= 200 mV, 30-50 ns | 235 mV, 32.6-46.8 ns | ff_cold; ff_cold-ss_cold | 267 mV, 39.1 ns | 219 mV, 33.1-46.7 ns (the two-device load, signoff sim on the tree of ba9f27a) |
+| supply_ok: first high on a ramp from 0 V, and on one that rises to 1.9 V fast and goes on slowly (block bench) | >= 2.0 V | 2.50 V | ss_hot | 2.55 V | 2.53 V (ba9f27a, first ramp only); 1.94 V at tt on the second ramp (the two-device load, signoff sim in the tree of c10a76b with this bench) |
+| supply_ok: RDYH after a release at 2.35 V, fraction of the supply (block bench) | <= 0.5 | 0.0001 | every corner | 0.0001 | 1.07 at tt (the two-device load, same) |
+| supply_ok: current in power-down / enabled (block bench) | <= 10 nA / <= 5 uA | 0.12 nA / 4.44 uA | ss_hot / ff_cold | 0.07 nA / 2.91 uA | 0.12 nA / 4.11 uA (the two-device load, signoff sim on the tree of ba9f27a) |
+| ls_3v3_1v8: RDY falling at VCCD 0.9 V | <= 15 ns | 3.36 ns | ss_hot | 2.69 ns | 3.36 ns |
+| ls_3v3_1v8: RDY under VCCD/2 with A low (ramps; core returns in 20 ns-10 us) | >= 0 V | 0.248 V; 0.238 V | tt; ss_cold | 0.248 V; 0.248 V | 0.248 V; 0.239 V |
+| model bounce error against the two-pad run | <= 15 % | +4.0 % (model high) | ss_hot | +1.5 % | 10.7 % (model high, ff_cold; one slice on the model's bias lines) |
+| data-dependent jitter, PRBS7 (model; stretch, and 1 ns at the slow corners) | <= 1 ns | 1.19 ns (missed) | ss_cold | 0.63 ns | 0.82 ns (ss_hot) |
 | sequencer bench and reset test | 0 failures, 0 unknown outputs | 0, 0 | logic (Icarus) | - | 0, 0 |
-| sequencer flow: violations, setup, hold slack | 0, >= 0, >= 0 | 0, 1.57 ns, 0.11 ns | ss -40 C 1.60 V; ff -40 C 1.95 V | - | 0, 1.61 ns, 0.19 ns |
+| sequencer flow: violations, setup, hold slack | 0, >= 0, >= 0 | 0, 1.73 ns, 0.11 ns | ss -40 C 1.60 V; ff -40 C 1.95 V | - | 0, 1.57 ns, 0.11 ns |
 
 The bias unit-current sigma comes from `signoff sim benches/blocks/blocks.toml bias_lines_tb
 --corner tt --samples 20` on this bias (schematic pre-drivers), not from CI, and the previous
-run's from the same bench on the old bias. The previous dI/dt and undershoot figures come from
-`signoff sim` of `switching` at ff_cold on 14a1ab7's circuit with this revision's post script.
-The slice's own layout check (`signoff/pdslice.toml`) passes in the same CI run: zero DRC
-errors in KLayout's and Magic's decks, LVS match, and the slice bench's fall over the four
+run's from the same bench on the old bias. Each drawn cell's own sign-off (`signoff/pdslice.toml`,
+`signoff/bias.toml`, `signoff/pullup.toml`) gives SIGNOFF PASS in the same CI run: zero DRC
+errors in KLayout's and Magic's decks, LVS match, and each cell's own bench over the four
 corners. The open items, with their best figures and attempts, are listed in
-`signoff/pending`; the crossings of the specification's ranges are in `doc/crossings.md` (not
-rerun on this revision), and the datasheet generated from this run is `doc/datasheet.md`.
+`signoff/pending`; the crossings of the specification's ranges are in `doc/crossings.md` (the
+monitor's rerun with its one-device load; the other blocks' not rerun on this revision), and
+the datasheet generated from this run is `doc/datasheet.md`.
 
 The plot below comes from `make demo` on commit f58c2c0 (prbs at tt, pull-down slice
 extracted), before this revision's slice and bias.
@@ -132,10 +132,8 @@ extracted), before this revision's slice and bias.
 
 ### Bounce and jitter model
 
-The two model rows above come from the CI run of 1402138, when the single-pad runs loaded the
-bias lines with one slice and 50 fF. The table below comes from
-`signoff sim signoff/leoquietpad.toml model --corner tt,ss_hot,ss_cold,ff_cold -j 3 --out ...`,
-run once on the tree of commit b6a7920 (pull-down slice, bias and pull-up extracted).
+The two model rows above and the table below come from the same CI run of ed679eb (the model
+bench at the four corners; pull-down slice, bias and pull-up extracted).
 
 The model (`leoquietpad/model.py`) takes each stack of one pad from three single-pad runs
 (`benches/model/single.sp`). Each has the real bias, 10 nH to the pad's 50 pF load, and the
@@ -160,21 +158,21 @@ model's.
 
 | corner | bounce, transistors (+/-), second edge | bounce, model (+/-) | error (+/-), worst edge | mid-swing later on 10 nH, down / up | degeneration, down / up | DDJ, rise minus fall (model) | DDJ, transistor `prbs` |
 |---|---|---|---|---|---|---|---|
-| tt | 146.3 / 112.1 mV | 149.2 / 112.0 mV | +2.0 / -0.4 % | 0.097 / 0.064 ns | 9.7 / 6.4 mS | 0.60 ns, +0.34 ns | not run |
-| ss_hot | 112.7 / 61.1 mV | 116.7 / 61.2 mV | +3.6 / -0.3 % | 0.087 / 0.077 ns | 8.8 / 7.7 mS | 0.94 ns, +0.79 ns | 0.99 ns, +0.70 ns |
-| ss_cold | 105.0 / 111.4 mV | 107.4 / 112.5 mV | +2.2 / +0.9 % | 0.115 / 0.057 ns | 11.6 / 5.7 mS | 1.17 ns, +0.77 ns | 1.30 ns, +0.71..+0.77 ns |
-| ff_cold | 178.2 / 170.1 mV | 181.2 / 171.3 mV | +1.7 / +0.7 % | 0.129 / 0.074 ns | 13.1 / 7.5 mS | 0.48 ns, -0.04 ns | not run |
+| tt | 146.8 / 112.1 mV | 149.0 / 111.8 mV | +1.5 / -0.4 % | 0.098 / 0.065 ns | 9.9 / 6.6 mS | 0.63 ns, +0.37 ns | not run |
+| ss_hot | 112.2 / 61.5 mV | 116.6 / 61.2 mV | +4.0 / -0.7 % | 0.088 / 0.078 ns | 8.9 / 7.8 mS | 0.94 ns, +0.79 ns | 0.99 ns, +0.70 ns |
+| ss_cold | 105.4 / 112.5 mV | 107.5 / 112.5 mV | +2.0 / -0.4 % | 0.115 / 0.056 ns | 11.6 / 5.6 mS | 1.19 ns, +0.77 ns | 1.30 ns, +0.71..+0.77 ns |
+| ff_cold | 177.6 / 171.4 mV | 181.4 / 171.5 mV | +2.2 / -0.6 % | 0.128 / 0.074 ns | 12.9 / 7.5 mS | 0.49 ns, -0.05 ns | not run |
 
 The DDJ is the peak-to-peak delay of every edge of both pads over four PRBS7 periods, DQ1 three
 bits behind DQ0. The transistor column is `signoff sim signoff/leoquietpad.toml prbs --corner X`
-on the tree of commit ac1e6e8 (circuits as on b6a7920), read as the same figure: each edge's
-delay from the data buffer's output to its load's mid-swing, after the preamble, peak to peak;
-its own `skew_ns` is the rise minus fall. **At ss_cold the model's DDJ reads 1.17 ns, over the
-1 ns design target, and the transistors' 1.30 ns is over it too: the rise comes about 0.7 ns
-after the fall (review R24).** The model reads 0.13 ns under the transistors at ss_cold and
-0.05 ns under at ss_hot; edge by edge its edges lie within -0.25..+0.09 ns of the transistor
-bench's at ss_hot and ss_cold, the early ones falls (this fit on the single-pad runs of 7739b1a,
-whose deck this tree keeps).
+on the tree of commit ac1e6e8 (the same circuits, the benches' earlier step limits), read as the
+same figure: each edge's delay from the data buffer's output to its load's mid-swing, after the
+preamble, peak to peak; its own `skew_ns` is the rise minus fall. **At ss_cold the model's DDJ
+reads 1.19 ns, over the 1 ns design target, and the transistors' 1.30 ns is over it too: the
+rise comes about 0.7 ns after the fall (review R24).** The model reads 0.11 ns under the
+transistors at ss_cold and 0.05 ns under at ss_hot; edge by edge its edges lie within -0.25..+0.09 ns of the transistor
+bench's at ss_hot and ss_cold, the early ones falls (a fit on the single-pad runs of 7739b1a,
+before the decks' present step limit and tolerances).
 
 Each slice's edge kicks the shared bias lines (VDDIO_Q - VBP rises by 110 mV at ff_cold when
 both pads fall, by 52 mV when one does), which speeds every slice's gate ramp: in the together
@@ -183,8 +181,8 @@ gives the model that ramp.
 
 ![Bounce, transistors and model, ff_cold](doc/bounce_model_ff_cold.png)
 
-The plot comes from `python3 -m leoquietpad.plot_model` on the ff_cold run of the table (the
-same figures as `make model-plot`). The model's ramp follows the transistors' through the ramp
+The plot comes from `python3 -m leoquietpad.plot_model` on the ff_cold run of `signoff sim` of
+the model on the tree of b6a7920 (as `make model-plot` makes it; the decks' earlier step limit). The model's ramp follows the transistors' through the ramp
 and the landing; the transistors' ground rings over it by about +-10 mV. After the landing both
 ring back by about 40 mV.
 
@@ -227,7 +225,7 @@ outside CI (`slice_straps`: the straps' resistance lumped in series with PAD and
 | `rtl/` | wake_seq |
 | `tb/` | wake_seq's self-checking bench and its run script |
 | `flow/` | wake_seq's OpenROAD configuration, SDC, timing and DRC scripts, and the reader of their reports |
-| `benches/` | whole-macro decks, the package include, the started reference bias, the slice bench, the PRBS7 stimulus (generated by `python3 -m leoquietpad.prbs`); the power-event decks (`pe_*.sp`), their shared include `power_events.spice` and the bench-only sequencer wrapper `wake_seq_worst.sv`; block benches in `benches/blocks/`; the model bench's single-pad and two-pad decks in `benches/model/`; the crossings configuration |
+| `benches/` | whole-macro decks, the package include, the solver tolerances they share (`tolerances.spice`), the started reference bias, the slice bench, the PRBS7 stimulus (generated by `python3 -m leoquietpad.prbs`); the power-event decks (`pe_*.sp`), their shared include `power_events.spice` and the bench-only sequencer wrapper `wake_seq_worst.sv`; block benches in `benches/blocks/`; the model bench's single-pad and two-pad decks in `benches/model/`; the crossings configuration |
 | `leoquietpad/` | measurement module, post scripts of the benches, PRBS7 generator, plots, the bounce and jitter model (`model.py`) and its command bench (`model_bench.py`) |
 | `tests/` | tests of the measurement code, the model, and the sequencer's bench and flow scripts; `tests/cases/` their own inputs; `tests/faults/` the planted faults |
 | `signoff/` | the configurations, the locked limits (copies) and `pending` |

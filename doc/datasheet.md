@@ -66,8 +66,7 @@ however short the interruption was.
 
 ## Performance
 
-Every figure below comes from the CI run of 1402138, whose sequencer had HOLD = 14 (the shipped
-HOLD = 17 adds three clock periods, 60 ns, to the wake-up and to each hold margin), at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C),
+Every figure below comes from the CI run of ed679eb, at the corners tt (3.3 V, 27 C), ss_hot (3.0 V, 85 C),
 ss_cold (3.0 V, -40 C) and ff_cold (3.6 V, -40 C), with mismatch rows over 20 fixed-seed
 samples. The source column is read from each bench's netlists in that run: extracted names
 the drawn cells that were simulated as extracted from their layout, every other block
@@ -78,72 +77,76 @@ reason are in `signoff/pending`.
 
 | row | limit | worst | where | range | source | status |
 |---|---|---|---|---|---|---|
-| fall_time: Falling 20-80 % edge at the load, every edge of both pads (extracted pull-down slice once drawn) | at least 3, at most 7 ns | 5.961 ns | ss_hot | 4.284 to 5.961 | extracted (pdslice) | met |
-| rise_time: Rising 20-80 % edge at the load, every edge of both pads | at least 3, at most 7 ns | 3.641 ns | ff_cold | 3.641 to 5.856 | extracted (pdslice) | met |
-| bounce: Peak shared-ground bounce, two pads switching together through one 10 nH ground bond | at most 450 mV | 193.4 mV | ff_cold | 193.4 to 193.4 | extracted (pdslice) | met |
-| bounce_low (stretch): Stretch: peak shared-ground bounce | at most 300 mV | 193.4 mV | ff_cold | 193.4 to 193.4 | extracted (pdslice) | met (stretch) |
-| crowbar: Charge per edge carried while both output stacks conduct | at most 8 pC | 0.03571 pC | tt | 0 to 0.03571 | extracted (pdslice) | met |
-| leakage: VDDIO current in power-down | at most 1 uA | 0.03642 uA | ff_cold temp=85 | 0.03642 to 0.03642 | extracted (pdslice) | met |
-| wake: Power-down release to the first pad edge inside the 3-7 ns window, bias starting from off | at most 500 ns | 380 ns | ss_hot | 328.3 to 380 | extracted (pdslice) | met |
-| idle: VDDIO current, enabled, pads static | at most 100 uA | 68.83 uA | tt | 68.82 to 68.83 | extracted (pdslice) | met |
-| model_bounce: Model's predicted two-pad bounce against the transistor simulation of the same corner | at most 15 % | 10.72 % | ff_cold | 0.9835 to 10.72 | model | met |
-| jitter (stretch): Stretch: data-dependent jitter, PRBS7 at 50 Mb/s (model) | at most 1 ns | 0.816 ns | ss_hot | 0.734 to 0.816 | model | met (stretch) |
-| prbs_typical: Bits sampled wrong at mid-bit on either load, typical corner | at most 0 | 0 | tt | 0 to 0 | extracted (pdslice) | met |
-| prbs: Bits sampled wrong at mid-bit on either load, every corner | at most 0 | 0 | tt | 0 to 0 | extracted (pdslice) | met |
-| settle: From each edge's 50 % crossing until the load stays within 10 % of VDDIO of its final level | at most 10 ns | 4.679 ns | ss_hot | 2.59 to 4.679 | extracted (pdslice) | met |
-| bias_start: Bias current within 2 % of its final value, after power-down release and after VDDIO power-up | at most 500 ns | 233.6 ns | ss_cold | 0 to 233.6 | extracted (pdslice) | met |
-| hold: The pads leave high impedance only after the bias has settled | at least 0 ns | 98.42 ns | ss_hot | 98.42 to 204.2 | extracted (pdslice) | met |
-| fall_time_mismatch: Falling edge over 20 mismatch samples | at least 3, at most 7 ns | 4.663 ns | tt sample 14 | 4.663 to 5.023 | extracted (pdslice) | met |
-| rise_time_mismatch: Rising edge over 20 mismatch samples | at least 3, at most 7 ns | 4.569 ns | tt sample 5 | 4.569 to 4.675 | extracted (pdslice) | met |
+| fall_time: Falling 20-80 % edge at the load, every edge of both pads (extracted pull-down slice once drawn) | at least 3, at most 7 ns | 6.043 ns | ss_hot | 4.408 to 6.043 | extracted (bias, pdslice, pullup) | met |
+| rise_time: Rising 20-80 % edge at the load, every edge of both pads | at least 3, at most 7 ns | 3.788 ns | ff_cold | 3.788 to 6.043 | extracted (bias, pdslice, pullup) | met |
+| bounce: Peak shared-ground bounce, two pads switching together through one 10 nH ground bond | at most 450 mV | 176.3 mV | ff_cold | 176.3 to 176.3 | extracted (bias, pdslice, pullup) | met |
+| bounce_low (stretch): Stretch: peak shared-ground bounce | at most 300 mV | 176.3 mV | ff_cold | 176.3 to 176.3 | extracted (bias, pdslice, pullup) | met (stretch) |
+| crowbar: Charge per edge carried while both output stacks conduct | at most 8 pC | 0.05037 pC | tt | 0 to 0.05037 | extracted (bias, pdslice, pullup) | met |
+| leakage: VDDIO current in power-down | at most 1 uA | 0.03637 uA | ff_cold temp=85 | 0.03637 to 0.03637 | extracted (bias, pdslice, pullup) | met |
+| wake: Power-down release to the first pad edge inside the 3-7 ns window, bias starting from off | at most 500 ns | 441.8 ns | ss_cold | 376.9 to 441.8 | extracted (bias, pdslice, pullup) | met |
+| idle: VDDIO current, enabled, pads static | at most 100 uA | 64.11 uA | tt | 64.1 to 64.11 | extracted (bias, pdslice, pullup) | met |
+| model_bounce: Model's predicted two-pad bounce against the transistor simulation of the same corner | at most 15 % | 3.951 % | ss_hot | 0.005533 to 3.951 | model | met |
+| jitter (stretch): Stretch: data-dependent jitter, PRBS7 at 50 Mb/s (model) | at most 1 ns | 1.188 ns | ss_cold | 0.9431 to 1.188 | model | missed (stretch) |
+| prbs_typical: Bits sampled wrong at mid-bit on either load, typical corner | at most 0 | 0 | tt | 0 to 0 | extracted (bias, pdslice, pullup) | met |
+| prbs: Bits sampled wrong at mid-bit on either load, every corner | at most 0 | 0 | tt | 0 to 0 | extracted (bias, pdslice, pullup) | met |
+| settle: From each edge's 50 % crossing until the load stays within 10 % of VDDIO of its final level | at most 10 ns | 4.851 ns | ss_hot | 2.676 to 4.851 | extracted (bias, pdslice, pullup) | met |
+| bias_start: Bias current within 2 % of its final value, after power-down release and after VDDIO power-up | at most 500 ns | 276.3 ns | ss_cold | 0 to 276.3 | extracted (bias, pdslice, pullup) | met |
+| hold: The pads leave high impedance only after the bias has settled | at least 0 ns | 55.3 ns | ff_cold | 55.3 to 193.9 | extracted (bias, pdslice, pullup) | met |
+| fall_time_mismatch: Falling edge over 20 mismatch samples | at least 3, at most 7 ns | 4.768 ns | tt sample 9 | 4.768 to 5.217 | extracted (bias, pdslice, pullup) | met |
+| rise_time_mismatch: Rising edge over 20 mismatch samples | at least 3, at most 7 ns | 4.756 ns | tt sample 9 | 4.756 to 4.854 | extracted (bias, pdslice, pullup) | met |
 | seq_bench: Self-checking sequencer bench: failed checks | at most 0 | 0 | tt | 0 to 0 | logic (Icarus) | met |
 | seq_reset: Reset test: outputs unknown after reset | at most 0 | 0 | tt | 0 to 0 | logic (Icarus) | met |
 | seq_routing: Routing and DRC violations of the sequencer's flow | at most 0 | 0 | tt | 0 to 0 | routed (OpenROAD) | met |
-| seq_setup: Worst setup slack at slow and fast corners, 5 % derate | at least 0 ns | 1.57 ns | tt | 1.57 to 1.57 | routed (OpenROAD) | met |
-| seq_hold: Worst hold slack at slow and fast corners, 5 % derate | at least 0 ns | 0.109 ns | tt | 0.109 to 0.109 | routed (OpenROAD) | met |
-| bias_final: Bias current at the end of each start-up event against a separately started copy | at least -2, at most 2 % | -0.002667 % | ff_cold | -0.002667 to 2.604e-07 | extracted (pdslice) | met |
-| fall_fast: Falling edge at the fast corner, design target | at least 4 ns | 4.284 ns | ff_cold | 4.284 to 4.583 | extracted (pdslice) | met |
-| fall_margin: Falling edge over 20 mismatch samples, 10 % inside both limits | at least 3.3, at most 6.3 ns | 4.093 ns | ff_cold sample 14 | 4.093 to 5.441 | extracted (pdslice) | met |
-| rise_margin: Rising edge over 20 mismatch samples, 10 % inside both limits | at least 3.3, at most 6.3 ns | 3.583 ns | ff_cold sample 5 | 3.583 to 4.975 | extracted (pdslice) | met |
-| fall_sigma: Sigma over mean of each sample's mean fall of both pads, 20 mismatch samples | at most 0.02 | 0.020409 | ff_cold, sigma/mean of 20 samples | 0.010671 to 0.020409 | extracted (pdslice) | missed |
-| bounce_target_pos: Shared-ground bounce above board ground at the fast corner, design target | at most 220 mV | 193.4 mV | ff_cold | 193.4 to 193.4 | extracted (pdslice) | met |
-| bounce_target_neg: Shared-ground bounce below board ground at the fast corner, design target | at most 220 mV | 177.1 mV | ff_cold | 177.1 to 177.1 | extracted (pdslice) | met |
-| didt_ramp: Peak rate of rise of each pad's stack current on the falling edge | at most 11 mA/ns | 9.651 mA/ns | ff_cold | 9.339 to 9.651 | extracted (pdslice) | met |
-| didt_land: Peak rate of descent of each pad's stack current on the falling edge's landing | at most 11 mA/ns | 8.849 mA/ns | ff_cold | 8.187 to 8.849 | extracted (pdslice) | met |
-| undershoot: Load's lowest voltage after each falling edge | at least -0.2 V | -0.1779 V | ff_cold | -0.1779 to 0.01749 | extracted (pdslice) | met |
-| quiet_rails: Excursion of VDDIO_Q and VSSIO_Q from their board levels while both pads switch | at most 100 mV | 72.73 mV | ff_cold | 25.04 to 72.73 | extracted (pdslice) | met |
-| bias_kick: Excursion of VBN and VBP against their own quiet rails while both pads switch | at most 10 mV | 105.8 mV | tt | 48.6 to 105.8 | extracted (pdslice) | missed |
-| bias_overshoot: Peak bias current above its started value between power-down release and enable | at most 20 % | 21.28 % | ff_cold | 0 to 21.28 | extracted (pdslice) | missed |
-| bias_settle_fast: Bias within 2 % of a started copy after every start-up event, design target | at most 150 ns | 233.6 ns | ss_cold | 0 to 233.6 | extracted (pdslice) | missed |
-| hold_target: Time between the bias settling and the pads' enable after every release, design target | at least 40 ns | 98.42 ns | ss_hot | 98.42 to 204.2 | extracted (pdslice) | met |
-| idle_target: Enabled idle VDDIO current, design target | at most 70 uA | 68.83 uA | tt | 68.82 to 68.83 | extracted (pdslice) | met |
-| ddj_slow: Data-dependent jitter of PRBS7 at 50 Mb/s at the slow corners (model), design target | at most 1 ns | 0.816 ns | ss_hot | 0.734 to 0.816 | model | met |
-| rdy_time: Power-down release to RDY rising through VCCD/2, after every release | at most 30 ns | 30.52 ns | ss_cold | 7.975 to 30.52 | extracted (pdslice) | missed |
-| hold_vddio_up: Pads enabled only after the bias has settled, after VDDIO and VDDIO_Q ramping up after VCCD | at least 0 ns | 81.01 ns | ss_hot | 81.01 to 140.8 | extracted (pdslice) | met |
-| bias_final_vddio_up: Bias current at the end of each window against the started copy, VDDIO and VDDIO_Q ramping up after VCCD | at least -2, at most 2 % | -0.02113 % | ss_cold | -0.02113 to 0.002959 | extracted (pdslice) | met |
-| rdy_stuck_vddio_up: RDY above VCCD/2 while RDYH is low, beyond 15 ns, VDDIO and VDDIO_Q ramping up after VCCD | at most 0 ns | 0 ns | tt | 0 to 0 | extracted (pdslice) | met |
-| hold_vccd_up: Pads enabled only after the bias has settled, after VCCD ramping up after VDDIO | at least 0 ns | 98.2 ns | ss_cold | 98.2 to 201.1 | extracted (pdslice) | met |
-| bias_final_vccd_up: Bias current at the end of each window against the started copy, VCCD ramping up after VDDIO | at least -2, at most 2 % | -0.02548 % | ss_hot | -0.02548 to 0.01281 | extracted (pdslice) | met |
-| rdy_stuck_vccd_up: RDY above VCCD/2 while RDYH is low, beyond 15 ns, VCCD ramping up after VDDIO | at most 0 ns | 0 ns | tt | 0 to 0 | extracted (pdslice) | met |
-| hold_vddio_dip: Pads enabled only after the bias has settled, after a VDDIO dip to 2.0 V | at least 0 ns | 98.62 ns | ff_cold | 98.62 to 214.3 | extracted (pdslice) | met |
-| bias_final_vddio_dip: Bias current at the end of each window against the started copy, a VDDIO dip to 2.0 V | at least -2, at most 2 % | -0.1076 % | ss_hot | -0.1076 to 0.02987 | extracted (pdslice) | met |
-| rdy_stuck_vddio_dip: RDY above VCCD/2 while RDYH is low, beyond 15 ns, a VDDIO dip to 2.0 V | at most 0 ns | 0 ns | tt | 0 to 0 | extracted (pdslice) | met |
-| hold_vccd_dip09: Pads enabled only after the bias has settled, after a VCCD dip to 0.9 V | at least 0 ns | 99.78 ns | ss_hot | 99.78 to 252.4 | extracted (pdslice) | met |
-| bias_final_vccd_dip09: Bias current at the end of each window against the started copy, a VCCD dip to 0.9 V | at least -2, at most 2 % | -0.1077 % | ss_hot | -0.1077 to 0.02987 | extracted (pdslice) | met |
-| rdy_stuck_vccd_dip09: RDY above VCCD/2 while RDYH is low, beyond 15 ns, a VCCD dip to 0.9 V | at most 0 ns | 0 ns | tt | 0 to 0 | extracted (pdslice) | met |
-| hold_vccd_dip0: Pads enabled only after the bias has settled, after a VCCD dip to 0 V | at least 0 ns | 99.78 ns | ss_hot | 99.78 to 214.3 | extracted (pdslice) | met |
-| bias_final_vccd_dip0: Bias current at the end of each window against the started copy, a VCCD dip to 0 V | at least -2, at most 2 % | -0.1077 % | ss_hot | -0.1077 to 0.02987 | extracted (pdslice) | met |
-| rdy_stuck_vccd_dip0: RDY above VCCD/2 while RDYH is low, beyond 15 ns, a VCCD dip to 0 V | at most 0 ns | 0 ns | tt | 0 to 0 | extracted (pdslice) | met |
-| hold_trip_stop: Pads enabled only after the bias has settled, VDDIO stopped 10 mV above the rising trip | at least 0 ns | 246.4 ns | ss_cold | 246.4 to 484.5 | extracted (pdslice) | met |
-| bias_final_trip_stop: Bias current at the end against a started copy on the same supply, VDDIO stopped 10 mV above the trip | at least -2, at most 2 % | 1.558 % | ss_cold | -0.7902 to 1.558 | extracted (pdslice) | met |
-| rdy_stuck_trip_stop: RDY above VCCD/2 while RDYH is low, beyond 15 ns, VDDIO stopped 10 mV above the trip | at most 0 ns | 0 ns | tt | 0 to 0 | extracted (pdslice) | met |
-| rdy_hold_trip_stop: RDY falls after the pads are enabled, both pads switching with VDDIO 10 mV above the rising trip (R19) | at most 0 | 0 | tt | 0 to 0 | extracted (pdslice) | met |
-| supply_trip_rise: supply_ok: rising trip of VDDIO_Q on a slow ramp (R19) | at most 2.9 V | 2.84 V | ss_cold | 2.3788 to 2.84 | schematic | met |
-| supply_trip_fall: supply_ok: falling trip above the 2.0 V dip of power_events, so that the dip clears RDYH (R13) | at least 2 V | 2.0399 V | ss_hot | 2.0399 to 2.5315 | schematic | met |
-| supply_hysteresis: supply_ok: rising trip less falling trip (R19) | at least 200 mV | 244.38 mV | ff_cold | 244.38 to 338.98 | schematic | met |
-| supply_deglitch: supply_ok: a low reading to RDYH falling (R19) | at least 30, at most 50 ns | 46.779 ns | ss_cold | 35.392 to 46.779 | schematic | met |
-| supply_power_up: supply_ok: VDDIO_Q where RDYH first reads high, ramps from 0 V in 10 ns to 4 us with PD low | at least 2 V | 2.4789 V | ss_hot | 2.4789 to 3.6 | schematic | met |
-| supply_pd_current: supply_ok: VDDIO_Q current in power-down | at most 10 nA | 0.15099 nA | ss_hot | 0.062397 to 0.15099 | schematic | met |
-| supply_enabled_current: supply_ok: VDDIO_Q current, enabled, supply good | at most 5 uA | 8.1814 uA | ff_cold | 3.0081 to 8.1814 | schematic | missed |
+| seq_setup: Worst setup slack at slow and fast corners, 5 % derate | at least 0 ns | 1.727 ns | tt | 1.727 to 1.727 | routed (OpenROAD) | met |
+| seq_hold: Worst hold slack at slow and fast corners, 5 % derate | at least 0 ns | 0.107 ns | tt | 0.107 to 0.107 | routed (OpenROAD) | met |
+| bias_final: Bias current at the end of each start-up event against a separately started copy | at least -2, at most 2 % | -0.004411 % | ss_hot | -0.004411 to -2.003e-06 | extracted (bias, pdslice, pullup) | met |
+| fall_fast: Falling edge at the fast corner, design target | at least 4 ns | 4.408 ns | ff_cold | 4.408 to 4.729 | extracted (bias, pdslice, pullup) | met |
+| fall_margin: Falling edge over 20 mismatch samples, 10 % inside both limits | at least 3.3, at most 6.3 ns | 5.751 ns | ss_cold sample 1 | 4.26 to 5.751 | extracted (bias, pdslice, pullup) | met |
+| rise_margin: Rising edge over 20 mismatch samples, 10 % inside both limits | at least 3.3, at most 6.3 ns | 3.739 ns | ff_cold sample 17 | 3.739 to 5.176 | extracted (bias, pdslice, pullup) | met |
+| fall_sigma: Sigma over mean of each sample's mean fall of both pads, 20 mismatch samples | at most 0.02 | 0.026156 | ss_cold, sigma/mean of 20 samples | 0.014728 to 0.026156 | extracted (bias, pdslice, pullup) | missed |
+| bounce_target_pos: Shared-ground bounce above board ground at the fast corner, design target | at most 220 mV | 176.3 mV | ff_cold | 176.3 to 176.3 | extracted (bias, pdslice, pullup) | met |
+| bounce_target_neg: Shared-ground bounce below board ground at the fast corner, design target | at most 220 mV | 170.9 mV | ff_cold | 170.9 to 170.9 | extracted (bias, pdslice, pullup) | met |
+| didt_ramp: Peak rate of rise of each pad's stack current on the falling edge | at most 11 mA/ns | 9.416 mA/ns | ff_cold | 8.704 to 9.416 | extracted (bias, pdslice, pullup) | met |
+| didt_land: Peak rate of descent of each pad's stack current on the falling edge's landing | at most 11 mA/ns | 8.541 mA/ns | ff_cold | 7.887 to 8.541 | extracted (bias, pdslice, pullup) | met |
+| undershoot: Load's lowest voltage after each falling edge | at least -0.2 V | -0.1704 V | ff_cold | -0.1704 to 0.02591 | extracted (bias, pdslice, pullup) | met |
+| quiet_rails: Excursion of VDDIO_Q and VSSIO_Q from their board levels while both pads switch | at most 100 mV | 84.33 mV | ff_cold | 26.59 to 84.33 | extracted (bias, pdslice, pullup) | met |
+| bias_kick: Excursion of VBN and VBP against their own quiet rails while both pads switch | at most 10 mV | 99.93 mV | tt | 47.47 to 99.93 | extracted (bias, pdslice, pullup) | missed |
+| bias_overshoot: Peak bias current above its started value between power-down release and enable | at most 20 % | 87 % | ff_cold | 0.7697 to 87 | extracted (bias, pdslice, pullup) | missed |
+| bias_settle_fast: Bias within 2 % of a started copy after every start-up event, design target | at most 150 ns | 276.3 ns | ss_cold | 0 to 276.3 | extracted (bias, pdslice, pullup) | missed |
+| hold_target: Time between the bias settling and the pads' enable after every release, design target | at least 40 ns | 55.3 ns | ff_cold | 55.3 to 193.9 | extracted (bias, pdslice, pullup) | met |
+| idle_target: Enabled idle VDDIO current, design target | at most 70 uA | 64.11 uA | tt | 64.1 to 64.11 | extracted (bias, pdslice, pullup) | met |
+| ddj_slow: Data-dependent jitter of PRBS7 at 50 Mb/s at the slow corners (model), design target | at most 1 ns | 1.188 ns | ss_cold | 0.9431 to 1.188 | model | missed |
+| rdy_time: Power-down release to RDY rising through VCCD/2, after every release | at most 30 ns | 30.02 ns | ss_cold | 0 to 30.02 | extracted (bias, pdslice, pullup) | missed |
+| hold_vddio_up: Pads enabled only after the bias has settled, after VDDIO and VDDIO_Q ramping up after VCCD | at least 0 ns | 87.14 ns | ff_cold | 87.14 to 141.1 | extracted (bias, pdslice, pullup) | met |
+| bias_final_vddio_up: Bias current at the end of each window against the started copy, VDDIO and VDDIO_Q ramping up after VCCD | at least -2, at most 2 % | -0.1218 % | ss_cold | -0.1218 to -0.004991 | extracted (bias, pdslice, pullup) | met |
+| rdy_stuck_vddio_up: RDY above VCCD/2 while RDYH is low, beyond 15 ns, VDDIO and VDDIO_Q ramping up after VCCD | at most 0 ns | 0 ns | tt | 0 to 0 | extracted (bias, pdslice, pullup) | met |
+| hold_vccd_up: Pads enabled only after the bias has settled, after VCCD ramping up after VDDIO | at least 0 ns | 101.1 ns | ff_cold | 101.1 to 154.3 | extracted (bias, pdslice, pullup) | met |
+| bias_final_vccd_up: Bias current at the end of each window against the started copy, VCCD ramping up after VDDIO | at least -2, at most 2 % | -0.07536 % | ss_hot | -0.07536 to -0.00428 | extracted (bias, pdslice, pullup) | met |
+| rdy_stuck_vccd_up: RDY above VCCD/2 while RDYH is low, beyond 15 ns, VCCD ramping up after VDDIO | at most 0 ns | 0 ns | tt | 0 to 0 | extracted (bias, pdslice, pullup) | met |
+| hold_vddio_dip: Pads enabled only after the bias has settled, after a VDDIO dip to 2.0 V | at least 0 ns | 84.29 ns | tt | 84.29 to 146.8 | extracted (bias, pdslice, pullup) | met |
+| bias_final_vddio_dip: Bias current at the end of each window against the started copy, a VDDIO dip to 2.0 V | at least -2, at most 2 % | -0.3858 % | ss_cold | -0.3858 to 0.06241 | extracted (bias, pdslice, pullup) | met |
+| rdy_stuck_vddio_dip: RDY above VCCD/2 while RDYH is low, beyond 15 ns, a VDDIO dip to 2.0 V | at most 0 ns | 0 ns | tt | 0 to 0 | extracted (bias, pdslice, pullup) | met |
+| hold_vccd_dip09: Pads enabled only after the bias has settled, after a VCCD dip to 0.9 V | at least 0 ns | 109.1 ns | ff_cold | 109.1 to 146.8 | extracted (bias, pdslice, pullup) | met |
+| bias_final_vccd_dip09: Bias current at the end of each window against the started copy, a VCCD dip to 0.9 V | at least -2, at most 2 % | -0.3858 % | ss_cold | -0.3858 to 0.00452 | extracted (bias, pdslice, pullup) | met |
+| rdy_stuck_vccd_dip09: RDY above VCCD/2 while RDYH is low, beyond 15 ns, a VCCD dip to 0.9 V | at most 0 ns | 0 ns | tt | 0 to 0 | extracted (bias, pdslice, pullup) | met |
+| hold_vccd_dip0: Pads enabled only after the bias has settled, after a VCCD dip to 0 V | at least 0 ns | 107.6 ns | ff_cold | 107.6 to 146.8 | extracted (bias, pdslice, pullup) | met |
+| bias_final_vccd_dip0: Bias current at the end of each window against the started copy, a VCCD dip to 0 V | at least -2, at most 2 % | -0.3858 % | ss_cold | -0.3858 to 0.00452 | extracted (bias, pdslice, pullup) | met |
+| rdy_stuck_vccd_dip0: RDY above VCCD/2 while RDYH is low, beyond 15 ns, a VCCD dip to 0 V | at most 0 ns | 0 ns | tt | 0 to 0 | extracted (bias, pdslice, pullup) | met |
+| hold_trip_stop: Pads enabled only after the bias has settled, VDDIO stopped 10 mV above the rising trip | at least 0 ns | 175 ns | ss_cold | 175 to 253.8 | extracted (bias, pdslice, pullup) | met |
+| bias_final_trip_stop: Bias current at the end against a started copy on the same supply, VDDIO stopped 10 mV above the trip | at least -2, at most 2 % | 3.873 % | ss_cold | -1.205 to 3.873 | extracted (bias, pdslice, pullup) | missed |
+| rdy_stuck_trip_stop: RDY above VCCD/2 while RDYH is low, beyond 15 ns, VDDIO stopped 10 mV above the trip | at most 0 ns | 0 ns | tt | 0 to 0 | extracted (bias, pdslice, pullup) | met |
+| rdy_hold_trip_stop: RDY falls after the pads are enabled, both pads switching with VDDIO 10 mV above the rising trip (R19) | at most 0 | 0 | tt | 0 to 0 | extracted (bias, pdslice, pullup) | met |
+| supply_trip_rise: supply_ok: rising trip of VDDIO_Q on a slow ramp (R19) | at most 2.9 V | 2.8482 V | ss_cold | 2.4334 to 2.8482 | schematic | met |
+| supply_trip_fall: supply_ok: falling trip above the 2.0 V dip of power_events, so that the dip clears RDYH (R13) | at least 2 V | 2.1267 V | ss_hot | 2.1267 to 2.5727 | schematic | met |
+| supply_hysteresis: supply_ok: rising trip less falling trip (R19) | at least 200 mV | 234.85 mV | ff_cold | 234.85 to 306.74 | schematic | met |
+| supply_deglitch: supply_ok: a low reading to RDYH falling (R19) | at least 30, at most 50 ns | 32.599 ns | ff_cold | 32.599 to 46.757 | schematic | met |
+| supply_power_up: supply_ok: VDDIO_Q where RDYH first reads high, ramps from 0 V in 10 ns to 4 us with PD low, and a ramp to 1.9 V in 100 ns that goes on at 1 V/us | at least 2 V | 2.5008 V | ss_hot | 2.5008 to 3.5624 | schematic | met |
+| supply_release_in_band: supply_ok: RDYH's highest fraction of VDDIO_Q after PD release at 2.35 V, under the rising trip at every corner | at most 0.5 | 9.3946e-05 | ss_hot | 6.9197e-05 to 9.3946e-05 | schematic | met |
+| supply_pd_current: supply_ok: VDDIO_Q current in power-down | at most 10 nA | 0.11507 nA | ss_hot | 0.048398 to 0.11507 | schematic | met |
+| supply_enabled_current: supply_ok: VDDIO_Q current, enabled, supply good | at most 5 uA | 4.4398 uA | ff_cold | 2.027 to 4.4398 | schematic | met |
+| supply_trip_rise_mismatch: supply_ok: rising trip, mean plus three sigma over 30 mismatch samples | at most 3 V | 2.9231 V | ss_cold, 3sigma of 30 samples | 2.7758 to 2.9231 | schematic | met |
+| supply_trip_rise_mismatch_tt_cold: supply_ok: rising trip, mean plus three sigma over 30 mismatch samples, tt at -40 C and 3.0 V | at most 3 V | 2.7837 V | tt temp=-40 vdd=3.0, 3sigma of 30 samples | 2.6381 to 2.7837 | schematic | met |
+| rdy_power_up: RDY over VCCD 2 us after VDDIO and VDDIO_Q reach 3.0 V from 0 V in 10 us, PD low, every one of 20 mismatch samples | at least 0.9 | 0.99993 | ss_cold sample 10 | 0.99993 to 1 | extracted (bias, pdslice, pullup) | met |
 | rdy_fall_low_core: ls_3v3_1v8: A falling to Y below 0.45 V with VCCD at 0.9 V (R17) | at most 15 ns | 3.3611 ns | ss_hot | 2.1003 to 3.3611 | schematic | met |
 | rdy_low_any_core: ls_3v3_1v8: VCCD/2 less Y with A low, VCCD ramping, dipping and falling, above 0.5 V (R17) | at least 0 V | 0.2483 V | tt | 0.2483 to 0.25001 | schematic | met |
 | rdy_low_core_return: ls_3v3_1v8: VCCD/2 less Y as VCCD returns in 20 ns to 10 us with A low, fallen while VCCD was lost or as it reached 0 V, or low throughout (R17) | at least 0 V | 0.23848 V | ss_cold | 0.23848 to 0.2478 | schematic | met |
@@ -152,7 +155,19 @@ The drawn pull-down slice alone (its own bench, one pad's package):
 
 | row | limit | worst | where | range | source | status |
 |---|---|---|---|---|---|---|
-| slice_fall: Falling 20-80 % edge of one drawn pull-down slice at a 50 pF load past a 10 nH bond | at least 3, at most 7 ns | 6.1857 ns | ss_hot | 4.8301 to 6.1857 | extracted (pdslice) | met |
+| slice_fall: Falling 20-80 % edge of one drawn pull-down slice at a 50 pF load past a 10 nH bond | at least 3, at most 7 ns | 6.2023 ns | ss_hot | 4.8502 to 6.2023 | extracted (pdslice) | met |
+
+The drawn bias alone (its own bench, both slices' bias inputs as its load):
+
+| row | limit | worst | where | range | source | status |
+|---|---|---|---|---|---|---|
+| bias_start_alone: Drawn bias, from power-down release until every output is within 2 % of its final current, loaded as in the macro | at most 300 ns | 269.59 ns | ss_cold | 219.57 to 269.59 | extracted (bias) | met |
+
+The drawn pull-up alone (its own bench, driven by the slice's pre-driver):
+
+| row | limit | worst | where | range | source | status |
+|---|---|---|---|---|---|---|
+| pullup_rise: Rising 20-80 % edge of one drawn pull-up at a 50 pF load past a 10 nH bond, driven by the pre-driver | at least 3, at most 7 ns | 6.3597 ns | ss_hot | 4.8702 to 6.3597 | extracted (pullup) | met |
 
 ## Curves
 
@@ -164,5 +179,11 @@ The drawn pull-down slice alone (its own bench, one pad's package):
 
 ![PRBS7 eye at ss_cold and ff_cold](prbs_eye.png)
 
+## Layout
+
 ![Drawn pull-down slice](pdslice_layout.png)
+
+![Drawn bias](bias_layout.png)
+
+![Drawn pull-up](pullup_layout.png)
 

@@ -30,7 +30,7 @@ XMC X TAP VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.45 l=4.4 ad=0.1305 as
 * (pe_trip_stop, tt: RDYH at 1.94 V); l=20 is the longest the kit's model takes at w=0.42
 XML X PDI VT VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * hysteresis: XMH adds to XMC's current while the supply reads good, which lowers the trip by
-* 222-288 mV (scratch slow-ramp decks of the cell, four corners); l=13 gave 210 mV at ff_cold
+* 235-307 mV (supply_ok_tb, four corners); l=13 gave 210 mV at ff_cold (scratch slow-ramp decks)
 XMH X TAP H VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=12 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMHS H OKD VSSIO_Q VSSIO_Q sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMXP X PDB VDDIO_Q VDDIO_Q sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ X held high (bad) in power-down
